@@ -1,0 +1,63 @@
+# kulamp build
+
+BLOCKS := kulamp_bias kulamp_ota kulamp_fbnet
+NETLISTS := $(BLOCKS:%=build/xschem/%.spice)
+CONFIGS := $(wildcard signoff/*.toml)
+CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
+PYTHON ?= python3
+
+XSCHEM := xschem -n -s -q -x --rcfile xschem/xschemrc \
+	--tcl 'set undo_type memory; set top_is_subckt 1'
+
+.PHONY: all netlists schematics sequencer wake test check-measure signoff pending clean
+
+all: netlists schematics sequencer
+
+netlists: $(NETLISTS)
+
+schematics: $(BLOCKS:%=build/schematic/%.sch)
+
+sequencer: build/kulamp_seq.vvp
+
+# Rewrite each schematic from its script, for comparison with the committed one
+build/schematic/%.sch: xschem/%_sch.py
+	@mkdir -p $(@D)
+	$(PYTHON) $< $(@D)
+
+# Netlist each leaf schematic as a subcircuit
+build/xschem/%.spice: xschem/%.sch xschem/%.sym xschem/xschemrc
+	@mkdir -p $(@D) $(HOME)/.xschem
+	$(XSCHEM) -o $(@D) $<
+	@grep -q '^\.subckt $* ' $@ || { echo "xschem wrote no subcircuit $*"; rm -f $@; exit 1; }
+
+# Compile the sequencer for d_cosim
+build/kulamp_seq.vvp: rtl/kulamp_seq.sv
+	@mkdir -p $(@D)
+	iverilog -g2012 -o $@ $<
+
+# Run the main job: the whole circuit waking at gain 4, typical corner
+wake: all
+	signoff sim signoff/kulamp.toml wake --corner typical
+
+check-measure:
+	$(PYTHON) -m pytest -q tests
+
+signoff: all
+	@status=0; for config in $(CONFIGS); do \
+		echo "signoff run $$config"; \
+		signoff run $$config || status=1; \
+	done; exit $$status
+
+pending:
+	@echo "Open items (signoff/pending):"
+	@cat signoff/pending
+
+test: all
+	@status=0; \
+	$(MAKE) --no-print-directory signoff || status=1; \
+	$(MAKE) --no-print-directory pending; \
+	$(MAKE) --no-print-directory check-measure || status=1; \
+	exit $$status
+
+clean:
+	rm -rf build

@@ -1,0 +1,285 @@
+#!/usr/bin/env python3
+"""Bench measurements for kulamp."""
+
+import math
+import os
+import sys
+
+
+class MeasureError(Exception):
+    pass
+
+
+# Read ngspice output
+
+def read_table(path):
+    """Columns of a wrdata file written with wr_singlescale and wr_vecnames."""
+    try:
+        with open(path) as handle:
+            lines = [line.split() for line in handle if line.strip()]
+    except OSError as error:
+        raise MeasureError(f"cannot read {path}: {error.strerror}") from error
+    if len(lines) < 3:
+        raise MeasureError(f"{path} holds no waveform")
+    names = lines[0]
+    columns = {name: [] for name in names}
+    for number, fields in enumerate(lines[1:], start=2):
+        if len(fields) != len(names):
+            raise MeasureError(f"{path} line {number} has {len(fields)} fields, not {len(names)}")
+        try:
+            values = [float(field) for field in fields]
+        except ValueError as error:
+            raise MeasureError(f"{path} line {number}: {error}") from error
+        if any(math.isnan(value) or math.isinf(value) for value in values):
+            raise MeasureError(f"{path} line {number} is not finite")
+        for name, value in zip(names, values):
+            columns[name].append(value)
+    return columns
+
+
+def read_params(path):
+    """Name = value lines that a deck echoed."""
+    params = {}
+    try:
+        with open(path) as handle:
+            text = handle.read()
+    except OSError as error:
+        raise MeasureError(f"cannot read {path}: {error.strerror}") from error
+    for number, line in enumerate(text.splitlines(), start=1):
+        if not line.strip():
+            continue
+        name, equals, value = line.partition("=")
+        try:
+            if not equals:
+                raise ValueError(line)
+            params[name.strip()] = float(value)
+        except ValueError as error:
+            raise MeasureError(f"{path} line {number} is not 'name = number': {line!r}") from error
+    return params
+
+
+def column(table, name):
+    if name not in table:
+        raise MeasureError(f"no column {name} among {', '.join(table)}")
+    return table[name]
+
+
+# Time-domain helpers
+
+def crossing(times, values, level, rising, after=float("-inf")):
+    """First time after `after` at which values cross level in the given sense."""
+    for index in range(1, len(times)):
+        if times[index] <= after:
+            continue
+        before, now = values[index - 1], values[index]
+        crossed = before < level <= now if rising else before > level >= now
+        if crossed:
+            share = (level - before) / (now - before)
+            return times[index - 1] + share * (times[index] - times[index - 1])
+    sense = "rising" if rising else "falling"
+    raise MeasureError(f"no {sense} crossing of {level:g} after {after:g} s")
+
+
+def value_at(times, values, when):
+    if not times[0] <= when <= times[-1]:
+        raise MeasureError(f"time {when:g} s lies outside the run ({times[0]:g} to {times[-1]:g} s)")
+    for index in range(1, len(times)):
+        if times[index] >= when:
+            span = times[index] - times[index - 1]
+            share = 0.0 if span == 0 else (when - times[index - 1]) / span
+            return values[index - 1] + share * (values[index] - values[index - 1])
+    return values[-1]
+
+
+def mean_over(times, values, start, stop):
+    """Time-weighted mean of a waveform between two times."""
+    if not times[0] <= start < stop <= times[-1]:
+        raise MeasureError(f"window {start:g} to {stop:g} s lies outside the run")
+    points = [(start, value_at(times, values, start))]
+    points += [(t, v) for t, v in zip(times, values) if start < t < stop]
+    points.append((stop, value_at(times, values, stop)))
+    area = sum((t1 - t0) * (v0 + v1) / 2 for (t0, v0), (t1, v1) in zip(points, points[1:]))
+    return area / (stop - start)
+
+
+def settle_time(times, values, target, tolerance, start):
+    """Time from start to the last exit from target +/- tolerance * target."""
+    band = abs(target) * tolerance
+    if abs(values[-1] - target) > band:
+        raise MeasureError(f"output {values[-1]:.6g} V at the end of the run is outside {target:g} V +/- {band:g} V")
+    last_outside = None
+    for index in range(len(times) - 1, 0, -1):
+        if abs(values[index - 1] - target) > band:
+            last_outside = index - 1
+            break
+    if last_outside is None:
+        return 0.0
+    before, now = values[last_outside], values[last_outside + 1]
+    edge = target + band if before > target else target - band
+    share = (edge - before) / (now - before)
+    exit_time = times[last_outside] + share * (times[last_outside + 1] - times[last_outside])
+    return max(0.0, exit_time - start)
+
+
+def slew_rate(times, values, low, high, rising, after):
+    """Slew rate in V/s between 20% and 80% of a step from low to high (or back)."""
+    step = high - low
+    first, second = (low + 0.2 * step, low + 0.8 * step) if rising else (low + 0.8 * step, low + 0.2 * step)
+    start = crossing(times, values, first, rising, after)
+    stop = crossing(times, values, second, rising, start)
+    if stop <= start:
+        raise MeasureError("the step's 80% point does not follow its 20% point")
+    return 0.6 * step / (stop - start)
+
+
+# Frequency-domain helpers
+
+def loop_margin(frequencies, real, imaginary):
+    """Unity-gain frequency and phase margin of a loop gain given as real and imaginary parts."""
+    magnitudes = [math.hypot(re, im) for re, im in zip(real, imaginary)]
+    phases = unwrap([math.degrees(math.atan2(im, re)) for re, im in zip(real, imaginary)])
+    if magnitudes[0] <= 1:
+        raise MeasureError(f"loop gain {magnitudes[0]:.3g} at the lowest frequency is not above 1")
+    if real[0] <= 0:
+        raise MeasureError("loop gain is not positive at the lowest frequency, so the loop is not negative feedback")
+    for index in range(1, len(frequencies)):
+        if magnitudes[index] <= 1 < magnitudes[index - 1]:
+            low, high = math.log(magnitudes[index - 1]), math.log(magnitudes[index])
+            share = low / (low - high)
+            log_f = math.log(frequencies[index - 1]) + share * (math.log(frequencies[index]) - math.log(frequencies[index - 1]))
+            phase = phases[index - 1] + share * (phases[index] - phases[index - 1])
+            return math.exp(log_f), 180.0 + phase
+    raise MeasureError("loop gain never falls to 1 in the swept range")
+
+
+def unwrap(degrees):
+    result = [degrees[0]]
+    for value in degrees[1:]:
+        step = value - result[-1]
+        step -= 360.0 * round(step / 360.0)
+        result.append(result[-1] + step)
+    return result
+
+
+# Benches
+
+def measure_wake(folder):
+    table = read_table(os.path.join(folder, "wake.txt"))
+    params = read_params(os.path.join(folder, "wake.params"))
+    times, out, enable = column(table, "time"), column(table, "v(out)"), column(table, "v(en)")
+    enable_edge = crossing(times, enable, params["supply_v"] / 2, rising=True)
+    settle = settle_time(times, out, params["target_v"], params["tolerance"], enable_edge)
+    return {"settle_ns": settle * 1e9}
+
+
+def measure_slew(folder):
+    table = read_table(os.path.join(folder, "slew.txt"))
+    params = read_params(os.path.join(folder, "slew.params"))
+    times, out = column(table, "time"), column(table, "v(out)")
+    low, high = params["low_v"], params["high_v"]
+    rise = slew_rate(times, out, low, high, rising=True, after=params["rise_at_s"])
+    fall = slew_rate(times, out, low, high, rising=False, after=params["fall_at_s"])
+    return {"rise_v_per_us": rise * 1e-6, "fall_v_per_us": fall * 1e-6}
+
+
+def measure_loop(folder):
+    table = read_table(os.path.join(folder, "loop.txt"))
+    ugf, margin = loop_margin(column(table, "frequency"), column(table, "loop_re"), column(table, "loop_im"))
+    return {"pm_deg": margin, "ugf_mhz": ugf * 1e-6}
+
+
+def measure_openloop(folder):
+    table = read_table(os.path.join(folder, "openloop.txt"))
+    real, imaginary = column(table, "gain_re"), column(table, "gain_im")
+    if real[0] <= 0:
+        raise MeasureError("open-loop gain at the lowest frequency is not positive")
+    return {"a0_db": 20 * math.log10(math.hypot(real[0], imaginary[0]))}
+
+
+def measure_offset(folder):
+    params = read_params(os.path.join(folder, "offset.params"))
+    offset = params["offset_v"]
+    return {"vos_mv": offset * 1e3, "vos_abs_uv": abs(offset) * 1e6}
+
+
+def measure_opoint(folder):
+    params = read_params(os.path.join(folder, "opoint.params"))
+    return {"source_sink_na": abs(params["source_a"] - params["sink_a"]) * 1e9}
+
+
+def steady_mean(times, values, start, stop, spread):
+    """Mean over a window whose samples all lie within spread of it."""
+    mean = mean_over(times, values, start, stop)
+    worst = max(abs(value - mean) for time, value in zip(times, values) if start <= time <= stop)
+    if worst > spread:
+        raise MeasureError(f"current strays {worst:.3g} A from its mean {mean:.3g} A "
+                           f"between {start:g} and {stop:g} s, so it has not come to rest")
+    return mean
+
+
+def measure_supply(folder):
+    table = read_table(os.path.join(folder, "supply.txt"))
+    params = read_params(os.path.join(folder, "supply.params"))
+    times = column(table, "time")
+    total = [-vdda + iref for vdda, iref in zip(column(table, "i(vdda)"), column(table, "i(viref)"))]
+    enabled = steady_mean(times, total, params["on_from_s"], params["on_to_s"], 1e-6)
+    powered_down = steady_mean(times, total, params["off_from_s"], params["off_to_s"], 10e-9)
+    return {"idd_on_ua": enabled * 1e6, "idd_off_na": powered_down * 1e9}
+
+
+def measure_function(folder):
+    table = read_table(os.path.join(folder, "function.txt"))
+    params = read_params(os.path.join(folder, "function.params"))
+    times, out = column(table, "time"), column(table, "v(out)")
+    enable, ready = column(table, "v(en)"), column(table, "v(ready)")
+    half = params["supply_v"] / 2
+    enable_edge = crossing(times, enable, half, rising=True)
+    ready_edge = crossing(times, ready, half, rising=True, after=enable_edge)
+    delay = ready_edge - enable_edge
+    if delay > params["ready_delay_max_s"]:
+        raise MeasureError(f"ready rose {delay * 1e9:.1f} ns after en, later than the "
+                           f"{params['ready_delay_max_s'] * 1e9:.1f} ns that the bench's clock phase allows")
+    target = params["gain"] * params["inp_v"]
+    error = abs(value_at(times, out, ready_edge) - target) / target
+    return {"error_pct": error * 100, "ready_delay_ns": delay * 1e9}
+
+
+def measure_startup(folder):
+    table = read_table(os.path.join(folder, "startup.txt"))
+    params = read_params(os.path.join(folder, "startup.params"))
+    times, out = column(table, "time"), column(table, "v(out)")
+    target = params["target_v"]
+    error = abs(value_at(times, out, params["judge_at_s"]) - target) / target
+    return {"error_pct": error * 100}
+
+
+BENCHES = {
+    "wake": measure_wake,
+    "slew": measure_slew,
+    "loop": measure_loop,
+    "openloop": measure_openloop,
+    "offset": measure_offset,
+    "opoint": measure_opoint,
+    "supply": measure_supply,
+    "function": measure_function,
+    "startup": measure_startup,
+}
+
+
+def main(argv):
+    if len(argv) != 2 or argv[1] not in BENCHES:
+        print(f"usage: measure.py {{{'|'.join(BENCHES)}}}", file=sys.stderr)
+        return 2
+    folder = os.environ.get("SIGNOFF_DIR", ".")
+    try:
+        figures = BENCHES[argv[1]](folder)
+    except (MeasureError, KeyError) as error:
+        print(f"measure {argv[1]}: {error}", file=sys.stderr)
+        return 1
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))

@@ -1,0 +1,51 @@
+kulamp core operating point at the wake-up condition
+.include $ROOT/spice/kulamp.spice
+.include $ROOT/benches/reference.spice
+
+* Supplies and reference
+vdda vdda 0 {vdd}
+vssa vssa 0 0
+vsupply_ref supply_ref 0 {vdd}
+xreference supply_ref iref_source bench_reference
+viref iref_source iref 0
+
+* Gain 4 at 0.15 V, settled
+vinp inp_source 0 0.15
+rinp inp_source inp 1k
+vgain1 gain1_source 0 {vdd}
+rgain1 gain1_source gain1 1k
+vgain0 gain0_source 0 0
+rgain0 gain0_source gain0 1k
+ven en_source 0 {vdd}
+ren en_source en 500
+
+* Amplifier and ADC sampling capacitor
+xdut vdda vssa inp out en gain1 gain0 iref kulamp
+cload out 0 2p
+
+.control
+set num_threads=1
+op
+
+* Print the core transistors' operating points
+echo "device id_ua vgs_v vds_v vdsat_v"
+set parameter_id = "[id]"
+set parameter_vgs = "[vgs]"
+set parameter_vds = "[vds]"
+set parameter_vdsat = "[vdsat]"
+foreach device xminp.msky130_fd_pr__pfet_01v8_lvt xmfb.msky130_fd_pr__pfet_01v8_lvt xmmd.msky130_fd_pr__nfet_01v8_lvt xmmo.msky130_fd_pr__nfet_01v8_lvt xmt1.msky130_fd_pr__pfet_01v8 xmhd.msky130_fd_pr__pfet_01v8 xmop.msky130_fd_pr__pfet_01v8_lvt xmon.msky130_fd_pr__nfet_01v8_lvt xmfp.msky130_fd_pr__pfet_01v8_lvt xmfps.msky130_fd_pr__nfet_01v8 xmfn.msky130_fd_pr__nfet_01v8_lvt xmpsh.msky130_fd_pr__pfet_01v8 xmps1.msky130_fd_pr__pfet_01v8_lvt xmps2.msky130_fd_pr__pfet_01v8_lvt xmpsk.msky130_fd_pr__nfet_01v8 xmnss.msky130_fd_pr__pfet_01v8 xmnsc.msky130_fd_pr__pfet_01v8 xmns2.msky130_fd_pr__nfet_01v8_lvt xmns1.msky130_fd_pr__nfet_01v8_lvt xmgs1.msky130_fd_pr__pfet_01v8 xmgc1.msky130_fd_pr__pfet_01v8 xmrs1.msky130_fd_pr__pfet_01v8 xmrc1.msky130_fd_pr__pfet_01v8 xmrd.msky130_fd_pr__nfet_01v8_lvt xmrk.msky130_fd_pr__nfet_01v8_lvt
+  let id_ua = @m.xdut.xota.$device$parameter_id * 1e6
+  let vgs_v = @m.xdut.xota.$device$parameter_vgs
+  let vds_v = @m.xdut.xota.$device$parameter_vds
+  let vdsat_v = @m.xdut.xota.$device$parameter_vdsat
+  echo "$device $&id_ua $&vgs_v $&vds_v $&vdsat_v"
+end
+
+* Save the gp source and its replica sink for the post script
+let source_a = @m.xdut.xota.xmgc1.msky130_fd_pr__pfet_01v8[id] + @m.xdut.xota.xmgc2.msky130_fd_pr__pfet_01v8[id]
+let sink_a = @m.xdut.xota.xmrk.msky130_fd_pr__nfet_01v8_lvt[id]
+echo "source_a = $&source_a" > opoint.params
+echo "sink_a = $&sink_a" >> opoint.params
+.endc
+
+.end

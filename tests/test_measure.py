@@ -1,0 +1,261 @@
+"""Known-answer tests of the bench measurements."""
+
+import cmath
+import math
+import os
+import sys
+
+import pytest
+
+sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "benches"))
+import measure  # noqa: E402
+
+
+# Write synthetic ngspice output
+
+def write_table(folder, name, columns):
+    names = list(columns)
+    rows = zip(*(columns[key] for key in names))
+    with open(os.path.join(folder, name), "w") as handle:
+        handle.write(" ".join(names) + "\n")
+        for row in rows:
+            handle.write(" ".join(f"{value:.12e}" for value in row) + "\n")
+
+
+def write_params(folder, name, params):
+    with open(os.path.join(folder, name), "w") as handle:
+        for key, value in params.items():
+            handle.write(f"{key} = {value}\n")
+
+
+def grid(stop, step):
+    return [index * step for index in range(int(round(stop / step)) + 1)]
+
+
+# Wake-up settling
+
+def wake_case(folder, tau, start=1e-6, target=0.6, stop=4e-6):
+    times = grid(stop, 0.5e-9)
+    enable = [0.0 if t < start else 1.8 for t in times]
+    out = [0.0 if t < start else target * (1 - math.exp(-(t - start) / tau)) for t in times]
+    write_table(folder, "wake.txt", {"time": times, "v(out)": out, "v(en)": enable})
+    write_params(folder, "wake.params", {"target_v": target, "tolerance": 0.001, "supply_v": 1.8})
+
+
+def test_wake_exponential_settles_at_ln_1000_time_constants(tmp_path):
+    wake_case(tmp_path, tau=100e-9)
+    settle = measure.measure_wake(tmp_path)["settle_ns"]
+    assert settle == pytest.approx(100 * math.log(1000), rel=0.01)
+
+
+def test_wake_scales_with_time_constant(tmp_path):
+    wake_case(tmp_path, tau=50e-9)
+    settle = measure.measure_wake(tmp_path)["settle_ns"]
+    assert settle == pytest.approx(50 * math.log(1000), rel=0.01)
+
+
+def test_wake_counts_the_last_exit_from_above(tmp_path):
+    times = grid(4e-6, 1e-9)
+    enable = [0.0 if t < 1e-6 else 1.8 for t in times]
+    out = [0.0 if t < 1e-6 else (0.61 if t < 2.2e-6 else 0.6) for t in times]
+    write_table(tmp_path, "wake.txt", {"time": times, "v(out)": out, "v(en)": enable})
+    write_params(tmp_path, "wake.params", {"target_v": 0.6, "tolerance": 0.001, "supply_v": 1.8})
+    assert measure.measure_wake(tmp_path)["settle_ns"] == pytest.approx(1200, abs=1.5)
+
+
+def test_wake_unsettled_output_fails(tmp_path):
+    wake_case(tmp_path, tau=1e-6)
+    with pytest.raises(measure.MeasureError):
+        measure.measure_wake(tmp_path)
+
+
+# Slew rate
+
+def slew_case(folder, rise_rate, fall_rate):
+    times = grid(6e-6, 0.5e-9)
+    out = []
+    for t in times:
+        if t < 2e-6:
+            value = 0.2
+        elif t < 4e-6:
+            value = min(0.7, 0.2 + rise_rate * (t - 2e-6))
+        else:
+            value = max(0.2, 0.7 - fall_rate * (t - 4e-6))
+        out.append(value)
+    write_table(folder, "slew.txt", {"time": times, "v(out)": out})
+    write_params(folder, "slew.params", {"low_v": 0.2, "high_v": 0.7, "rise_at_s": 2e-6, "fall_at_s": 4e-6})
+
+
+def test_slew_unequal_edges(tmp_path):
+    slew_case(tmp_path, rise_rate=12e6, fall_rate=6e6)
+    figures = measure.measure_slew(tmp_path)
+    assert figures["rise_v_per_us"] == pytest.approx(12, rel=0.01)
+    assert figures["fall_v_per_us"] == pytest.approx(6, rel=0.01)
+
+
+def test_slew_unequal_edges_other_order(tmp_path):
+    slew_case(tmp_path, rise_rate=6e6, fall_rate=12e6)
+    figures = measure.measure_slew(tmp_path)
+    assert figures["rise_v_per_us"] == pytest.approx(6, rel=0.01)
+    assert figures["fall_v_per_us"] == pytest.approx(12, rel=0.01)
+
+
+def test_slew_missing_edge_fails(tmp_path):
+    slew_case(tmp_path, rise_rate=12e6, fall_rate=0.0)
+    with pytest.raises(measure.MeasureError):
+        measure.measure_slew(tmp_path)
+
+
+# Loop gain
+
+def two_pole_loop(crossover_hz, second_pole_ratio, first_pole_hz=1e3):
+    """Loop gain whose unity crossing and phase margin are known in closed form."""
+    crossover = 2 * math.pi * crossover_hz
+    first = 2 * math.pi * first_pole_hz
+    second = second_pole_ratio * crossover
+    dc = math.hypot(1, crossover / first) * math.hypot(1, crossover / second)
+    margin = 180 - math.degrees(math.atan(crossover / first) + math.atan(crossover / second))
+    frequencies = [10 * 10 ** (index / 40) for index in range(40 * 8 + 1)]
+    values = [dc / ((1 + 2j * math.pi * f / first) * (1 + 2j * math.pi * f / second)) for f in frequencies]
+    return frequencies, values, margin
+
+
+def test_loop_margin_of_two_pole_loop(tmp_path):
+    frequencies, values, margin = two_pole_loop(15e6, 2.2)
+    write_table(tmp_path, "loop.txt", {
+        "frequency": frequencies,
+        "loop_re": [value.real for value in values],
+        "loop_im": [value.imag for value in values],
+    })
+    figures = measure.measure_loop(tmp_path)
+    assert figures["ugf_mhz"] == pytest.approx(15, rel=0.01)
+    assert figures["pm_deg"] == pytest.approx(margin, abs=0.5)
+    assert margin == pytest.approx(65.56, abs=0.1)
+
+
+def test_loop_margin_tracks_second_pole(tmp_path):
+    frequencies, values, margin = two_pole_loop(10e6, 1.0)
+    write_table(tmp_path, "loop.txt", {
+        "frequency": frequencies,
+        "loop_re": [value.real for value in values],
+        "loop_im": [value.imag for value in values],
+    })
+    assert measure.measure_loop(tmp_path)["pm_deg"] == pytest.approx(45, abs=0.5)
+
+
+def test_loop_with_positive_feedback_fails(tmp_path):
+    frequencies, values, _ = two_pole_loop(15e6, 2.2)
+    write_table(tmp_path, "loop.txt", {
+        "frequency": frequencies,
+        "loop_re": [-value.real for value in values],
+        "loop_im": [-value.imag for value in values],
+    })
+    with pytest.raises(measure.MeasureError):
+        measure.measure_loop(tmp_path)
+
+
+def test_open_loop_gain_in_db(tmp_path):
+    gain = [cmath.rect(3162.3, -0.01 * index) for index in range(5)]
+    write_table(tmp_path, "openloop.txt", {
+        "frequency": [0.01, 0.1, 1, 10, 100],
+        "gain_re": [value.real for value in gain],
+        "gain_im": [value.imag for value in gain],
+    })
+    assert measure.measure_openloop(tmp_path)["a0_db"] == pytest.approx(70.0, abs=0.01)
+
+
+def test_inverted_open_loop_gain_fails(tmp_path):
+    write_table(tmp_path, "openloop.txt", {"frequency": [0.01, 0.1], "gain_re": [-3000, -3000], "gain_im": [0, 0]})
+    with pytest.raises(measure.MeasureError):
+        measure.measure_openloop(tmp_path)
+
+
+# Offset, supply and function
+
+def test_offset_sign_and_scale(tmp_path):
+    write_params(tmp_path, "offset.params", {"offset_v": -1.2e-3})
+    figures = measure.measure_offset(tmp_path)
+    assert figures["vos_mv"] == pytest.approx(-1.2, abs=1e-6)
+    assert figures["vos_abs_uv"] == pytest.approx(1200, abs=1e-3)
+
+
+def test_source_sink_difference_either_way(tmp_path):
+    write_params(tmp_path, "opoint.params", {"source_a": 5.004e-6, "sink_a": 5.0e-6})
+    assert measure.measure_opoint(tmp_path)["source_sink_na"] == pytest.approx(4.0, abs=1e-6)
+    write_params(tmp_path, "opoint.params", {"source_a": 5.0e-6, "sink_a": 5.008e-6})
+    assert measure.measure_opoint(tmp_path)["source_sink_na"] == pytest.approx(8.0, abs=1e-6)
+
+
+def test_supply_adds_both_pins(tmp_path):
+    times = grid(10e-6, 10e-9)
+    vdda = [-150e-6 if t < 4e-6 else -40e-9 for t in times]
+    iref = [10e-6 if t < 4e-6 else 5e-9 for t in times]
+    write_table(tmp_path, "supply.txt", {"time": times, "i(vdda)": vdda, "i(viref)": iref})
+    write_params(tmp_path, "supply.params", {"on_from_s": 3e-6, "on_to_s": 4e-6 - 20e-9,
+                                             "off_from_s": 9e-6, "off_to_s": 10e-6})
+    figures = measure.measure_supply(tmp_path)
+    assert figures["idd_on_ua"] == pytest.approx(160, rel=1e-3)
+    assert figures["idd_off_na"] == pytest.approx(45, rel=1e-3)
+
+
+def test_supply_ringing_fails(tmp_path):
+    times = grid(10e-6, 10e-9)
+    vdda = [-150e-6 if t < 4e-6 else (-4e-6 if index % 2 else 4e-6) for index, t in enumerate(times)]
+    iref = [10e-6 if t < 4e-6 else 0.0 for t in times]
+    write_table(tmp_path, "supply.txt", {"time": times, "i(vdda)": vdda, "i(viref)": iref})
+    write_params(tmp_path, "supply.params", {"on_from_s": 3e-6, "on_to_s": 4e-6 - 20e-9,
+                                             "off_from_s": 9e-6, "off_to_s": 10e-6})
+    with pytest.raises(measure.MeasureError):
+        measure.measure_supply(tmp_path)
+
+
+def function_case(folder, ready_at, out_final=1.2012, gain=8):
+    times = grid(2.7e-6, 0.5e-9)
+    enable = [0.0 if t < 1.0075e-6 else 1.8 for t in times]
+    ready = [0.0 if t < ready_at else 1.8 for t in times]
+    out = [0.0 if t < 1.0075e-6 else out_final * (1 - math.exp(-(t - 1.0075e-6) / 50e-9)) for t in times]
+    write_table(folder, "function.txt", {"time": times, "v(out)": out, "v(en)": enable, "v(ready)": ready})
+    write_params(folder, "function.params", {"gain": gain, "inp_v": 0.15, "supply_v": 1.8,
+                                             "ready_delay_max_s": 1505e-9})
+
+
+def test_function_error_at_ready(tmp_path):
+    function_case(tmp_path, ready_at=2.511e-6)
+    figures = measure.measure_function(tmp_path)
+    assert figures["error_pct"] == pytest.approx(0.1, rel=0.01)
+    assert figures["ready_delay_ns"] == pytest.approx(1503.5, abs=1)
+
+
+def test_function_late_ready_fails(tmp_path):
+    function_case(tmp_path, ready_at=2.571e-6)
+    with pytest.raises(measure.MeasureError):
+        measure.measure_function(tmp_path)
+
+
+# Missing and garbled input
+
+def test_missing_file_fails(tmp_path):
+    with pytest.raises(measure.MeasureError):
+        measure.measure_wake(tmp_path)
+
+
+def test_garbled_line_fails(tmp_path):
+    wake_case(tmp_path, tau=100e-9)
+    with open(os.path.join(tmp_path, "wake.txt"), "a") as handle:
+        handle.write("4.1e-06 garbage 1.8\n")
+    with pytest.raises(measure.MeasureError):
+        measure.measure_wake(tmp_path)
+
+
+def test_garbled_params_fail(tmp_path):
+    wake_case(tmp_path, tau=100e-9)
+    with open(os.path.join(tmp_path, "wake.params"), "a") as handle:
+        handle.write("target_v 0.6\n")
+    with pytest.raises(measure.MeasureError):
+        measure.measure_wake(tmp_path)
+
+
+def test_command_line_reports_failure(tmp_path, monkeypatch, capsys):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert measure.main(["measure.py", "wake"]) == 1
+    assert "cannot read" in capsys.readouterr().err
