@@ -16,7 +16,7 @@ This is a first cut. Every block exists as transistors or RTL and meets its rows
 
 ## Results
 
-Every figure below is from the schematic netlists at the typical corner (tt, 1.80 V, 27 C), made by `signoff run signoff/kulamp.toml` on this tree. No figure comes from an extracted layout or from the model yet. The limits are the specification's, except the last three rows, which hold budgets of the design review.
+Every figure below is from the schematic netlists at the typical corner (tt, 1.80 V, 27 C), made by `signoff run signoff/kulamp.toml` on this tree. No figure comes from an extracted layout or from the model yet. The limits are the specification's, except the last four rows, which hold budgets and cases of the design review.
 
 | Row | Condition | Limit | Typical | Other corners |
 |---|---|---|---|---|
@@ -33,6 +33,7 @@ Every figure below is from the schematic netlists at the typical corner (tt, 1.8
 | offset_systematic | no mismatch | at most 200 uV | 79 uV | 254 uV at fast_hot (open) |
 | floating_source_sink | gp source against its replica sink | at most 4 nA | 8.3 nA (open) | 15.8 nA at fast_hot |
 | gbw_floor | gain 1, 5 pF | at least 10 MHz | 15.1 MHz | met |
+| ready_at_earliest | en raised 3 ns before a clock edge | 1500 to 1505 ns | 1503.5 ns | met |
 
 The model's agreement, HD3 and the sequencer's rows have no bench yet.
 
