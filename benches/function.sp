@@ -62,7 +62,6 @@ wrdata function.txt v(out) v(en) v(ready)
 echo "gain = $&gain" > function.params
 echo "inp_v = $&inp_v" >> function.params
 echo "supply_v = $&vdd" >> function.params
-echo "ready_delay_max_s = 1505e-9" >> function.params
 .endc
 
 .end

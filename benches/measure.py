@@ -236,9 +236,6 @@ def measure_function(folder):
     enable_edge = crossing(times, enable, half, rising=True)
     ready_edge = crossing(times, ready, half, rising=True, after=enable_edge)
     delay = ready_edge - enable_edge
-    if delay > params["ready_delay_max_s"]:
-        raise MeasureError(f"ready rose {delay * 1e9:.1f} ns after en, later than the "
-                           f"{params['ready_delay_max_s'] * 1e9:.1f} ns that the bench's clock phase allows")
     target = params["gain"] * params["inp_v"]
     error = abs(value_at(times, out, ready_edge) - target) / target
     return {"error_pct": error * 100, "ready_delay_ns": delay * 1e9}

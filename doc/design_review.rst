@@ -52,5 +52,5 @@ The limits named here are the specification's. No limit was eased for any findin
    * - R2-1
      - ready rises 1.500 to 1.5625 us after en, depending on the clock phase. At gain 8 and a 10 MHz GBW the extra 62.5 ns changes the settling residue by a factor of 1.6, so a bench that leaves the phase open can pass a circuit that misses 0.1% when en rises just before a clock edge.
      - medium
-     - The ``function`` bench raises en 3 ns before a rising clock edge, so ready comes at its earliest, and its measurement fails the run if ready comes more than 1505 ns after en. The same bench with en 1 ns after the edge (ready at 1562 ns) gave the same error at gain 8 at typical and slow_cold (0.065% and 0.212%), because this core settles within 0.3 us at typical and what remains at ready is static error.
-     - ``function_typical`` and ``function`` at every gain, and the project row ``ready_at_earliest`` (1500 to 1505 ns) on the printed ``ready_delay_ns``.
+     - The ``function`` bench raises en 3 ns before a rising clock edge, so ready comes at its earliest, and the project row ``ready_at_earliest`` holds the printed delay from en to ready between 1500 and 1505 ns. The same bench with en 1 ns after the edge (ready at 1562 ns) gave the same error at gain 8 at typical and slow_cold (0.065% and 0.212%), because this core settles within 0.3 us at typical and what remains at ready is static error.
+     - ``function_typical`` and ``function`` at every gain, and ``ready_at_earliest`` at every gain and corner.

@@ -215,8 +215,7 @@ def function_case(folder, ready_at, out_final=1.2012, gain=8):
     ready = [0.0 if t < ready_at else 1.8 for t in times]
     out = [0.0 if t < 1.0075e-6 else out_final * (1 - math.exp(-(t - 1.0075e-6) / 50e-9)) for t in times]
     write_table(folder, "function.txt", {"time": times, "v(out)": out, "v(en)": enable, "v(ready)": ready})
-    write_params(folder, "function.params", {"gain": gain, "inp_v": 0.15, "supply_v": 1.8,
-                                             "ready_delay_max_s": 1505e-9})
+    write_params(folder, "function.params", {"gain": gain, "inp_v": 0.15, "supply_v": 1.8})
 
 
 def test_function_error_at_ready(tmp_path):
@@ -226,8 +225,13 @@ def test_function_error_at_ready(tmp_path):
     assert figures["ready_delay_ns"] == pytest.approx(1503.5, abs=1)
 
 
-def test_function_late_ready_fails(tmp_path):
+def test_function_reports_late_ready(tmp_path):
     function_case(tmp_path, ready_at=2.571e-6)
+    assert measure.measure_function(tmp_path)["ready_delay_ns"] == pytest.approx(1563.5, abs=1)
+
+
+def test_function_ready_before_enable_fails(tmp_path):
+    function_case(tmp_path, ready_at=0.5e-6)
     with pytest.raises(measure.MeasureError):
         measure.measure_function(tmp_path)
 
