@@ -9,18 +9,22 @@ PYTHON ?= python3
 XSCHEM := xschem -n -s -q -x --rcfile xschem/xschemrc \
 	--tcl 'set undo_type memory; set top_is_subckt 1'
 
-.PHONY: all netlists schematics sequencer wake test check-measure signoff pending clean
+SCHEMATIC_PNGS := doc/kulamp_bias_schematic.png
+
+.PHONY: all netlists schematics schematic-png sequencer wake test check-measure signoff pending clean
 
 all: netlists schematics sequencer
 
 netlists: $(NETLISTS)
 
-schematics: $(BLOCKS:%=build/schematic/%.sch)
+schematics: build/schematic/kulamp_fbnet.sch
+
+schematic-png: $(SCHEMATIC_PNGS)
 
 sequencer: build/kulamp_seq.vvp
 
-# Rewrite each schematic from its script, for comparison with the committed one
-build/schematic/%.sch: xschem/%_sch.py
+# Rewrite the feedback string from its script, for comparison with the committed one
+build/schematic/kulamp_fbnet.sch: xschem/kulamp_fbnet_sch.py
 	@mkdir -p $(@D)
 	$(PYTHON) $< $(@D)
 
@@ -29,6 +33,14 @@ build/xschem/%.spice: xschem/%.sch xschem/%.sym xschem/xschemrc
 	@mkdir -p $(@D) $(HOME)/.xschem
 	$(XSCHEM) -o $(@D) $<
 	@grep -q '^\.subckt $* ' $@ || { echo "xschem wrote no subcircuit $*"; rm -f $@; exit 1; }
+
+# Draw each schematic's picture for doc/
+# make schematic-png generates the committed doc/*_schematic.png files.
+doc/%_schematic.png: xschem/%.sch xschem/%.sym xschem/xschemrc
+	@mkdir -p build/png $(HOME)/.xschem
+	xschem -q -x --rcfile xschem/xschemrc --tcl 'set undo_type memory; set dark_colorscheme 0' \
+		--svg --plotfile build/png/$*.svg $<
+	rsvg-convert -w 1400 build/png/$*.svg -o $@
 
 # Compile the sequencer for d_cosim
 build/kulamp_seq.vvp: rtl/kulamp_seq.sv

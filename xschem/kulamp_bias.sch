@@ -4,463 +4,345 @@ K {}
 V {}
 S {}
 E {}
-T {kulamp bias distribution} -400 -900 0 0 0.5 0.5 {}
-T {Written by kulamp_bias_sch.py. Edit the script, not this file.} -400 -850 0 0 0.25 0.25 {}
-C {iopin.sym} -350 -800 0 0 {name=p_vdda lab=vdda}
-C {iopin.sym} -350 -780 0 0 {name=p_vssa lab=vssa}
-C {ipin.sym} -350 -760 0 0 {name=p_en lab=en}
-C {ipin.sym} -350 -740 0 0 {name=p_iref lab=iref}
-C {opin.sym} -350 -720 0 0 {name=p_pbias lab=pbias}
-C {opin.sym} -350 -700 0 0 {name=p_pcasc lab=pcasc}
-C {opin.sym} -350 -680 0 0 {name=p_nbias lab=nbias}
-C {opin.sym} -350 -660 0 0 {name=p_ncasc lab=ncasc}
-T {Enable buffer} -400 -590 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8.sym} -350 -500 0 0 {name=M1 W=1 L=0.5 nf=1 mult=1
+T {kulamp bias distribution} -480 -600 0 0 0.5 0.5 {}
+T {M5 passes about 0.75 V with only 1.62 V of gate drive when cold, so it is made wide to keep its drop small.} -480 -520 0 0 0.25 0.25 {}
+T {ncasc is fed from the pcasc stack rather than from pbias, so that start-up cannot lock with every line off.} 640 -520 0 0 0.25 0.25 {}
+T {Enable buffer} -440 520 0 0 0.4 0.4 {}
+T {Output lines, power-down clamps and line loads} 520 520 0 0 0.4 0.4 {}
+C {iopin.sym} -480 -400 0 1 {name=p1 lab=vdda}
+C {iopin.sym} -480 400 0 1 {name=p2 lab=vssa}
+C {ipin.sym} -440 -250 0 0 {name=p3 lab=iref}
+C {ipin.sym} -440 850 0 0 {name=p4 lab=en}
+C {opin.sym} 760 850 0 0 {name=p5 lab=pbias}
+C {opin.sym} 1120 850 0 0 {name=p6 lab=pcasc}
+C {opin.sym} 1640 850 0 0 {name=p7 lab=nbias}
+C {opin.sym} 2160 850 0 0 {name=p8 lab=ncasc}
+N -480 -400 560 -400 {lab=vdda}
+N 560 -400 1120 -400 {lab=vdda}
+N 1120 -400 1680 -400 {lab=vdda}
+N -480 400 -320 400 {lab=vssa}
+N -320 400 -200 400 {lab=vssa}
+N -200 400 0 400 {lab=vssa}
+N 0 400 560 400 {lab=vssa}
+N 560 400 760 400 {lab=vssa}
+N 760 400 1120 400 {lab=vssa}
+N 1120 400 1400 400 {lab=vssa}
+N 1400 400 1680 400 {lab=vssa}
+N -440 -250 -320 -250 {lab=iref}
+N -320 -250 0 -250 {lab=iref}
+N 0 -250 0 -190 {lab=iref}
+N -320 -250 -320 -230 {lab=iref}
+C {capa.sym} -320 -200 0 0 {name=C13 m=1 value=5f}
+T {to the pin} -305 -180 0 0 0.2 0.2 {}
+N -320 -170 -320 400 {lab=vssa}
+C {sky130_fd_pr/nfet3_01v8.sym} -20 -160 0 0 {name=M5 W=20 L=0.15 body=vssa nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {series switch, W=20 for 10 mV drop cold} 11 -134 0 0 0.2 0.2 {}
+C {lab_pin.sym} -120 -160 0 0 {name=l1 sig_type=std_logic lab=enable}
+N -120 -160 -40 -160 {lab=enable}
+N 0 -130 0 0 {lab=nbias}
+N 0 0 0 60 {lab=nbias}
+N 0 60 0 130 {lab=nbias}
+C {lab_pin.sym} -120 0 0 0 {name=l2 sig_type=std_logic lab=nbias}
+N -120 0 0 0 {lab=nbias}
+N 0 60 200 60 {lab=nbias}
+N 200 60 200 300 {lab=nbias}
+N 40 300 200 300 {lab=nbias}
+N 200 300 520 300 {lab=nbias}
+C {sky130_fd_pr/nfet3_01v8.sym} -20 160 0 0 {name=M10[3:0] W=2 L=0.5 body=vssa nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {cascode replica} 11 186 0 0 0.2 0.2 {}
+C {lab_pin.sym} -120 160 0 0 {name=l3 sig_type=std_logic lab=ncasc}
+N -120 160 -40 160 {lab=ncasc}
+N 0 190 0 230 {lab=ref_tail}
+N 0 230 0 270 {lab=ref_tail}
+N 0 230 -100 230 {lab=ref_tail}
+N -100 230 -200 230 {lab=ref_tail}
+C {lab_wire.sym} -100 230 0 0 {name=l4 sig_type=std_logic lab=ref_tail}
+N -200 230 -200 250 {lab=ref_tail}
+C {capa.sym} -200 280 0 0 {name=C5 m=1 value=5f}
+T {local} -185 298 0 0 0.2 0.2 {}
+N -200 310 -200 400 {lab=vssa}
+C {sky130_fd_pr/nfet3_01v8.sym} 20 300 0 1 {name=M14[3:0] W=2 L=1 body=vssa nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {unit, 4 for 10 uA} -20 326 0 1 0.2 0.2 {}
+N 0 330 0 400 {lab=vssa}
+C {sky130_fd_pr/pfet3_01v8.sym} 540 -300 0 0 {name=M18[3:0] W=4 L=1 body=vdda nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} -330 -530 0 1 {name=l1 sig_type=std_logic lab=vdda}
-C {lab_pin.sym} -330 -470 0 1 {name=l2 sig_type=std_logic lab=disable}
-C {lab_pin.sym} -330 -500 0 1 {name=l3 sig_type=std_logic lab=vdda}
-C {lab_pin.sym} -370 -500 0 0 {name=l4 sig_type=std_logic lab=en}
-T {L=0.5 for low leakage} -210 -510 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} -350 -370 0 0 {name=M2 W=0.5 L=0.5 nf=1 mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} -330 -400 0 1 {name=l5 sig_type=std_logic lab=disable}
-C {lab_pin.sym} -330 -340 0 1 {name=l6 sig_type=std_logic lab=vssa}
-C {lab_pin.sym} -330 -370 0 1 {name=l7 sig_type=std_logic lab=vssa}
-C {lab_pin.sym} -370 -370 0 0 {name=l8 sig_type=std_logic lab=en}
-T {L=0.5 for low leakage} -210 -380 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} -350 -240 0 0 {name=M3 W=1 L=0.5 nf=1 mult=1
+T {unit replica, 4 for slew rate} 571 -274 0 0 0.2 0.2 {}
+N 560 -400 560 -330 {lab=vdda}
+N 560 -270 560 -230 {lab=pbias_tail}
+N 560 -230 560 -190 {lab=pbias_tail}
+N 560 -230 660 -230 {lab=pbias_tail}
+N 660 -230 760 -230 {lab=pbias_tail}
+C {lab_wire.sym} 660 -230 0 0 {name=l5 sig_type=std_logic lab=pbias_tail}
+C {capa.sym} 760 -200 0 0 {name=C6 m=1 value=5f}
+T {local} 775 -182 0 0 0.2 0.2 {}
+C {lab_pin.sym} 760 -170 0 0 {name=l6 sig_type=std_logic lab=vssa}
+C {sky130_fd_pr/pfet3_01v8.sym} 540 -160 0 0 {name=M22[3:0] W=4 L=0.5 body=vdda nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} -330 -270 0 1 {name=l9 sig_type=std_logic lab=vdda}
-C {lab_pin.sym} -330 -210 0 1 {name=l10 sig_type=std_logic lab=enable}
-C {lab_pin.sym} -330 -240 0 1 {name=l11 sig_type=std_logic lab=vdda}
-C {lab_pin.sym} -370 -240 0 0 {name=l12 sig_type=std_logic lab=disable}
-T {L=0.5 for low leakage} -210 -250 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} -350 -110 0 0 {name=M4 W=0.5 L=0.5 nf=1 mult=1
+T {cascode replica} 571 -134 0 0 0.2 0.2 {}
+C {lab_pin.sym} 440 -160 0 0 {name=l7 sig_type=std_logic lab=pcasc}
+N 440 -160 520 -160 {lab=pcasc}
+N 560 -130 560 -60 {lab=pbias}
+N 560 -60 560 130 {lab=pbias}
+N 560 -60 360 -60 {lab=pbias}
+N 360 -60 280 -60 {lab=pbias}
+C {lab_pin.sym} 280 -60 0 0 {name=l8 sig_type=std_logic lab=pbias}
+N 360 -60 360 -300 {lab=pbias}
+N 360 -300 520 -300 {lab=pbias}
+C {sky130_fd_pr/nfet3_01v8.sym} 540 160 0 0 {name=M26[3:0] W=2 L=0.5 body=vssa nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} -330 -140 0 1 {name=l13 sig_type=std_logic lab=enable}
-C {lab_pin.sym} -330 -80 0 1 {name=l14 sig_type=std_logic lab=vssa}
-C {lab_pin.sym} -330 -110 0 1 {name=l15 sig_type=std_logic lab=vssa}
-C {lab_pin.sym} -370 -110 0 0 {name=l16 sig_type=std_logic lab=disable}
-T {L=0.5 for low leakage} -210 -120 0 0 0.2 0.2 {}
-T {Power-down switches} -400 60 0 0 0.3 0.3 {}
-T {M5 passes about 0.75 V with only 1.62 V of gate drive when cold, so it is made
-wide to keep its drop small.} -400 760 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} -350 150 0 0 {name=M5 W=20 L=0.15 nf=1 mult=1
+T {cascode replica} 571 186 0 0 0.2 0.2 {}
+C {lab_pin.sym} 440 160 0 0 {name=l9 sig_type=std_logic lab=ncasc}
+N 440 160 520 160 {lab=ncasc}
+N 560 190 560 230 {lab=pbias_sink}
+N 560 230 560 270 {lab=pbias_sink}
+N 560 230 660 230 {lab=pbias_sink}
+N 660 230 760 230 {lab=pbias_sink}
+C {lab_wire.sym} 660 230 0 0 {name=l10 sig_type=std_logic lab=pbias_sink}
+N 760 230 760 250 {lab=pbias_sink}
+C {capa.sym} 760 280 0 0 {name=C7 m=1 value=5f}
+T {local} 775 298 0 0 0.2 0.2 {}
+N 760 310 760 400 {lab=vssa}
+C {sky130_fd_pr/nfet3_01v8.sym} 540 300 0 0 {name=M30[3:0] W=2 L=1 body=vssa nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} -330 120 0 1 {name=l17 sig_type=std_logic lab=iref}
-C {lab_pin.sym} -330 180 0 1 {name=l18 sig_type=std_logic lab=nbias}
-C {lab_pin.sym} -330 150 0 1 {name=l19 sig_type=std_logic lab=vssa}
-C {lab_pin.sym} -370 150 0 0 {name=l20 sig_type=std_logic lab=enable}
-T {series switch, W=20 for 10 mV drop cold} -210 140 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} -350 280 0 0 {name=M6 W=1 L=0.5 nf=1 mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} -330 250 0 1 {name=l21 sig_type=std_logic lab=nbias}
-C {lab_pin.sym} -330 310 0 1 {name=l22 sig_type=std_logic lab=vssa}
-C {lab_pin.sym} -330 280 0 1 {name=l23 sig_type=std_logic lab=vssa}
-C {lab_pin.sym} -370 280 0 0 {name=l24 sig_type=std_logic lab=disable}
-T {clamp, L=0.5 for low leakage} -210 270 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} -350 410 0 0 {name=M7 W=1 L=0.5 nf=1 mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} -330 380 0 1 {name=l25 sig_type=std_logic lab=ncasc}
-C {lab_pin.sym} -330 440 0 1 {name=l26 sig_type=std_logic lab=vssa}
-C {lab_pin.sym} -330 410 0 1 {name=l27 sig_type=std_logic lab=vssa}
-C {lab_pin.sym} -370 410 0 0 {name=l28 sig_type=std_logic lab=disable}
-T {clamp, L=0.5 for low leakage} -210 400 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} -350 540 0 0 {name=M8 W=2 L=0.5 nf=1 mult=1
+T {unit, 4 for 10 uA} 571 326 0 0 0.2 0.2 {}
+N 560 330 560 400 {lab=vssa}
+C {sky130_fd_pr/pfet3_01v8.sym} 1100 -300 0 0 {name=M34[1:0] W=2 L=2 body=vdda nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} -330 510 0 1 {name=l29 sig_type=std_logic lab=vdda}
-C {lab_pin.sym} -330 570 0 1 {name=l30 sig_type=std_logic lab=pbias}
-C {lab_pin.sym} -330 540 0 1 {name=l31 sig_type=std_logic lab=vdda}
-C {lab_pin.sym} -370 540 0 0 {name=l32 sig_type=std_logic lab=enable}
-T {pull-up, L=0.5 for low leakage} -210 530 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} -350 670 0 0 {name=M9 W=2 L=0.5 nf=1 mult=1
+T {sets unit Vsd near 0.2 V} 1131 -274 0 0 0.2 0.2 {}
+N 1120 -400 1120 -330 {lab=vdda}
+N 1120 -270 1120 -230 {lab=pcasc_tail}
+N 1120 -230 1120 -190 {lab=pcasc_tail}
+N 1120 -230 1220 -230 {lab=pcasc_tail}
+N 1220 -230 1320 -230 {lab=pcasc_tail}
+C {lab_wire.sym} 1220 -230 0 0 {name=l11 sig_type=std_logic lab=pcasc_tail}
+C {capa.sym} 1320 -200 0 0 {name=C8 m=1 value=3f}
+T {local} 1335 -182 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1320 -170 0 0 {name=l12 sig_type=std_logic lab=vssa}
+C {sky130_fd_pr/pfet3_01v8.sym} 1100 -160 0 0 {name=M36[1:0] W=4 L=0.5 body=vdda nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} -330 640 0 1 {name=l33 sig_type=std_logic lab=vdda}
-C {lab_pin.sym} -330 700 0 1 {name=l34 sig_type=std_logic lab=pcasc}
-C {lab_pin.sym} -330 670 0 1 {name=l35 sig_type=std_logic lab=vdda}
-C {lab_pin.sym} -370 670 0 0 {name=l36 sig_type=std_logic lab=enable}
-T {pull-up, L=0.5 for low leakage} -210 660 0 0 0.2 0.2 {}
-T {Reference input} 250 -590 0 0 0.3 0.3 {}
-C {sky130_fd_pr/nfet_01v8.sym} 300 -500 0 0 {name=M10 W=2 L=0.5 nf=1 mult=1
+T {cascode replica} 1131 -134 0 0 0.2 0.2 {}
+N 1120 -130 1120 -60 {lab=pcasc}
+N 1120 -60 1120 270 {lab=pcasc}
+N 1120 -60 1040 -60 {lab=pcasc}
+N 1040 -60 900 -60 {lab=pcasc}
+C {lab_pin.sym} 900 -60 0 0 {name=l13 sig_type=std_logic lab=pcasc}
+N 1040 -60 1040 -160 {lab=pcasc}
+N 1040 -160 1040 -300 {lab=pcasc}
+N 1040 -300 1080 -300 {lab=pcasc}
+N 1040 -160 1080 -160 {lab=pcasc}
+N 1120 -60 1600 -60 {lab=pcasc}
+N 1600 -60 1600 -160 {lab=pcasc}
+N 1600 -160 1600 -300 {lab=pcasc}
+N 1600 -300 1640 -300 {lab=pcasc}
+N 1600 -160 1640 -160 {lab=pcasc}
+C {sky130_fd_pr/nfet3_01v8.sym} 1100 300 0 0 {name=M38[1:0] W=2 L=1 body=vssa nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 320 -530 0 1 {name=l37 sig_type=std_logic lab=nbias}
-C {lab_pin.sym} 320 -470 0 1 {name=l38 sig_type=std_logic lab=ref_tail}
-C {lab_pin.sym} 320 -500 0 1 {name=l39 sig_type=std_logic lab=vssa}
-C {lab_pin.sym} 280 -500 0 0 {name=l40 sig_type=std_logic lab=ncasc}
-T {cascode replica} 440 -510 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 680 -500 0 0 {name=M11 W=2 L=0.5 nf=1 mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 700 -530 0 1 {name=l41 sig_type=std_logic lab=nbias}
-C {lab_pin.sym} 700 -470 0 1 {name=l42 sig_type=std_logic lab=ref_tail}
-C {lab_pin.sym} 700 -500 0 1 {name=l43 sig_type=std_logic lab=vssa}
-C {lab_pin.sym} 660 -500 0 0 {name=l44 sig_type=std_logic lab=ncasc}
-T {cascode replica} 820 -510 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1060 -500 0 0 {name=M12 W=2 L=0.5 nf=1 mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1080 -530 0 1 {name=l45 sig_type=std_logic lab=nbias}
-C {lab_pin.sym} 1080 -470 0 1 {name=l46 sig_type=std_logic lab=ref_tail}
-C {lab_pin.sym} 1080 -500 0 1 {name=l47 sig_type=std_logic lab=vssa}
-C {lab_pin.sym} 1040 -500 0 0 {name=l48 sig_type=std_logic lab=ncasc}
-T {cascode replica} 1200 -510 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1440 -500 0 0 {name=M13 W=2 L=0.5 nf=1 mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1460 -530 0 1 {name=l49 sig_type=std_logic lab=nbias}
-C {lab_pin.sym} 1460 -470 0 1 {name=l50 sig_type=std_logic lab=ref_tail}
-C {lab_pin.sym} 1460 -500 0 1 {name=l51 sig_type=std_logic lab=vssa}
-C {lab_pin.sym} 1420 -500 0 0 {name=l52 sig_type=std_logic lab=ncasc}
-T {cascode replica} 1580 -510 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 300 -370 0 0 {name=M14 W=2 L=1 nf=1 mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 320 -400 0 1 {name=l53 sig_type=std_logic lab=ref_tail}
-C {lab_pin.sym} 320 -340 0 1 {name=l54 sig_type=std_logic lab=vssa}
-C {lab_pin.sym} 320 -370 0 1 {name=l55 sig_type=std_logic lab=vssa}
-C {lab_pin.sym} 280 -370 0 0 {name=l56 sig_type=std_logic lab=nbias}
-T {unit, 4 for 10 uA} 440 -380 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 680 -370 0 0 {name=M15 W=2 L=1 nf=1 mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 700 -400 0 1 {name=l57 sig_type=std_logic lab=ref_tail}
-C {lab_pin.sym} 700 -340 0 1 {name=l58 sig_type=std_logic lab=vssa}
-C {lab_pin.sym} 700 -370 0 1 {name=l59 sig_type=std_logic lab=vssa}
-C {lab_pin.sym} 660 -370 0 0 {name=l60 sig_type=std_logic lab=nbias}
-T {unit, 4 for 10 uA} 820 -380 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1060 -370 0 0 {name=M16 W=2 L=1 nf=1 mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1080 -400 0 1 {name=l61 sig_type=std_logic lab=ref_tail}
-C {lab_pin.sym} 1080 -340 0 1 {name=l62 sig_type=std_logic lab=vssa}
-C {lab_pin.sym} 1080 -370 0 1 {name=l63 sig_type=std_logic lab=vssa}
-C {lab_pin.sym} 1040 -370 0 0 {name=l64 sig_type=std_logic lab=nbias}
-T {unit, 4 for 10 uA} 1200 -380 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1440 -370 0 0 {name=M17 W=2 L=1 nf=1 mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1460 -400 0 1 {name=l65 sig_type=std_logic lab=ref_tail}
-C {lab_pin.sym} 1460 -340 0 1 {name=l66 sig_type=std_logic lab=vssa}
-C {lab_pin.sym} 1460 -370 0 1 {name=l67 sig_type=std_logic lab=vssa}
-C {lab_pin.sym} 1420 -370 0 0 {name=l68 sig_type=std_logic lab=nbias}
-T {unit, 4 for 10 uA} 1580 -380 0 0 0.2 0.2 {}
-T {pbias generator} 250 -190 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8.sym} 300 -100 0 0 {name=M18 W=4 L=1 nf=1 mult=1
+T {unit, no cascode for headroom} 1131 326 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1000 300 0 0 {name=l14 sig_type=std_logic lab=nbias}
+N 1000 300 1080 300 {lab=nbias}
+N 1120 330 1120 400 {lab=vssa}
+C {sky130_fd_pr/pfet3_01v8.sym} 1660 -300 0 0 {name=M40 W=2 L=2 body=vdda nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 320 -130 0 1 {name=l69 sig_type=std_logic lab=vdda}
-C {lab_pin.sym} 320 -70 0 1 {name=l70 sig_type=std_logic lab=pbias_tail}
-C {lab_pin.sym} 320 -100 0 1 {name=l71 sig_type=std_logic lab=vdda}
-C {lab_pin.sym} 280 -100 0 0 {name=l72 sig_type=std_logic lab=pbias}
-T {unit replica, 4 for slew rate} 440 -110 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 680 -100 0 0 {name=M19 W=4 L=1 nf=1 mult=1
+T {copy of pcasc stack} 1691 -274 0 0 0.2 0.2 {}
+N 1680 -400 1680 -330 {lab=vdda}
+N 1680 -270 1680 -230 {lab=ncasc_feed}
+N 1680 -230 1680 -190 {lab=ncasc_feed}
+N 1680 -230 1780 -230 {lab=ncasc_feed}
+N 1780 -230 1880 -230 {lab=ncasc_feed}
+C {lab_wire.sym} 1780 -230 0 0 {name=l15 sig_type=std_logic lab=ncasc_feed}
+C {capa.sym} 1880 -200 0 0 {name=C9 m=1 value=2f}
+T {local} 1895 -182 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1880 -170 0 0 {name=l16 sig_type=std_logic lab=vssa}
+C {sky130_fd_pr/pfet3_01v8.sym} 1660 -160 0 0 {name=M41 W=4 L=0.5 body=vdda nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 700 -130 0 1 {name=l73 sig_type=std_logic lab=vdda}
-C {lab_pin.sym} 700 -70 0 1 {name=l74 sig_type=std_logic lab=pbias_tail}
-C {lab_pin.sym} 700 -100 0 1 {name=l75 sig_type=std_logic lab=vdda}
-C {lab_pin.sym} 660 -100 0 0 {name=l76 sig_type=std_logic lab=pbias}
-T {unit replica, 4 for slew rate} 820 -110 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1060 -100 0 0 {name=M20 W=4 L=1 nf=1 mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1080 -130 0 1 {name=l77 sig_type=std_logic lab=vdda}
-C {lab_pin.sym} 1080 -70 0 1 {name=l78 sig_type=std_logic lab=pbias_tail}
-C {lab_pin.sym} 1080 -100 0 1 {name=l79 sig_type=std_logic lab=vdda}
-C {lab_pin.sym} 1040 -100 0 0 {name=l80 sig_type=std_logic lab=pbias}
-T {unit replica, 4 for slew rate} 1200 -110 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1440 -100 0 0 {name=M21 W=4 L=1 nf=1 mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1460 -130 0 1 {name=l81 sig_type=std_logic lab=vdda}
-C {lab_pin.sym} 1460 -70 0 1 {name=l82 sig_type=std_logic lab=pbias_tail}
-C {lab_pin.sym} 1460 -100 0 1 {name=l83 sig_type=std_logic lab=vdda}
-C {lab_pin.sym} 1420 -100 0 0 {name=l84 sig_type=std_logic lab=pbias}
-T {unit replica, 4 for slew rate} 1580 -110 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 300 30 0 0 {name=M22 W=4 L=0.5 nf=1 mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 320 0 0 1 {name=l85 sig_type=std_logic lab=pbias_tail}
-C {lab_pin.sym} 320 60 0 1 {name=l86 sig_type=std_logic lab=pbias}
-C {lab_pin.sym} 320 30 0 1 {name=l87 sig_type=std_logic lab=vdda}
-C {lab_pin.sym} 280 30 0 0 {name=l88 sig_type=std_logic lab=pcasc}
-T {cascode replica} 440 20 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 680 30 0 0 {name=M23 W=4 L=0.5 nf=1 mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 700 0 0 1 {name=l89 sig_type=std_logic lab=pbias_tail}
-C {lab_pin.sym} 700 60 0 1 {name=l90 sig_type=std_logic lab=pbias}
-C {lab_pin.sym} 700 30 0 1 {name=l91 sig_type=std_logic lab=vdda}
-C {lab_pin.sym} 660 30 0 0 {name=l92 sig_type=std_logic lab=pcasc}
-T {cascode replica} 820 20 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1060 30 0 0 {name=M24 W=4 L=0.5 nf=1 mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1080 0 0 1 {name=l93 sig_type=std_logic lab=pbias_tail}
-C {lab_pin.sym} 1080 60 0 1 {name=l94 sig_type=std_logic lab=pbias}
-C {lab_pin.sym} 1080 30 0 1 {name=l95 sig_type=std_logic lab=vdda}
-C {lab_pin.sym} 1040 30 0 0 {name=l96 sig_type=std_logic lab=pcasc}
-T {cascode replica} 1200 20 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1440 30 0 0 {name=M25 W=4 L=0.5 nf=1 mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1460 0 0 1 {name=l97 sig_type=std_logic lab=pbias_tail}
-C {lab_pin.sym} 1460 60 0 1 {name=l98 sig_type=std_logic lab=pbias}
-C {lab_pin.sym} 1460 30 0 1 {name=l99 sig_type=std_logic lab=vdda}
-C {lab_pin.sym} 1420 30 0 0 {name=l100 sig_type=std_logic lab=pcasc}
-T {cascode replica} 1580 20 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 300 160 0 0 {name=M26 W=2 L=0.5 nf=1 mult=1
+T {copy of pcasc stack} 1691 -134 0 0 0.2 0.2 {}
+N 1680 -130 1680 0 {lab=ncasc}
+N 1680 0 1680 130 {lab=ncasc}
+N 1680 0 1800 0 {lab=ncasc}
+N 1800 0 1880 0 {lab=ncasc}
+C {lab_pin.sym} 1880 0 0 1 {name=l17 sig_type=std_logic lab=ncasc}
+N 1800 0 1800 160 {lab=ncasc}
+N 1800 160 1800 300 {lab=ncasc}
+N 1720 160 1800 160 {lab=ncasc}
+N 1720 300 1800 300 {lab=ncasc}
+C {sky130_fd_pr/nfet3_01v8.sym} 1700 160 0 1 {name=M42 W=2 L=0.5 body=vssa nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 320 130 0 1 {name=l101 sig_type=std_logic lab=pbias}
-C {lab_pin.sym} 320 190 0 1 {name=l102 sig_type=std_logic lab=pbias_sink}
-C {lab_pin.sym} 320 160 0 1 {name=l103 sig_type=std_logic lab=vssa}
-C {lab_pin.sym} 280 160 0 0 {name=l104 sig_type=std_logic lab=ncasc}
-T {cascode replica} 440 150 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 680 160 0 0 {name=M27 W=2 L=0.5 nf=1 mult=1
+T {cascode replica} 1660 186 0 1 0.2 0.2 {}
+N 1680 190 1680 230 {lab=ncasc_tail}
+N 1680 230 1680 270 {lab=ncasc_tail}
+N 1680 230 1540 230 {lab=ncasc_tail}
+N 1540 230 1400 230 {lab=ncasc_tail}
+C {lab_wire.sym} 1540 230 0 0 {name=l18 sig_type=std_logic lab=ncasc_tail}
+N 1400 230 1400 250 {lab=ncasc_tail}
+C {capa.sym} 1400 280 0 0 {name=C10 m=1 value=2f}
+T {local} 1415 298 0 0 0.2 0.2 {}
+N 1400 310 1400 400 {lab=vssa}
+C {sky130_fd_pr/nfet3_01v8.sym} 1700 300 0 1 {name=M43 W=1 L=4 body=vssa nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 700 130 0 1 {name=l105 sig_type=std_logic lab=pbias}
-C {lab_pin.sym} 700 190 0 1 {name=l106 sig_type=std_logic lab=pbias_sink}
-C {lab_pin.sym} 700 160 0 1 {name=l107 sig_type=std_logic lab=vssa}
-C {lab_pin.sym} 660 160 0 0 {name=l108 sig_type=std_logic lab=ncasc}
-T {cascode replica} 820 150 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1060 160 0 0 {name=M28 W=2 L=0.5 nf=1 mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1080 130 0 1 {name=l109 sig_type=std_logic lab=pbias}
-C {lab_pin.sym} 1080 190 0 1 {name=l110 sig_type=std_logic lab=pbias_sink}
-C {lab_pin.sym} 1080 160 0 1 {name=l111 sig_type=std_logic lab=vssa}
-C {lab_pin.sym} 1040 160 0 0 {name=l112 sig_type=std_logic lab=ncasc}
-T {cascode replica} 1200 150 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1440 160 0 0 {name=M29 W=2 L=0.5 nf=1 mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1460 130 0 1 {name=l113 sig_type=std_logic lab=pbias}
-C {lab_pin.sym} 1460 190 0 1 {name=l114 sig_type=std_logic lab=pbias_sink}
-C {lab_pin.sym} 1460 160 0 1 {name=l115 sig_type=std_logic lab=vssa}
-C {lab_pin.sym} 1420 160 0 0 {name=l116 sig_type=std_logic lab=ncasc}
-T {cascode replica} 1580 150 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 300 290 0 0 {name=M30 W=2 L=1 nf=1 mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 320 260 0 1 {name=l117 sig_type=std_logic lab=pbias_sink}
-C {lab_pin.sym} 320 320 0 1 {name=l118 sig_type=std_logic lab=vssa}
-C {lab_pin.sym} 320 290 0 1 {name=l119 sig_type=std_logic lab=vssa}
-C {lab_pin.sym} 280 290 0 0 {name=l120 sig_type=std_logic lab=nbias}
-T {unit, 4 for 10 uA} 440 280 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 680 290 0 0 {name=M31 W=2 L=1 nf=1 mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 700 260 0 1 {name=l121 sig_type=std_logic lab=pbias_sink}
-C {lab_pin.sym} 700 320 0 1 {name=l122 sig_type=std_logic lab=vssa}
-C {lab_pin.sym} 700 290 0 1 {name=l123 sig_type=std_logic lab=vssa}
-C {lab_pin.sym} 660 290 0 0 {name=l124 sig_type=std_logic lab=nbias}
-T {unit, 4 for 10 uA} 820 280 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1060 290 0 0 {name=M32 W=2 L=1 nf=1 mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1080 260 0 1 {name=l125 sig_type=std_logic lab=pbias_sink}
-C {lab_pin.sym} 1080 320 0 1 {name=l126 sig_type=std_logic lab=vssa}
-C {lab_pin.sym} 1080 290 0 1 {name=l127 sig_type=std_logic lab=vssa}
-C {lab_pin.sym} 1040 290 0 0 {name=l128 sig_type=std_logic lab=nbias}
-T {unit, 4 for 10 uA} 1200 280 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1440 290 0 0 {name=M33 W=2 L=1 nf=1 mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1460 260 0 1 {name=l129 sig_type=std_logic lab=pbias_sink}
-C {lab_pin.sym} 1460 320 0 1 {name=l130 sig_type=std_logic lab=vssa}
-C {lab_pin.sym} 1460 290 0 1 {name=l131 sig_type=std_logic lab=vssa}
-C {lab_pin.sym} 1420 290 0 0 {name=l132 sig_type=std_logic lab=nbias}
-T {unit, 4 for 10 uA} 1580 280 0 0 0.2 0.2 {}
-T {pcasc generator} 250 410 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8.sym} 300 500 0 0 {name=M34 W=2 L=2 nf=1 mult=1
+T {sets unit Vds near 0.2 V} 1660 326 0 1 0.2 0.2 {}
+N 1680 330 1680 400 {lab=vssa}
+C {lab_pin.sym} -440 600 0 0 {name=l19 sig_type=std_logic lab=vdda}
+C {lab_pin.sym} -440 1100 0 0 {name=l20 sig_type=std_logic lab=vssa}
+N -440 600 -200 600 {lab=vdda}
+N -200 600 120 600 {lab=vdda}
+N 120 600 640 600 {lab=vdda}
+N 640 600 1000 600 {lab=vdda}
+N -440 1100 -200 1100 {lab=vssa}
+N -200 1100 -20 1100 {lab=vssa}
+N -20 1100 120 1100 {lab=vssa}
+N 120 1100 280 1100 {lab=vssa}
+N 280 1100 640 1100 {lab=vssa}
+N 640 1100 1000 1100 {lab=vssa}
+N 1000 1100 1360 1100 {lab=vssa}
+N 1360 1100 1520 1100 {lab=vssa}
+N 1520 1100 1880 1100 {lab=vssa}
+N 1880 1100 2040 1100 {lab=vssa}
+C {sky130_fd_pr/pfet3_01v8.sym} -220 760 0 0 {name=M1 W=1 L=0.5 body=vdda nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 320 470 0 1 {name=l133 sig_type=std_logic lab=vdda}
-C {lab_pin.sym} 320 530 0 1 {name=l134 sig_type=std_logic lab=pcasc_tail}
-C {lab_pin.sym} 320 500 0 1 {name=l135 sig_type=std_logic lab=vdda}
-C {lab_pin.sym} 280 500 0 0 {name=l136 sig_type=std_logic lab=pcasc}
-T {sets unit Vsd near 0.2 V} 440 490 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 680 500 0 0 {name=M35 W=2 L=2 nf=1 mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 700 470 0 1 {name=l137 sig_type=std_logic lab=vdda}
-C {lab_pin.sym} 700 530 0 1 {name=l138 sig_type=std_logic lab=pcasc_tail}
-C {lab_pin.sym} 700 500 0 1 {name=l139 sig_type=std_logic lab=vdda}
-C {lab_pin.sym} 660 500 0 0 {name=l140 sig_type=std_logic lab=pcasc}
-T {sets unit Vsd near 0.2 V} 820 490 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 300 630 0 0 {name=M36 W=4 L=0.5 nf=1 mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 320 600 0 1 {name=l141 sig_type=std_logic lab=pcasc_tail}
-C {lab_pin.sym} 320 660 0 1 {name=l142 sig_type=std_logic lab=pcasc}
-C {lab_pin.sym} 320 630 0 1 {name=l143 sig_type=std_logic lab=vdda}
-C {lab_pin.sym} 280 630 0 0 {name=l144 sig_type=std_logic lab=pcasc}
-T {cascode replica} 440 620 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 680 630 0 0 {name=M37 W=4 L=0.5 nf=1 mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 700 600 0 1 {name=l145 sig_type=std_logic lab=pcasc_tail}
-C {lab_pin.sym} 700 660 0 1 {name=l146 sig_type=std_logic lab=pcasc}
-C {lab_pin.sym} 700 630 0 1 {name=l147 sig_type=std_logic lab=vdda}
-C {lab_pin.sym} 660 630 0 0 {name=l148 sig_type=std_logic lab=pcasc}
-T {cascode replica} 820 620 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 300 760 0 0 {name=M38 W=2 L=1 nf=1 mult=1
+T {L=0.5 for low leakage} -189 786 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet3_01v8.sym} -220 940 0 0 {name=M2 W=0.5 L=0.5 body=vssa nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 320 730 0 1 {name=l149 sig_type=std_logic lab=pcasc}
-C {lab_pin.sym} 320 790 0 1 {name=l150 sig_type=std_logic lab=vssa}
-C {lab_pin.sym} 320 760 0 1 {name=l151 sig_type=std_logic lab=vssa}
-C {lab_pin.sym} 280 760 0 0 {name=l152 sig_type=std_logic lab=nbias}
-T {unit, no cascode for headroom} 440 750 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 680 760 0 0 {name=M39 W=2 L=1 nf=1 mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 700 730 0 1 {name=l153 sig_type=std_logic lab=pcasc}
-C {lab_pin.sym} 700 790 0 1 {name=l154 sig_type=std_logic lab=vssa}
-C {lab_pin.sym} 700 760 0 1 {name=l155 sig_type=std_logic lab=vssa}
-C {lab_pin.sym} 660 760 0 0 {name=l156 sig_type=std_logic lab=nbias}
-T {unit, no cascode for headroom} 820 750 0 0 0.2 0.2 {}
-T {ncasc generator} 1010 410 0 0 0.3 0.3 {}
-T {Feed ncasc from the pcasc stack rather than from pbias, so that start-up
-cannot lock with every line off.} 1010 990 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1060 500 0 0 {name=M40 W=2 L=2 nf=1 mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1080 470 0 1 {name=l157 sig_type=std_logic lab=vdda}
-C {lab_pin.sym} 1080 530 0 1 {name=l158 sig_type=std_logic lab=ncasc_feed}
-C {lab_pin.sym} 1080 500 0 1 {name=l159 sig_type=std_logic lab=vdda}
-C {lab_pin.sym} 1040 500 0 0 {name=l160 sig_type=std_logic lab=pcasc}
-T {copy of pcasc stack} 1200 490 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1060 630 0 0 {name=M41 W=4 L=0.5 nf=1 mult=1
+T {L=0.5 for low leakage} -189 966 0 0 0.2 0.2 {}
+N -200 600 -200 730 {lab=vdda}
+N -200 790 -200 850 {lab=disable}
+N -200 850 -200 910 {lab=disable}
+N -200 970 -200 1100 {lab=vssa}
+N -240 760 -280 760 {lab=en}
+N -280 760 -280 850 {lab=en}
+N -280 850 -280 940 {lab=en}
+N -280 940 -240 940 {lab=en}
+N -440 850 -280 850 {lab=en}
+N -200 850 -100 850 {lab=disable}
+N -100 850 -20 850 {lab=disable}
+N -20 850 40 850 {lab=disable}
+C {lab_wire.sym} -100 850 0 0 {name=l21 sig_type=std_logic lab=disable}
+N -20 850 -20 980 {lab=disable}
+C {capa.sym} -20 1010 0 0 {name=C11 m=1 value=5f}
+T {local} -5 1028 0 0 0.2 0.2 {}
+N -20 1040 -20 1100 {lab=vssa}
+C {sky130_fd_pr/pfet3_01v8.sym} 100 760 0 0 {name=M3 W=1 L=0.5 body=vdda nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1080 600 0 1 {name=l161 sig_type=std_logic lab=ncasc_feed}
-C {lab_pin.sym} 1080 660 0 1 {name=l162 sig_type=std_logic lab=ncasc}
-C {lab_pin.sym} 1080 630 0 1 {name=l163 sig_type=std_logic lab=vdda}
-C {lab_pin.sym} 1040 630 0 0 {name=l164 sig_type=std_logic lab=pcasc}
-T {copy of pcasc stack} 1200 620 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1060 760 0 0 {name=M42 W=2 L=0.5 nf=1 mult=1
+T {L=0.5 for low leakage} 131 786 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet3_01v8.sym} 100 940 0 0 {name=M4 W=0.5 L=0.5 body=vssa nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1080 730 0 1 {name=l165 sig_type=std_logic lab=ncasc}
-C {lab_pin.sym} 1080 790 0 1 {name=l166 sig_type=std_logic lab=ncasc_tail}
-C {lab_pin.sym} 1080 760 0 1 {name=l167 sig_type=std_logic lab=vssa}
-C {lab_pin.sym} 1040 760 0 0 {name=l168 sig_type=std_logic lab=ncasc}
-T {cascode replica} 1200 750 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1060 890 0 0 {name=M43 W=1 L=4 nf=1 mult=1
+T {L=0.5 for low leakage} 131 966 0 0 0.2 0.2 {}
+N 80 760 40 760 {lab=disable}
+N 40 760 40 850 {lab=disable}
+N 40 850 40 940 {lab=disable}
+N 40 940 80 940 {lab=disable}
+N 120 600 120 730 {lab=vdda}
+N 120 790 120 850 {lab=enable}
+N 120 850 120 910 {lab=enable}
+N 120 970 120 1100 {lab=vssa}
+N 120 850 280 850 {lab=enable}
+N 280 850 360 850 {lab=enable}
+C {lab_pin.sym} 360 850 0 1 {name=l22 sig_type=std_logic lab=enable}
+N 280 850 280 980 {lab=enable}
+C {capa.sym} 280 1010 0 0 {name=C12 m=1 value=10f}
+T {to the switches} 295 1028 0 0 0.2 0.2 {}
+N 280 1040 280 1100 {lab=vssa}
+C {sky130_fd_pr/pfet3_01v8.sym} 620 760 0 0 {name=M8 W=2 L=0.5 body=vdda nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {pull-up, L=0.5 for low leakage} 651 786 0 0 0.2 0.2 {}
+C {lab_pin.sym} 520 760 0 0 {name=l23 sig_type=std_logic lab=enable}
+N 520 760 600 760 {lab=enable}
+N 640 600 640 730 {lab=vdda}
+N 640 790 640 850 {lab=pbias}
+C {lab_pin.sym} 560 850 0 0 {name=l24 sig_type=std_logic lab=pbias}
+N 560 850 640 850 {lab=pbias}
+N 640 850 760 850 {lab=pbias}
+N 640 850 640 980 {lab=pbias}
+C {capa.sym} 640 1010 0 0 {name=C1 m=1 value=20f}
+T {across core} 655 1028 0 0 0.2 0.2 {}
+N 640 1040 640 1100 {lab=vssa}
+C {sky130_fd_pr/pfet3_01v8.sym} 980 760 0 0 {name=M9 W=2 L=0.5 body=vdda nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {pull-up, L=0.5 for low leakage} 1011 786 0 0 0.2 0.2 {}
+C {lab_pin.sym} 880 760 0 0 {name=l25 sig_type=std_logic lab=enable}
+N 880 760 960 760 {lab=enable}
+N 1000 600 1000 730 {lab=vdda}
+N 1000 790 1000 850 {lab=pcasc}
+C {lab_pin.sym} 920 850 0 0 {name=l26 sig_type=std_logic lab=pcasc}
+N 920 850 1000 850 {lab=pcasc}
+N 1000 850 1120 850 {lab=pcasc}
+N 1000 850 1000 980 {lab=pcasc}
+C {capa.sym} 1000 1010 0 0 {name=C2 m=1 value=20f}
+T {across core} 1015 1028 0 0 0.2 0.2 {}
+N 1000 1040 1000 1100 {lab=vssa}
+C {lab_pin.sym} 1280 850 0 0 {name=l27 sig_type=std_logic lab=nbias}
+N 1280 850 1360 850 {lab=nbias}
+N 1360 850 1360 980 {lab=nbias}
+C {capa.sym} 1360 1010 0 0 {name=C3 m=1 value=20f}
+T {across core} 1375 1028 0 0 0.2 0.2 {}
+N 1360 1040 1360 1100 {lab=vssa}
+N 1360 850 1520 850 {lab=nbias}
+N 1520 850 1520 910 {lab=nbias}
+N 1520 850 1640 850 {lab=nbias}
+C {sky130_fd_pr/nfet3_01v8.sym} 1500 940 0 0 {name=M6 W=1 L=0.5 body=vssa nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1080 860 0 1 {name=l169 sig_type=std_logic lab=ncasc_tail}
-C {lab_pin.sym} 1080 920 0 1 {name=l170 sig_type=std_logic lab=vssa}
-C {lab_pin.sym} 1080 890 0 1 {name=l171 sig_type=std_logic lab=vssa}
-C {lab_pin.sym} 1040 890 0 0 {name=l172 sig_type=std_logic lab=ncasc}
-T {sets unit Vds near 0.2 V} 1200 880 0 0 0.2 0.2 {}
-T {Estimated wire loads} 1850 -590 0 0 0.3 0.3 {}
-C {capa.sym} 1900 -500 0 0 {name=C1 m=1 value=20f}
-C {lab_pin.sym} 1900 -530 0 1 {name=l173 sig_type=std_logic lab=pbias}
-C {lab_pin.sym} 1900 -470 0 1 {name=l174 sig_type=std_logic lab=vssa}
-T {across core} 1960 -510 0 0 0.2 0.2 {}
-C {capa.sym} 2150 -500 0 0 {name=C2 m=1 value=20f}
-C {lab_pin.sym} 2150 -530 0 1 {name=l175 sig_type=std_logic lab=pcasc}
-C {lab_pin.sym} 2150 -470 0 1 {name=l176 sig_type=std_logic lab=vssa}
-T {across core} 2210 -510 0 0 0.2 0.2 {}
-C {capa.sym} 2400 -500 0 0 {name=C3 m=1 value=20f}
-C {lab_pin.sym} 2400 -530 0 1 {name=l177 sig_type=std_logic lab=nbias}
-C {lab_pin.sym} 2400 -470 0 1 {name=l178 sig_type=std_logic lab=vssa}
-T {across core} 2460 -510 0 0 0.2 0.2 {}
-C {capa.sym} 2650 -500 0 0 {name=C4 m=1 value=20f}
-C {lab_pin.sym} 2650 -530 0 1 {name=l179 sig_type=std_logic lab=ncasc}
-C {lab_pin.sym} 2650 -470 0 1 {name=l180 sig_type=std_logic lab=vssa}
-T {across core} 2710 -510 0 0 0.2 0.2 {}
-C {capa.sym} 1900 -370 0 0 {name=C5 m=1 value=5f}
-C {lab_pin.sym} 1900 -400 0 1 {name=l181 sig_type=std_logic lab=ref_tail}
-C {lab_pin.sym} 1900 -340 0 1 {name=l182 sig_type=std_logic lab=vssa}
-T {local} 1960 -380 0 0 0.2 0.2 {}
-C {capa.sym} 2150 -370 0 0 {name=C6 m=1 value=5f}
-C {lab_pin.sym} 2150 -400 0 1 {name=l183 sig_type=std_logic lab=pbias_tail}
-C {lab_pin.sym} 2150 -340 0 1 {name=l184 sig_type=std_logic lab=vssa}
-T {local} 2210 -380 0 0 0.2 0.2 {}
-C {capa.sym} 2400 -370 0 0 {name=C7 m=1 value=5f}
-C {lab_pin.sym} 2400 -400 0 1 {name=l185 sig_type=std_logic lab=pbias_sink}
-C {lab_pin.sym} 2400 -340 0 1 {name=l186 sig_type=std_logic lab=vssa}
-T {local} 2460 -380 0 0 0.2 0.2 {}
-C {capa.sym} 2650 -370 0 0 {name=C8 m=1 value=3f}
-C {lab_pin.sym} 2650 -400 0 1 {name=l187 sig_type=std_logic lab=pcasc_tail}
-C {lab_pin.sym} 2650 -340 0 1 {name=l188 sig_type=std_logic lab=vssa}
-T {local} 2710 -380 0 0 0.2 0.2 {}
-C {capa.sym} 1900 -240 0 0 {name=C9 m=1 value=2f}
-C {lab_pin.sym} 1900 -270 0 1 {name=l189 sig_type=std_logic lab=ncasc_feed}
-C {lab_pin.sym} 1900 -210 0 1 {name=l190 sig_type=std_logic lab=vssa}
-T {local} 1960 -250 0 0 0.2 0.2 {}
-C {capa.sym} 2150 -240 0 0 {name=C10 m=1 value=2f}
-C {lab_pin.sym} 2150 -270 0 1 {name=l191 sig_type=std_logic lab=ncasc_tail}
-C {lab_pin.sym} 2150 -210 0 1 {name=l192 sig_type=std_logic lab=vssa}
-T {local} 2210 -250 0 0 0.2 0.2 {}
-C {capa.sym} 2400 -240 0 0 {name=C11 m=1 value=5f}
-C {lab_pin.sym} 2400 -270 0 1 {name=l193 sig_type=std_logic lab=disable}
-C {lab_pin.sym} 2400 -210 0 1 {name=l194 sig_type=std_logic lab=vssa}
-T {local} 2460 -250 0 0 0.2 0.2 {}
-C {capa.sym} 2650 -240 0 0 {name=C12 m=1 value=10f}
-C {lab_pin.sym} 2650 -270 0 1 {name=l195 sig_type=std_logic lab=enable}
-C {lab_pin.sym} 2650 -210 0 1 {name=l196 sig_type=std_logic lab=vssa}
-T {to the switches} 2710 -250 0 0 0.2 0.2 {}
-C {capa.sym} 1900 -110 0 0 {name=C13 m=1 value=5f}
-C {lab_pin.sym} 1900 -140 0 1 {name=l197 sig_type=std_logic lab=iref}
-C {lab_pin.sym} 1900 -80 0 1 {name=l198 sig_type=std_logic lab=vssa}
-T {to the pin} 1960 -120 0 0 0.2 0.2 {}
+T {clamp, L=0.5 for low leakage} 1531 966 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1440 940 0 0 {name=l28 sig_type=std_logic lab=disable}
+N 1440 940 1480 940 {lab=disable}
+N 1520 970 1520 1100 {lab=vssa}
+C {lab_pin.sym} 1800 850 0 0 {name=l29 sig_type=std_logic lab=ncasc}
+N 1800 850 1880 850 {lab=ncasc}
+N 1880 850 1880 980 {lab=ncasc}
+C {capa.sym} 1880 1010 0 0 {name=C4 m=1 value=20f}
+T {across core} 1895 1028 0 0 0.2 0.2 {}
+N 1880 1040 1880 1100 {lab=vssa}
+N 1880 850 2040 850 {lab=ncasc}
+N 2040 850 2040 910 {lab=ncasc}
+N 2040 850 2160 850 {lab=ncasc}
+C {sky130_fd_pr/nfet3_01v8.sym} 2020 940 0 0 {name=M7 W=1 L=0.5 body=vssa nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {clamp, L=0.5 for low leakage} 2051 966 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1960 940 0 0 {name=l30 sig_type=std_logic lab=disable}
+N 1960 940 2000 940 {lab=disable}
+N 2040 970 2040 1100 {lab=vssa}

@@ -74,7 +74,7 @@ make test
 | `kulamp` | `spice/kulamp.spice` | top level |
 | `kulamp_seq` | `rtl/kulamp_seq.sv` | wake-up sequencer |
 
-Each schematic is written by the Python script beside it (`xschem/*_sch.py`). Edit the script, not the schematic. The sign-off run checks that the committed schematics equal what the scripts write.
+The bias schematic is drawn by hand in xschem, and `doc/kulamp_bias_schematic.png` shows it (`make schematic-png` draws it again). The core's and the feedback string's schematics are written by the Python scripts beside them (`xschem/*_sch.py`), so edit the script, not the schematic. The sign-off run checks that the committed feedback string equals what its script writes.
 
 The ports of the macro are these:
 
@@ -95,12 +95,12 @@ The ports of the macro are these:
 
 | Folder | Contents |
 |---|---|
-| `xschem/` | leaf schematics, symbols and the scripts that write them |
+| `xschem/` | leaf schematics, symbols and the scripts that write the regular ones |
 | `spice/` | the top level |
 | `rtl/` | the sequencer |
 | `benches/` | one ngspice deck per bench, the bench reference, and `measure.py`, which turns each run into figures |
 | `signoff/` | the configuration, the locked limits and `pending` |
-| `doc/` | design review and design notes |
+| `doc/` | design review, design notes and pictures of the schematics |
 | `tests/` | tests of the measurements |
 
 `make` builds into `build/`, which is never committed.
