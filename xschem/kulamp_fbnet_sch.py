@@ -9,8 +9,11 @@ AREA = ("ad=\"'int((nf+1)/2) * W/nf * 0.29'\" pd=\"'2*int((nf+1)/2) * (W/nf + 0.
         "nrd=\"'0.29 / W'\" nrs=\"'0.29 / W'\" sa=0 sb=0 sd=0")
 HEADER = ["v {xschem version=3.4.5 file_version=1.2}", "G {}"]
 NFET, PFET = "nfet_01v8", "pfet_01v8"
-RESISTOR = "res_high_po_0p69"
+RESISTOR = "res_high_po_2p85"
+CAPACITOR = "cap_mim_m3_1"
 PIN_SYMBOLS = {"inout": "iopin", "in": "ipin", "out": "opin"}
+UNIT_LENGTH = 130
+CAP_SIDE = 31.6
 
 # List ports in order with symbol pin side and height
 PORTS = [("vdda", "inout", 0, -100), ("vssa", "inout", 0, 100), ("out", "inout", -1, -40),
@@ -29,9 +32,22 @@ def label(x, y, net, right):
                  % (x, y, 1 if right else 0, next(label_numbers), net))
 
 
-def fet(model, name, x, y, width, drain, gate, source, body, note, length=0.15):
+def wire(x1, y1, x2, y2):
+    lines.append("N %g %g %g %g {}" % (x1, y1, x2, y2))
+
+
+def net_name(x, y, net):
+    lines.append("C {lab_wire.sym} %g %g 0 0 {name=l%d sig_type=std_logic lab=%s}"
+                 % (x, y, next(label_numbers), net))
+
+
+def device(model, name, x, y, width, length):
     lines.append("C {sky130_fd_pr/%s.sym} %g %g 0 0 {name=%s W=%g L=%g nf=1 mult=1\n%s model=%s spiceprefix=X}"
                  % (model, x, y, name, width, length, AREA, model))
+
+
+def fet(model, name, x, y, width, drain, gate, source, body, note, length=0.15):
+    device(model, name, x, y, width, length)
     top, bottom = (drain, source) if model == NFET else (source, drain)
     label(x + 20, y - 30, top, True)
     label(x + 20, y + 30, bottom, True)
@@ -44,13 +60,14 @@ def logic(model, name, x, y, drain, gate, source, body):
     fet(model, name, x, y, 0.42, drain, gate, source, body, "L=0.25 cuts hot leakage", 0.25)
 
 
-def resistor(name, x, y, top, bottom, note):
-    lines.append("C {sky130_fd_pr/%s.sym} %g %g 0 0 {name=%s L=52 model=%s spiceprefix=X mult=1}"
-                 % (RESISTOR, x, y, name, RESISTOR))
-    label(x, y - 30, top, False)
-    label(x, y + 30, bottom, False)
-    label(x - 20, y, "vssa", False)
-    text(note, x + 120, y - 10, 0.15)
+def resistor(name, x, y):
+    lines.append("C {sky130_fd_pr/%s.sym} %g %g 0 0 {name=%s L=%g model=%s spiceprefix=X mult=1}"
+                 % (RESISTOR, x, y, name, UNIT_LENGTH, RESISTOR))
+
+
+def capacitor(name, x, y):
+    lines.append("C {sky130_fd_pr/%s.sym} %g %g 0 0 {name=%s model=%s W=%g L=%g MF=1 spiceprefix=X}"
+                 % (CAPACITOR, x, y, name, CAPACITOR, CAP_SIDE, CAP_SIDE))
 
 
 def wire_load(name, x, y, net, value):
@@ -63,53 +80,94 @@ if len(sys.argv) != 2:
     sys.exit("usage: kulamp_fbnet_sch.py OUTPUT_FOLDER")
 folder = Path(sys.argv[1])
 
-# Place title and ports
-text("Feedback string and gain selector", -600, -500, 0.5)
-text("Written by kulamp_fbnet_sch.py. Edit the script, not this file.", -600, -450, 0.25)
-text("Ports", -600, -400, 0.3)
-for index, (net, direction, _, _) in enumerate(PORTS):
-    lines.append("C {%s.sym} -540 %d 0 0 {name=p%d lab=%s}"
-                 % (PIN_SYMBOLS[direction], -340 + 30 * index, index + 1, net))
+def port(net, x, y):
+    index = [entry[0] for entry in PORTS].index(net)
+    lines.append("C {%s.sym} %g %g 0 0 {name=p%d lab=%s}" % (PIN_SYMBOLS[PORTS[index][1]], x, y, index + 1, net))
 
-# Place resistor string from out down to vssa
-text("Resistor string", -200, -400, 0.3)
+
+# Place title and the ports that reach the sheet by name
+text("Feedback string and gain selector", -600, -640, 0.5)
+text("Written by kulamp_fbnet_sch.py. Edit the script, not this file.", -600, -590, 0.25)
+text("Ports", -600, -400, 0.3)
+for index, net in enumerate(["vdda", "gain1", "gain0"]):
+    port(net, -540, -340 + 30 * index)
+
+# Stack the string from out down to vssa, a capacitor across each unit
+text("Resistor string", -100, -560, 0.3)
 nodes = ["out", "string7", "string6", "string5", "tap2", "string3", "tap4", "tap8", "vssa"]
-for index in range(8):
-    note = "25k unit, 0.69 wide for matching" if index == 0 else "same unit"
-    resistor("R%d" % (8 - index), -160, -320 + 100 * index, nodes[index], nodes[index + 1], note)
+string_x, capacitor_x, body_x, top = 0, 100, -60, -460
+for index, net in enumerate(nodes):
+    y = top + 120 * index
+    wire(string_x, y, 50, y)
+    wire(50, y, capacitor_x, y)
+    net_name(50, y, net)
+    if index > 0:
+        wire(string_x, y - 30, string_x, y)
+        wire(capacitor_x, y - 30, capacitor_x, y)
+    if index < 8:
+        unit = 8 - index
+        wire(string_x, y, string_x, y + 30)
+        wire(capacitor_x, y, capacitor_x, y + 30)
+        resistor("R%d" % unit, string_x, y + 60)
+        capacitor("CU%d" % unit, capacitor_x, y + 60)
+        wire(body_x, y + 60, string_x - 20, y + 60)
+        wire(body_x, y + 60, body_x, y + 180)
+text("R: 14.9k, 2.85 x 130 um, 0.19% sigma at gain 8", -380, -430, 0.15)
+text("CU: 2 pF MIM, holds the tap ratio past the GBW", -380, -410, 0.15)
+text("eight equal units", -380, -390, 0.15)
+wire(body_x, top + 960, string_x, top + 960)
+wire(body_x, top + 960, body_x, top + 1000)
+port("vssa", body_x, top + 1000)
+wire(string_x, top, string_x, top - 40)
+port("out", string_x, top - 40)
+
+# Place one transmission gate beside each tap, all onto the fb line
+text("Tap switches", 300, -560, 0.3)
+switches = [("1", 0, 3, "MSN1 W=3 helps near fb = 0.7 V, ss"),
+            ("2", 4, 1, "W=1 and 2: Ron small against the string"),
+            ("4", 6, 1, "as gain 2"),
+            ("8", 7, 1, "as gain 2")]
+nmos_x, pmos_x, fb_x = 300, 520, 640
+for number, (gain, index, width, note) in enumerate(switches):
+    y = top + 120 * index
+    wire(capacitor_x, y, nmos_x + 20, y)
+    wire(nmos_x + 20, y, pmos_x + 20, y)
+    device(NFET, "MSN" + gain, nmos_x, y + 30, width, 0.15)
+    device(PFET, "MSP" + gain, pmos_x, y + 30, 2, 0.15)
+    label(nmos_x - 20, y + 30, "sel" + gain, False)
+    label(nmos_x + 20, y + 30, "vssa", True)
+    label(pmos_x - 20, y + 30, "sel%s_n" % gain, False)
+    label(pmos_x + 20, y + 30, "vdda", True)
+    wire(nmos_x + 20, y + 60, pmos_x + 20, y + 60)
+    wire(pmos_x + 20, y + 60, fb_x, y + 60)
+    if number > 0:
+        wire(fb_x, previous, fb_x, y + 60)
+    previous = y + 60
+    text(note, fb_x + 40, y + 20, 0.15)
+wire(fb_x, top + 60, fb_x + 80, top + 60)
+port("fb", fb_x + 80, top + 60)
 
 # Place wire loads
-text("Estimated wire loads", 200, -400, 0.3)
+text("Estimated wire loads", 1000, -560, 0.3)
 for index, (net, value) in enumerate([("fb", "5f"), ("tap2", "3f"), ("tap4", "3f"), ("tap8", "3f")]):
-    wire_load("C%d" % (index + 1), 240 + 80 * index, -320, net, value)
+    wire_load("C%d" % (index + 1), 1040 + 80 * index, -480, net, value)
 selects = ["sel1", "sel1_n", "sel2", "sel2_n", "sel4", "sel4_n", "sel8", "sel8_n"]
 for index, net in enumerate(selects):
-    wire_load("C%d" % (index + 5), 240 + 80 * (index % 4), -180 + 120 * (index // 4), net, "2f")
-
-# Place tap switches
-text("Tap switches", 700, -400, 0.3)
-switches = [("1", "out", 3, "wider, fb up to 0.7 V", "helps near fb=0.7 V, ss"),
-            ("2", "tap2", 1, "Ron vs fb cap", "as MSP1"),
-            ("4", "tap4", 1, "as MSN2", "as MSP1"),
-            ("8", "tap8", 1, "as MSN2", "as MSP1")]
-for index, (gain, tap, width, nmos_note, pmos_note) in enumerate(switches):
-    x = 740 + 280 * index
-    fet(NFET, "MSN" + gain, x, -300, width, tap, "sel" + gain, "fb", "vssa", nmos_note)
-    fet(PFET, "MSP" + gain, x, -160, 2, tap, "sel%s_n" % gain, "fb", "vdda", pmos_note)
+    wire_load("C%d" % (index + 5), 1040 + 80 * (index % 4), -340 + 120 * (index // 4), net, "2f")
 
 # Place code inverters
-text("Code inverters", 700, 0, 0.3)
+text("Code inverters", 1000, 0, 0.3)
 for index, bit in enumerate(["gain1", "gain0"]):
-    x = 740 + 280 * index
+    x = 1040 + 280 * index
     logic(PFET, "MIP%d" % index, x, 80, bit + "_n", bit, "vdda", "vdda")
     logic(NFET, "MIN%d" % index, x, 200, bit + "_n", bit, "vssa", "vssa")
 
 # Place select decoder, a NAND2 for the active-low select and an inverter
-text("Select decoder", 700, 320, 0.3)
+text("Select decoder", 1000, 320, 0.3)
 codes = [("1", "gain1_n", "gain0_n"), ("2", "gain1_n", "gain0"),
          ("4", "gain1", "gain0_n"), ("8", "gain1", "gain0")]
 for index, (gain, first, second) in enumerate(codes):
-    x = 740 + 280 * index
+    x = 1040 + 280 * index
     select_n = "sel%s_n" % gain
     logic(PFET, "MDPA" + gain, x, 400, select_n, first, "vdda", "vdda")
     logic(PFET, "MDPB" + gain, x, 520, select_n, second, "vdda", "vdda")
