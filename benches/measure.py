@@ -58,6 +58,12 @@ def read_params(path):
     return params
 
 
+def param(params, name):
+    if name not in params:
+        raise MeasureError(f"no value {name} among {', '.join(params) or 'none'}")
+    return params[name]
+
+
 def column(table, name):
     if name not in table:
         raise MeasureError(f"no column {name} among {', '.join(table)}")
@@ -202,6 +208,14 @@ def measure_offset(folder):
     return {"vos_mv": offset * 1e3, "vos_abs_uv": abs(offset) * 1e6}
 
 
+def measure_gain(folder):
+    params = read_params(os.path.join(folder, "gain.params"))
+    nominal, out, fb = param(params, "gain"), param(params, "out_v"), param(params, "fb_v")
+    if nominal <= 0 or fb <= 0 or out <= 0:
+        raise MeasureError(f"gain {nominal:g}, out {out:g} V and fb {fb:g} V must all be positive")
+    return {"gain_error_pct": (out / fb / nominal - 1) * 100}
+
+
 def measure_opoint(folder):
     params = read_params(os.path.join(folder, "opoint.params"))
     return {"source_sink_na": abs(params["source_a"] - params["sink_a"]) * 1e9}
@@ -256,6 +270,7 @@ BENCHES = {
     "loop": measure_loop,
     "openloop": measure_openloop,
     "offset": measure_offset,
+    "gain": measure_gain,
     "opoint": measure_opoint,
     "supply": measure_supply,
     "function": measure_function,

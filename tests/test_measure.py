@@ -179,6 +179,52 @@ def test_offset_sign_and_scale(tmp_path):
     assert figures["vos_abs_uv"] == pytest.approx(1200, abs=1e-3)
 
 
+# Closed-loop gain
+
+def gain_case(folder, ratio, offset, inp=0.15):
+    fb = inp - offset
+    write_params(folder, "gain.params", {"gain": 8, "out_v": f"{ratio * fb:.12e}", "fb_v": f"{fb:.12e}"})
+
+
+def test_gain_error_of_a_high_ratio(tmp_path):
+    gain_case(tmp_path, ratio=8.016, offset=0.0)
+    assert measure.measure_gain(tmp_path)["gain_error_pct"] == pytest.approx(0.2, abs=1e-6)
+
+
+def test_gain_error_of_a_low_ratio(tmp_path):
+    gain_case(tmp_path, ratio=7.996, offset=0.0)
+    assert measure.measure_gain(tmp_path)["gain_error_pct"] == pytest.approx(-0.05, abs=1e-6)
+
+
+@pytest.mark.parametrize("offset", [2.5e-3, -2.5e-3])
+def test_gain_error_ignores_offset(tmp_path, offset):
+    gain_case(tmp_path, ratio=8.016, offset=offset)
+    assert measure.measure_gain(tmp_path)["gain_error_pct"] == pytest.approx(0.2, abs=1e-6)
+
+
+def test_gain_without_fb_fails(tmp_path):
+    write_params(tmp_path, "gain.params", {"gain": 8, "out_v": 1.2})
+    with pytest.raises(measure.MeasureError):
+        measure.measure_gain(tmp_path)
+
+
+def test_gain_with_garbled_value_fails(tmp_path):
+    write_params(tmp_path, "gain.params", {"gain": 8, "out_v": 1.2, "fb_v": "0.15V"})
+    with pytest.raises(measure.MeasureError):
+        measure.measure_gain(tmp_path)
+
+
+def test_gain_with_dead_output_fails(tmp_path):
+    write_params(tmp_path, "gain.params", {"gain": 8, "out_v": 0.0, "fb_v": 0.0})
+    with pytest.raises(measure.MeasureError):
+        measure.measure_gain(tmp_path)
+
+
+def test_gain_without_file_fails(tmp_path):
+    with pytest.raises(measure.MeasureError):
+        measure.measure_gain(tmp_path)
+
+
 def test_source_sink_difference_either_way(tmp_path):
     write_params(tmp_path, "opoint.params", {"source_a": 5.004e-6, "sink_a": 5.0e-6})
     assert measure.measure_opoint(tmp_path)["source_sink_na"] == pytest.approx(4.0, abs=1e-6)
