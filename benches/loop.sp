@@ -1,5 +1,11 @@
-kulamp loop gain at gain 1
+kulamp loop gain at the row's gain
 .include $ROOT/benches/reference.spice
+
+* Gain pins and input from the row's gain, gain 1 unless the row sets it
+.param gain = 1
+.param gain1_v = {gain >= 4 ? vdd : 0}
+.param gain0_v = {(gain == 2 || gain == 8) ? vdd : 0}
+.param inp_v = {max(0.15, 0.45 / gain)}
 
 * Supplies and reference
 vdda vdda 0 {vdd}
@@ -8,38 +14,45 @@ vsupply_ref supply_ref 0 {vdd}
 xreference supply_ref iref_source bench_reference
 viref iref_source iref 0
 
-* Input at mid-range, gain 1
-vinp inp_source 0 0.45
+* Static pins and input, output at 0.45 V up to gain 4 and 1.2 V at gain 8
+vinp inp_source 0 {inp_v}
 rinp inp_source inp 1k
-vgain1 gain1_source 0 0
+vgain1 gain1_source 0 {gain1_v}
 rgain1 gain1_source gain1 1k
-vgain0 gain0_source 0 0
+vgain0 gain0_source 0 {gain0_v}
 rgain0 gain0_source gain0 1k
 ven en_source 0 {vdd}
 ren en_source en 500
 
-* Blocks as in the top level, with the loop broken at fb
+* Blocks as in the top level, with a probe between the string and the amplifier at fb
 xbias vdda vssa en iref pbias pcasc nbias ncasc kulamp_bias
 xota vdda vssa en inp fb_amp out pbias pcasc nbias ncasc kulamp_ota
 xfbnet vdda vssa out fb_string gain1 gain0 kulamp_fbnet
 cload out 0 5p
 
-* Close the loop at DC only and inject at the amplifier's side
-lbreak fb_string fb_amp 1T
-cinject fb_amp inject 1T
-vinject inject 0 dc 0 ac 1
+* Inject a voltage in series, then a current into the string's side.
+* Both runs are needed, because the string's 30 kOhm at a tap drives the
+* pair's gate capacitance, and a one-sided break would drop that pole.
+vprobe fb_amp fb_string dc 0 ac 1
+iprobe 0 fb_string dc 0 ac 0
 
 .control
 set num_threads=1
 ac dec 40 10 1G
+alter @vprobe[acmag] = 0
+alter @iprobe[acmag] = 1
+ac dec 40 10 1G
 
-* Loop gain around the amplifier and string
-let loop = -v(fb_string) / v(fb_amp)
-let loop_re = real(loop)
-let loop_im = imag(loop)
+* Save both ratios, the string's side against the amplifier's side
+let voltage_ratio = -ac1.v(fb_string) / ac1.v(fb_amp)
+let current_ratio = -(1 + ac2.vprobe#branch) / ac2.vprobe#branch
+let voltage_re = real(voltage_ratio)
+let voltage_im = imag(voltage_ratio)
+let current_re = real(current_ratio)
+let current_im = imag(current_ratio)
 set wr_singlescale
 set wr_vecnames
-wrdata loop.txt loop_re loop_im
+wrdata loop.txt voltage_re voltage_im current_re current_im
 .endc
 
 .end

@@ -188,9 +188,23 @@ def measure_slew(folder):
     return {"rise_v_per_us": rise * 1e-6, "fall_v_per_us": fall * 1e-6}
 
 
+def double_injection(voltage, current):
+    """Loop gain from the voltage and current injection ratios at one break (Middlebrook)."""
+    loop = []
+    for voltage_ratio, current_ratio in zip(voltage, current):
+        denominator = voltage_ratio + current_ratio + 2
+        if denominator == 0:
+            raise MeasureError("the voltage and current ratios cancel, so the loop gain is undefined")
+        loop.append((voltage_ratio * current_ratio - 1) / denominator)
+    return loop
+
+
 def measure_loop(folder):
     table = read_table(os.path.join(folder, "loop.txt"))
-    ugf, margin = loop_margin(column(table, "frequency"), column(table, "loop_re"), column(table, "loop_im"))
+    voltage = [complex(re, im) for re, im in zip(column(table, "voltage_re"), column(table, "voltage_im"))]
+    current = [complex(re, im) for re, im in zip(column(table, "current_re"), column(table, "current_im"))]
+    loop = double_injection(voltage, current)
+    ugf, margin = loop_margin(column(table, "frequency"), [value.real for value in loop], [value.imag for value in loop])
     return {"pm_deg": margin, "ugf_mhz": ugf * 1e-6}
 
 

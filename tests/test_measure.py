@@ -120,13 +120,31 @@ def two_pole_loop(crossover_hz, second_pole_ratio, first_pole_hz=1e3):
     return frequencies, values, margin
 
 
+def write_loop(folder, frequencies, values, string_ohm=0.0, gate_farad=0.0):
+    """Injection ratios at a break where a string's resistance drives a gate capacitance.
+
+    values is the loop gain with the gate in place, so the amplifier's own gain is
+    values * (1 + z * y), and each ratio follows from it.
+    """
+    voltage, current = [], []
+    for frequency, value in zip(frequencies, values):
+        admittance = 2j * math.pi * frequency * gate_farad
+        loading = string_ohm * admittance
+        amplifier = value * (1 + loading)
+        voltage.append(amplifier + loading)
+        current.append((1 + amplifier) / loading if loading else complex(1e30, 0))
+    write_table(folder, "loop.txt", {
+        "frequency": frequencies,
+        "voltage_re": [value.real for value in voltage],
+        "voltage_im": [value.imag for value in voltage],
+        "current_re": [value.real for value in current],
+        "current_im": [value.imag for value in current],
+    })
+
+
 def test_loop_margin_of_two_pole_loop(tmp_path):
     frequencies, values, margin = two_pole_loop(15e6, 2.2)
-    write_table(tmp_path, "loop.txt", {
-        "frequency": frequencies,
-        "loop_re": [value.real for value in values],
-        "loop_im": [value.imag for value in values],
-    })
+    write_loop(tmp_path, frequencies, values)
     figures = measure.measure_loop(tmp_path)
     assert figures["ugf_mhz"] == pytest.approx(15, rel=0.01)
     assert figures["pm_deg"] == pytest.approx(margin, abs=0.5)
@@ -135,20 +153,31 @@ def test_loop_margin_of_two_pole_loop(tmp_path):
 
 def test_loop_margin_tracks_second_pole(tmp_path):
     frequencies, values, margin = two_pole_loop(10e6, 1.0)
-    write_table(tmp_path, "loop.txt", {
-        "frequency": frequencies,
-        "loop_re": [value.real for value in values],
-        "loop_im": [value.imag for value in values],
-    })
+    write_loop(tmp_path, frequencies, values)
     assert measure.measure_loop(tmp_path)["pm_deg"] == pytest.approx(45, abs=0.5)
+
+
+def test_loop_keeps_the_loaded_string_pole(tmp_path):
+    frequencies, values, margin = two_pole_loop(6e6, 2.2)
+    write_loop(tmp_path, frequencies, values, string_ohm=30e3, gate_farad=0.5e-12)
+    figures = measure.measure_loop(tmp_path)
+    assert figures["ugf_mhz"] == pytest.approx(6, rel=0.01)
+    assert figures["pm_deg"] == pytest.approx(margin, abs=0.5)
 
 
 def test_loop_with_positive_feedback_fails(tmp_path):
     frequencies, values, _ = two_pole_loop(15e6, 2.2)
+    write_loop(tmp_path, frequencies, [-value for value in values])
+    with pytest.raises(measure.MeasureError):
+        measure.measure_loop(tmp_path)
+
+
+def test_loop_without_current_ratio_fails(tmp_path):
+    frequencies, values, _ = two_pole_loop(15e6, 2.2)
     write_table(tmp_path, "loop.txt", {
         "frequency": frequencies,
-        "loop_re": [-value.real for value in values],
-        "loop_im": [-value.imag for value in values],
+        "voltage_re": [value.real for value in values],
+        "voltage_im": [value.imag for value in values],
     })
     with pytest.raises(measure.MeasureError):
         measure.measure_loop(tmp_path)
