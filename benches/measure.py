@@ -58,6 +58,12 @@ def read_params(path):
     return params
 
 
+def param(params, name):
+    if name not in params:
+        raise MeasureError(f"no value {name} among {', '.join(params) or 'none'}")
+    return params[name]
+
+
 def column(table, name):
     if name not in table:
         raise MeasureError(f"no column {name} among {', '.join(table)}")
@@ -182,9 +188,23 @@ def measure_slew(folder):
     return {"rise_v_per_us": rise * 1e-6, "fall_v_per_us": fall * 1e-6}
 
 
+def double_injection(voltage, current):
+    """Loop gain from the voltage and current injection ratios at one break (Middlebrook)."""
+    loop = []
+    for voltage_ratio, current_ratio in zip(voltage, current):
+        denominator = voltage_ratio + current_ratio + 2
+        if denominator == 0:
+            raise MeasureError("the voltage and current ratios cancel, so the loop gain is undefined")
+        loop.append((voltage_ratio * current_ratio - 1) / denominator)
+    return loop
+
+
 def measure_loop(folder):
     table = read_table(os.path.join(folder, "loop.txt"))
-    ugf, margin = loop_margin(column(table, "frequency"), column(table, "loop_re"), column(table, "loop_im"))
+    voltage = [complex(re, im) for re, im in zip(column(table, "voltage_re"), column(table, "voltage_im"))]
+    current = [complex(re, im) for re, im in zip(column(table, "current_re"), column(table, "current_im"))]
+    loop = double_injection(voltage, current)
+    ugf, margin = loop_margin(column(table, "frequency"), [value.real for value in loop], [value.imag for value in loop])
     return {"pm_deg": margin, "ugf_mhz": ugf * 1e-6}
 
 
@@ -200,6 +220,14 @@ def measure_offset(folder):
     params = read_params(os.path.join(folder, "offset.params"))
     offset = params["offset_v"]
     return {"vos_mv": offset * 1e3, "vos_abs_uv": abs(offset) * 1e6}
+
+
+def measure_gain(folder):
+    params = read_params(os.path.join(folder, "gain.params"))
+    nominal, out, fb = param(params, "gain"), param(params, "out_v"), param(params, "fb_v")
+    if nominal <= 0 or fb <= 0 or out <= 0:
+        raise MeasureError(f"gain {nominal:g}, out {out:g} V and fb {fb:g} V must all be positive")
+    return {"gain_error_pct": (out / fb / nominal - 1) * 100}
 
 
 def measure_opoint(folder):
@@ -256,6 +284,7 @@ BENCHES = {
     "loop": measure_loop,
     "openloop": measure_openloop,
     "offset": measure_offset,
+    "gain": measure_gain,
     "opoint": measure_opoint,
     "supply": measure_supply,
     "function": measure_function,

@@ -120,13 +120,31 @@ def two_pole_loop(crossover_hz, second_pole_ratio, first_pole_hz=1e3):
     return frequencies, values, margin
 
 
+def write_loop(folder, frequencies, values, string_ohm=0.0, gate_farad=0.0):
+    """Injection ratios at a break where a string's resistance drives a gate capacitance.
+
+    values is the loop gain with the gate in place, so the amplifier's own gain is
+    values * (1 + z * y), and each ratio follows from it.
+    """
+    voltage, current = [], []
+    for frequency, value in zip(frequencies, values):
+        admittance = 2j * math.pi * frequency * gate_farad
+        loading = string_ohm * admittance
+        amplifier = value * (1 + loading)
+        voltage.append(amplifier + loading)
+        current.append((1 + amplifier) / loading if loading else complex(1e30, 0))
+    write_table(folder, "loop.txt", {
+        "frequency": frequencies,
+        "voltage_re": [value.real for value in voltage],
+        "voltage_im": [value.imag for value in voltage],
+        "current_re": [value.real for value in current],
+        "current_im": [value.imag for value in current],
+    })
+
+
 def test_loop_margin_of_two_pole_loop(tmp_path):
     frequencies, values, margin = two_pole_loop(15e6, 2.2)
-    write_table(tmp_path, "loop.txt", {
-        "frequency": frequencies,
-        "loop_re": [value.real for value in values],
-        "loop_im": [value.imag for value in values],
-    })
+    write_loop(tmp_path, frequencies, values)
     figures = measure.measure_loop(tmp_path)
     assert figures["ugf_mhz"] == pytest.approx(15, rel=0.01)
     assert figures["pm_deg"] == pytest.approx(margin, abs=0.5)
@@ -135,20 +153,31 @@ def test_loop_margin_of_two_pole_loop(tmp_path):
 
 def test_loop_margin_tracks_second_pole(tmp_path):
     frequencies, values, margin = two_pole_loop(10e6, 1.0)
-    write_table(tmp_path, "loop.txt", {
-        "frequency": frequencies,
-        "loop_re": [value.real for value in values],
-        "loop_im": [value.imag for value in values],
-    })
+    write_loop(tmp_path, frequencies, values)
     assert measure.measure_loop(tmp_path)["pm_deg"] == pytest.approx(45, abs=0.5)
+
+
+def test_loop_keeps_the_loaded_string_pole(tmp_path):
+    frequencies, values, margin = two_pole_loop(6e6, 2.2)
+    write_loop(tmp_path, frequencies, values, string_ohm=30e3, gate_farad=0.5e-12)
+    figures = measure.measure_loop(tmp_path)
+    assert figures["ugf_mhz"] == pytest.approx(6, rel=0.01)
+    assert figures["pm_deg"] == pytest.approx(margin, abs=0.5)
 
 
 def test_loop_with_positive_feedback_fails(tmp_path):
     frequencies, values, _ = two_pole_loop(15e6, 2.2)
+    write_loop(tmp_path, frequencies, [-value for value in values])
+    with pytest.raises(measure.MeasureError):
+        measure.measure_loop(tmp_path)
+
+
+def test_loop_without_current_ratio_fails(tmp_path):
+    frequencies, values, _ = two_pole_loop(15e6, 2.2)
     write_table(tmp_path, "loop.txt", {
         "frequency": frequencies,
-        "loop_re": [-value.real for value in values],
-        "loop_im": [-value.imag for value in values],
+        "voltage_re": [value.real for value in values],
+        "voltage_im": [value.imag for value in values],
     })
     with pytest.raises(measure.MeasureError):
         measure.measure_loop(tmp_path)
@@ -177,6 +206,52 @@ def test_offset_sign_and_scale(tmp_path):
     figures = measure.measure_offset(tmp_path)
     assert figures["vos_mv"] == pytest.approx(-1.2, abs=1e-6)
     assert figures["vos_abs_uv"] == pytest.approx(1200, abs=1e-3)
+
+
+# Closed-loop gain
+
+def gain_case(folder, ratio, offset, inp=0.15):
+    fb = inp - offset
+    write_params(folder, "gain.params", {"gain": 8, "out_v": f"{ratio * fb:.12e}", "fb_v": f"{fb:.12e}"})
+
+
+def test_gain_error_of_a_high_ratio(tmp_path):
+    gain_case(tmp_path, ratio=8.016, offset=0.0)
+    assert measure.measure_gain(tmp_path)["gain_error_pct"] == pytest.approx(0.2, abs=1e-6)
+
+
+def test_gain_error_of_a_low_ratio(tmp_path):
+    gain_case(tmp_path, ratio=7.996, offset=0.0)
+    assert measure.measure_gain(tmp_path)["gain_error_pct"] == pytest.approx(-0.05, abs=1e-6)
+
+
+@pytest.mark.parametrize("offset", [2.5e-3, -2.5e-3])
+def test_gain_error_ignores_offset(tmp_path, offset):
+    gain_case(tmp_path, ratio=8.016, offset=offset)
+    assert measure.measure_gain(tmp_path)["gain_error_pct"] == pytest.approx(0.2, abs=1e-6)
+
+
+def test_gain_without_fb_fails(tmp_path):
+    write_params(tmp_path, "gain.params", {"gain": 8, "out_v": 1.2})
+    with pytest.raises(measure.MeasureError):
+        measure.measure_gain(tmp_path)
+
+
+def test_gain_with_garbled_value_fails(tmp_path):
+    write_params(tmp_path, "gain.params", {"gain": 8, "out_v": 1.2, "fb_v": "0.15V"})
+    with pytest.raises(measure.MeasureError):
+        measure.measure_gain(tmp_path)
+
+
+def test_gain_with_dead_output_fails(tmp_path):
+    write_params(tmp_path, "gain.params", {"gain": 8, "out_v": 0.0, "fb_v": 0.0})
+    with pytest.raises(measure.MeasureError):
+        measure.measure_gain(tmp_path)
+
+
+def test_gain_without_file_fails(tmp_path):
+    with pytest.raises(measure.MeasureError):
+        measure.measure_gain(tmp_path)
 
 
 def test_source_sink_difference_either_way(tmp_path):
