@@ -11,7 +11,7 @@ XSCHEM := xschem -n -s -q -x --rcfile xschem/xschemrc \
 
 SCHEMATIC_PNGS := doc/kulamp_bias_schematic.png
 
-.PHONY: all netlists schematics schematic-png sequencer wake test check-measure signoff pending clean
+.PHONY: all netlists schematics schematic-png sequencer wake crossings opoints test check-measure signoff pending clean
 
 all: netlists schematics sequencer
 
@@ -50,6 +50,16 @@ build/kulamp_seq.vvp: rtl/kulamp_seq.sv
 # Run the main job: the whole circuit waking at gain 4, typical corner
 wake: all
 	signoff sim signoff/kulamp.toml wake --corner typical
+
+# Run the shortest bench of each block at the crossings of the ranges, on the schematics
+CROSSINGS := ss_cold_passives_low,ff_hot_low_supply,ff_hot_passives_high,ss_hot_low_supply
+crossings: all
+	signoff sim benches/crossings.toml wake loop openloop offset supply slew opoint \
+		--corner $(CROSSINGS) --out build/crossings
+
+# Print the core's operating points at the three corners, on the schematic
+opoints: all
+	signoff sim benches/crossings.toml opoint --schematic --corner typical,slow_cold,fast_hot --out build/opoints
 
 check-measure:
 	$(PYTHON) -m pytest -q tests

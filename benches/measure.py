@@ -175,7 +175,8 @@ def measure_wake(folder):
     times, out, enable = column(table, "time"), column(table, "v(out)"), column(table, "v(en)")
     enable_edge = crossing(times, enable, params["supply_v"] / 2, rising=True)
     settle = settle_time(times, out, params["target_v"], params["tolerance"], enable_edge)
-    return {"settle_ns": settle * 1e9}
+    peak = max(value for time, value in zip(times, out) if time >= enable_edge)
+    return {"settle_ns": settle * 1e9, "peak_v": peak}
 
 
 def measure_slew(folder):
@@ -208,12 +209,17 @@ def measure_loop(folder):
     return {"pm_deg": margin, "ugf_mhz": ugf * 1e-6}
 
 
-def measure_openloop(folder):
-    table = read_table(os.path.join(folder, "openloop.txt"))
+def open_loop_db(path):
+    table = read_table(path)
     real, imaginary = column(table, "gain_re"), column(table, "gain_im")
     if real[0] <= 0:
-        raise MeasureError("open-loop gain at the lowest frequency is not positive")
-    return {"a0_db": 20 * math.log10(math.hypot(real[0], imaginary[0]))}
+        raise MeasureError(f"open-loop gain at the lowest frequency in {path} is not positive")
+    return 20 * math.log10(math.hypot(real[0], imaginary[0]))
+
+
+def measure_openloop(folder):
+    return {"a0_db": open_loop_db(os.path.join(folder, "openloop.txt")),
+            "a0_high_db": open_loop_db(os.path.join(folder, "openloop_high.txt"))}
 
 
 def measure_offset(folder):
@@ -230,9 +236,35 @@ def measure_gain(folder):
     return {"gain_error_pct": (out / fb / nominal - 1) * 100}
 
 
+# Devices that must stay saturated: the signal path, its sources and the stack sinks
+SATURATED = ("xmt.", "xminp.", "xmfb.", "xmto.", "xmco.", "xmtm.", "xmcm.", "xmnco.", "xmncm.",
+             "xmso.", "xmsm.", "xmop.", "xmon.", "xmpsk.", "xmnss.", "xmnsc.")
+
+
 def measure_opoint(folder):
-    params = read_params(os.path.join(folder, "opoint.params"))
-    return {"source_sink_na": abs(params["source_a"] - params["sink_a"]) * 1e9}
+    """Least margin of |Vds| over |Vdsat| among the devices that must stay saturated."""
+    path = os.path.join(folder, "opoint.txt")
+    try:
+        with open(path) as handle:
+            rows = [line.split() for line in handle if line.strip()]
+    except OSError as error:
+        raise MeasureError(f"cannot read {path}: {error.strerror}") from error
+    if not rows or rows[0] != ["device", "id_ua", "vgs_v", "vds_v", "vdsat_v"]:
+        raise MeasureError(f"{path} has no operating-point header")
+    margins = {}
+    for number, fields in enumerate(rows[1:], start=2):
+        if len(fields) != 5:
+            raise MeasureError(f"{path} line {number} has {len(fields)} fields, not 5")
+        try:
+            vds, vdsat = abs(float(fields[3])), abs(float(fields[4]))
+        except ValueError as error:
+            raise MeasureError(f"{path} line {number}: {error}") from error
+        if fields[0].startswith(SATURATED):
+            margins[fields[0]] = vds - vdsat
+    missing = [prefix for prefix in SATURATED if not any(name.startswith(prefix) for name in margins)]
+    if missing:
+        raise MeasureError(f"{path} lacks {', '.join(missing)}")
+    return {"sat_margin_mv": min(margins.values()) * 1e3}
 
 
 def steady_mean(times, values, start, stop, spread):

@@ -8,7 +8,7 @@ vsupply_ref supply_ref 0 {vdd}
 xreference supply_ref iref_source bench_reference
 viref iref_source iref 0
 
-* Wake-up operating point, gain 4 at 0.15 V
+* Wake-up operating point, gain 4 at 0.15 V, then gain 8 for 1.2 V out
 vinp inp_source 0 0.15
 rinp inp_source inp 1k
 vgain1 gain1_source 0 {vdd}
@@ -40,6 +40,16 @@ let gain_im = imag(gain)
 set wr_singlescale
 set wr_vecnames
 wrdata openloop.txt gain_re gain_im
+
+* Repeat at gain 8, 1.2 V out
+alter vgain0 dc = $&vdd
+ac dec 10 0.01 10
+let gain = -v(out) / v(fb_amp)
+let gain_re = real(gain)
+let gain_im = imag(gain)
+wrdata openloop_high.txt gain_re gain_im
 .endc
+
+.csparam vdd={vdd}
 
 .end

@@ -27,25 +27,19 @@ cload out 0 2p
 set num_threads=1
 op
 
-* Print the core transistors' operating points
-echo "device id_ua vgs_v vds_v vdsat_v"
+* Write the core transistors' operating points for the post script
 set parameter_id = "[id]"
 set parameter_vgs = "[vgs]"
 set parameter_vds = "[vds]"
 set parameter_vdsat = "[vdsat]"
-foreach device xminp.msky130_fd_pr__pfet_01v8_lvt xmfb.msky130_fd_pr__pfet_01v8_lvt xmmd.msky130_fd_pr__nfet_01v8_lvt xmmo.msky130_fd_pr__nfet_01v8_lvt xmt1.msky130_fd_pr__pfet_01v8 xmhd.msky130_fd_pr__pfet_01v8 xmop.msky130_fd_pr__pfet_01v8_lvt xmon.msky130_fd_pr__nfet_01v8_lvt xmfp.msky130_fd_pr__pfet_01v8_lvt xmfps.msky130_fd_pr__nfet_01v8 xmfn.msky130_fd_pr__nfet_01v8_lvt xmpsh.msky130_fd_pr__pfet_01v8 xmps1.msky130_fd_pr__pfet_01v8_lvt xmps2.msky130_fd_pr__pfet_01v8_lvt xmpsk.msky130_fd_pr__nfet_01v8 xmnss.msky130_fd_pr__pfet_01v8 xmnsc.msky130_fd_pr__pfet_01v8 xmns2.msky130_fd_pr__nfet_01v8_lvt xmns1.msky130_fd_pr__nfet_01v8_lvt xmgs1.msky130_fd_pr__pfet_01v8 xmgc1.msky130_fd_pr__pfet_01v8 xmrs1.msky130_fd_pr__pfet_01v8 xmrc1.msky130_fd_pr__pfet_01v8 xmrd.msky130_fd_pr__nfet_01v8_lvt xmrk.msky130_fd_pr__nfet_01v8_lvt
+echo "device id_ua vgs_v vds_v vdsat_v" > opoint.txt
+foreach device xmt.msky130_fd_pr__pfet_01v8 xminp.msky130_fd_pr__pfet_01v8_lvt xmfb.msky130_fd_pr__pfet_01v8_lvt xmto.msky130_fd_pr__pfet_01v8 xmco.msky130_fd_pr__pfet_01v8 xmtm.msky130_fd_pr__pfet_01v8 xmcm.msky130_fd_pr__pfet_01v8 xmfp.msky130_fd_pr__pfet_01v8_lvt xmfn.msky130_fd_pr__nfet_01v8_lvt xmfp2.msky130_fd_pr__pfet_01v8_lvt xmfn2.msky130_fd_pr__nfet_01v8_lvt xmnco.msky130_fd_pr__nfet_01v8_lvt xmncm.msky130_fd_pr__nfet_01v8_lvt xmso.msky130_fd_pr__nfet_01v8 xmsm.msky130_fd_pr__nfet_01v8 xmhd.msky130_fd_pr__pfet_01v8 xmop.msky130_fd_pr__pfet_01v8_lvt xmon.msky130_fd_pr__nfet_01v8_lvt xmps1.msky130_fd_pr__pfet_01v8_lvt xmps2.msky130_fd_pr__pfet_01v8_lvt xmpsk.msky130_fd_pr__nfet_01v8 xmnss.msky130_fd_pr__pfet_01v8 xmnsc.msky130_fd_pr__pfet_01v8 xmns2.msky130_fd_pr__nfet_01v8_lvt xmns1.msky130_fd_pr__nfet_01v8_lvt
   let id_ua = @m.xdut.xota.$device$parameter_id * 1e6
   let vgs_v = @m.xdut.xota.$device$parameter_vgs
   let vds_v = @m.xdut.xota.$device$parameter_vds
   let vdsat_v = @m.xdut.xota.$device$parameter_vdsat
-  echo "$device $&id_ua $&vgs_v $&vds_v $&vdsat_v"
+  echo "$device $&id_ua $&vgs_v $&vds_v $&vdsat_v" >> opoint.txt
 end
-
-* Save the gp source and its replica sink for the post script
-let source_a = @m.xdut.xota.xmgc1.msky130_fd_pr__pfet_01v8[id] + @m.xdut.xota.xmgc2.msky130_fd_pr__pfet_01v8[id]
-let sink_a = @m.xdut.xota.xmrk.msky130_fd_pr__nfet_01v8_lvt[id]
-echo "source_a = $&source_a" > opoint.params
-echo "sink_a = $&sink_a" >> opoint.params
 .endc
 
 .end

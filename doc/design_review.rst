@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work began, by reviewers who had only the requirements and the plan. Each finding below is a case that fails under the plan as first written, the change that was made, and the bench or run that shows the fix. Where that bench or run does not exist yet, the last column says so, and the item stands in ``signoff/pending``.
+The plan was reviewed before design work began, by reviewers who had only the requirements and the plan, and again after the first cut (DR8 to DR17), when the 5T first stage was replaced by a folded one. Each finding below is a case that fails under the plan as first written, the change that was made, and the bench or run that shows the fix. Where that bench or run does not exist yet, the last column says so, and the item stands in ``signoff/pending``.
 
 The limits named here are the specification's. No limit was eased for any finding.
 
@@ -48,9 +48,59 @@ The limits named here are the specification's. No limit was eased for any findin
      - A 10 nA difference between the floating pair's source and sink is 141 uV at the input at slow_cold, which with the finite-gain error breaks the 0.1% band at gain 4.
      - medium
      - The gn sink is a replica of the gp source current, and the two stay within 4 nA at every corner.
-     - The ``offset`` bench prints the systematic offset (``vos_abs_uv``) at every corner without mismatch, and ``wake_time``.
+     - The replica sink and its row ``floating_source_sink`` were retired with the folded core (DR10). ``offset_systematic`` at every corner and ``wake_time`` cover the balance of the summing circuit now.
    * - R2-1
      - ready rises 1.500 to 1.5625 us after en, depending on the clock phase. At gain 8 and a 10 MHz GBW the extra 62.5 ns changes the settling residue by a factor of 1.6, so a bench that leaves the phase open can pass a circuit that misses 0.1% when en rises just before a clock edge.
      - medium
      - The ``function`` bench raises en 3 ns before a rising clock edge, so ready comes at its earliest, and the project row ``ready_at_earliest`` holds the printed delay from en to ready between 1500 and 1505 ns. The same bench with en 1 ns after the edge (ready at 1562 ns) gave the same error at gain 8 at typical and slow_cold (0.065% and 0.212%), because this core settles within 0.3 us at typical and what remains at ready is static error.
      - ``function_typical`` and ``function`` at every gain, and ``ready_at_earliest`` at every gain and corner.
+   * - DR8
+     - The 5T first stage gave 72.7 dB of open-loop gain at typical and 69.5 dB at fast_hot, so the wake bench settled to 0.599179 V at slow_cold and 0.601119 V at fast_hot, outside 0.6 V ± 0.6 mV, and ``function`` reached 0.21% at slow_cold and gain 8.
+     - high
+     - The pair folds into a cascoded NMOS mirror load, and the output branch of this summing circuit holds the floating class-AB pair. The open-loop budget is 90 dB at 0.6 and 1.2 V out.
+     - ``dc_gain``, ``wake_time``, ``function`` and ``startup`` at every corner, the project rows ``open_loop_gain_budget`` and ``open_loop_gain_budget_high``, and ``make crossings``.
+   * - DR9
+     - At ff, 1.62 V, 85 C and 0.15 V in, the pair's drain sat at gn and 0.22 V lay across it against 0.12 V of Vdsat, so the open-loop gain fell to 64 dB at 1.2 V out.
+     - high
+     - The pair's drains land on the fold nodes near 0.3 V.
+     - The ``ff_hot_low_supply`` crossing of ``make crossings`` (open-loop gain and ``sat_margin_mv`` from the ``opoint`` bench) and ``dc_gain`` at fast_hot.
+   * - DR10
+     - The gp source drained into 1.2 V and its replica sink into 0.5 V, so they parted by 8.3 nA at typical and 15.8 nA at fast_hot, which gave 79 and 254 uV of systematic offset.
+     - high
+     - The replica sink is gone. A floating current source of the same device types in the summing circuit's other branch balances the branches, and ``offset_systematic`` is tightened to 50 uV. ``floating_source_sink`` was retired with the devices it measured.
+     - ``offset_systematic`` at every corner (its fast_hot figure still misses, see ``signoff/pending``) and ``wake_time``.
+   * - DR11
+     - At ss, 1.62 V, -40 C with resistors and capacitors low, the loop had 55.8 deg on the schematic, with no room for the capacitance that extraction adds on gp and gn.
+     - medium
+     - The schematic is held to 60 deg at the three corners and 57 deg at the crossings, with the non-dominant poles budgeted.
+     - ``phase_margin`` on the extracted core in ``signoff/kulamp.toml``, ``core_phase_margin`` in ``signoff/kulamp_core.toml``, and the crossings' ``loop`` runs.
+   * - DR12
+     - A 0.69 by 52 um unit of the string has 0.53% sigma, and thirty samples of the first cut gave 0.40% sigma for the gain-8 ratio.
+     - medium
+     - Units of res_high_po 2.85 by 130 um, and the project row ``gain_sigma`` of 0.2% with 30 samples.
+     - The ``gain`` bench and ``gain_sigma``.
+   * - DR13
+     - At fast_hot the output jumped to 1.29 V about 5 ns after en rose, while its target was 0.6 V.
+     - medium
+     - The wake bench prints ``peak_v``, held at 0.9 V by the project row ``wake_peak``. The folded core starts with gp and gn driven by the summing circuit, and the peak is 0.67 V at fast_hot on the schematic.
+     - ``wake_peak`` at every corner.
+   * - DR14
+     - With top sources smaller than the tail, the output-side cascode cuts off on the falling edge, which then slews on the top source alone.
+     - high
+     - Each top source carries 26 uA against the 20 uA tail, and both are built from the same 8/2 pbias unit so that the ratio holds at every corner.
+     - ``slew_fall`` at every corner.
+   * - DR15
+     - A fold sink sized for offset alone has a gm near three times the pair's, and its mirror and fold-node poles take 13 to 15 deg at 16 MHz.
+     - high
+     - The fold sinks are degenerated by res_high_po (about 60 mV), and the pair is 50/2, so the loop crosses over near 15 MHz.
+     - ``phase_margin`` and ``phase_margin_every_gain``, and ``core_phase_margin`` on the extracted core.
+   * - DR16
+     - A string wide enough for 0.1% gain sigma carries 0.16 to 0.20 pF a unit, and its gain-2 tap pole sits near 11 to 14 ns, beside the gain-2 crossover.
+     - medium
+     - The units are sized for 0.2%, and an equal MIM capacitor across each unit holds the divider's ratio at high frequency.
+     - ``phase_margin_every_gain`` at every corner.
+   * - DR17
+     - At gain 8 a DC point from one sample measures its offset eight times over, which alone gives 1.7% apparent gain sigma.
+     - medium
+     - The ``gain`` bench takes the ratio of out to fb of the same sample, and its measurement is tested with a known offset of each sign.
+     - The ``gain`` bench and the measurement tests in ``tests/test_measure.py``.

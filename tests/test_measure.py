@@ -63,6 +63,31 @@ def test_wake_counts_the_last_exit_from_above(tmp_path):
     assert measure.measure_wake(tmp_path)["settle_ns"] == pytest.approx(1200, abs=1.5)
 
 
+def wake_spike_case(folder, spike_at, spike_v):
+    times = grid(4e-6, 1e-9)
+    enable = [0.0 if t < 1e-6 else 1.8 for t in times]
+    out = []
+    for t in times:
+        if t < 1e-6:
+            out.append(0.0)
+        elif abs(t - spike_at) < 2e-9:
+            out.append(spike_v)
+        else:
+            out.append(0.6 * (1 - math.exp(-(t - 1e-6) / 100e-9)))
+    write_table(folder, "wake.txt", {"time": times, "v(out)": out, "v(en)": enable})
+    write_params(folder, "wake.params", {"target_v": 0.6, "tolerance": 0.001, "supply_v": 1.8})
+
+
+def test_wake_peak_catches_a_spike_after_enable(tmp_path):
+    wake_spike_case(tmp_path, spike_at=1.005e-6, spike_v=1.29)
+    assert measure.measure_wake(tmp_path)["peak_v"] == pytest.approx(1.29, abs=1e-6)
+
+
+def test_wake_peak_ignores_the_power_down_window(tmp_path):
+    wake_spike_case(tmp_path, spike_at=0.5e-6, spike_v=1.29)
+    assert measure.measure_wake(tmp_path)["peak_v"] == pytest.approx(0.6, abs=1e-3)
+
+
 def test_wake_unsettled_output_fails(tmp_path):
     wake_case(tmp_path, tau=1e-6)
     with pytest.raises(measure.MeasureError):
@@ -183,17 +208,31 @@ def test_loop_without_current_ratio_fails(tmp_path):
         measure.measure_loop(tmp_path)
 
 
-def test_open_loop_gain_in_db(tmp_path):
-    gain = [cmath.rect(3162.3, -0.01 * index) for index in range(5)]
-    write_table(tmp_path, "openloop.txt", {
+def write_open_loop(folder, name, magnitude):
+    gain = [cmath.rect(magnitude, -0.01 * index) for index in range(5)]
+    write_table(folder, name, {
         "frequency": [0.01, 0.1, 1, 10, 100],
         "gain_re": [value.real for value in gain],
         "gain_im": [value.imag for value in gain],
     })
-    assert measure.measure_openloop(tmp_path)["a0_db"] == pytest.approx(70.0, abs=0.01)
+
+
+def test_open_loop_gain_in_db_at_both_outputs(tmp_path):
+    write_open_loop(tmp_path, "openloop.txt", 3162.3)
+    write_open_loop(tmp_path, "openloop_high.txt", 31623)
+    figures = measure.measure_openloop(tmp_path)
+    assert figures["a0_db"] == pytest.approx(70.0, abs=0.01)
+    assert figures["a0_high_db"] == pytest.approx(90.0, abs=0.01)
+
+
+def test_open_loop_without_the_high_run_fails(tmp_path):
+    write_open_loop(tmp_path, "openloop.txt", 3162.3)
+    with pytest.raises(measure.MeasureError):
+        measure.measure_openloop(tmp_path)
 
 
 def test_inverted_open_loop_gain_fails(tmp_path):
+    write_open_loop(tmp_path, "openloop_high.txt", 31623)
     write_table(tmp_path, "openloop.txt", {"frequency": [0.01, 0.1], "gain_re": [-3000, -3000], "gain_im": [0, 0]})
     with pytest.raises(measure.MeasureError):
         measure.measure_openloop(tmp_path)
@@ -254,11 +293,41 @@ def test_gain_without_file_fails(tmp_path):
         measure.measure_gain(tmp_path)
 
 
-def test_source_sink_difference_either_way(tmp_path):
-    write_params(tmp_path, "opoint.params", {"source_a": 5.004e-6, "sink_a": 5.0e-6})
-    assert measure.measure_opoint(tmp_path)["source_sink_na"] == pytest.approx(4.0, abs=1e-6)
-    write_params(tmp_path, "opoint.params", {"source_a": 5.0e-6, "sink_a": 5.008e-6})
-    assert measure.measure_opoint(tmp_path)["source_sink_na"] == pytest.approx(8.0, abs=1e-6)
+def write_opoint(folder, margins):
+    names = ["xmt.m", "xminp.m", "xmfb.m", "xmto.m", "xmco.m", "xmtm.m", "xmcm.m", "xmnco.m", "xmncm.m",
+             "xmso.m", "xmsm.m", "xmop.m", "xmon.m", "xmpsk.m", "xmnss.m", "xmnsc.m", "xmps1.m"]
+    with open(os.path.join(folder, "opoint.txt"), "w") as handle:
+        handle.write("device id_ua vgs_v vds_v vdsat_v\n")
+        for name in names:
+            margin = margins.get(name, 0.2)
+            handle.write(f"{name} 10 -0.7 {-(0.1 + margin)} -0.1\n")
+
+
+def test_saturation_margin_takes_the_worst_device(tmp_path):
+    write_opoint(tmp_path, {"xmso.m": 0.05, "xmnco.m": 0.08})
+    assert measure.measure_opoint(tmp_path)["sat_margin_mv"] == pytest.approx(50, abs=1e-6)
+    write_opoint(tmp_path, {"xmso.m": 0.08, "xmnco.m": 0.05})
+    assert measure.measure_opoint(tmp_path)["sat_margin_mv"] == pytest.approx(50, abs=1e-6)
+
+
+def test_saturation_margin_is_negative_in_triode(tmp_path):
+    write_opoint(tmp_path, {"xmt.m": -0.03})
+    assert measure.measure_opoint(tmp_path)["sat_margin_mv"] == pytest.approx(-30, abs=1e-6)
+
+
+def test_saturation_margin_ignores_diodes(tmp_path):
+    write_opoint(tmp_path, {"xmps1.m": -0.5})
+    assert measure.measure_opoint(tmp_path)["sat_margin_mv"] == pytest.approx(200, abs=1e-6)
+
+
+def test_operating_point_without_a_device_fails(tmp_path):
+    write_opoint(tmp_path, {})
+    path = os.path.join(tmp_path, "opoint.txt")
+    lines = open(path).read().splitlines()
+    with open(path, "w") as handle:
+        handle.write("\n".join(line for line in lines if not line.startswith("xmso.")) + "\n")
+    with pytest.raises(measure.MeasureError):
+        measure.measure_opoint(tmp_path)
 
 
 def test_supply_adds_both_pins(tmp_path):
