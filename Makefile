@@ -5,15 +5,17 @@ NETLISTS := $(BLOCKS:%=build/xschem/%.spice)
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 PYTHON ?= python3
+PYTHON_EXE ?= $(shell command -v python3)
+MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
 XSCHEM := xschem -n -s -q -x --rcfile xschem/xschemrc \
 	--tcl 'set undo_type memory; set top_is_subckt 1'
 
 SCHEMATIC_PNGS := doc/kulamp_bias_schematic.png
 
-.PHONY: all netlists schematics schematic-png sequencer wake test check-measure signoff pending clean
+.PHONY: all netlists schematics schematic-png layout layout-png sequencer wake test check-measure signoff pending clean
 
-all: netlists schematics sequencer
+all: netlists schematics layout sequencer
 
 netlists: $(NETLISTS)
 
@@ -22,6 +24,10 @@ schematics: build/schematic/kulamp_fbnet.sch
 schematic-png: $(SCHEMATIC_PNGS)
 
 sequencer: build/kulamp_seq.vvp
+
+layout: build/layout/kulamp_ota.gds
+
+layout-png: doc/kulamp_ota_layout.png
 
 # Rewrite the feedback string from its script, for comparison with the committed one
 build/schematic/kulamp_fbnet.sch: xschem/kulamp_fbnet_sch.py
@@ -41,6 +47,17 @@ doc/%_schematic.png: xschem/%.sch xschem/%.sym xschem/xschemrc
 	xschem -q -x --rcfile xschem/xschemrc --tcl 'set undo_type memory; set dark_colorscheme 0' \
 		--svg --plotfile build/png/$*.svg $<
 	rsvg-convert -w 1400 build/png/$*.svg -o $@
+
+# Draw the core in Magic with the kit's device generators
+build/layout/kulamp_ota.gds: layout/kulamp_ota.tcl
+	@mkdir -p build
+	$(MAGIC) $< > build/kulamp_ota_layout.log 2>&1 || { tail -20 build/kulamp_ota_layout.log; exit 1; }
+	@test -s $@ || { echo "Magic wrote no $@"; exit 1; }
+
+# Draw the core layout's picture for doc/
+# make layout-png generates the committed doc/kulamp_ota_layout.png with layout/plot_layout.py.
+doc/kulamp_ota_layout.png: build/layout/kulamp_ota.gds layout/plot_layout.py
+	$(PYTHON_EXE) layout/plot_layout.py $< $@
 
 # Compile the sequencer for d_cosim
 build/kulamp_seq.vvp: rtl/kulamp_seq.sv

@@ -282,6 +282,7 @@ BENCHES = {
     "wake": measure_wake,
     "slew": measure_slew,
     "loop": measure_loop,
+    "core_loop": measure_loop,
     "openloop": measure_openloop,
     "offset": measure_offset,
     "gain": measure_gain,

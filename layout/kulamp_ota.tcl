@@ -1,0 +1,359 @@
+# kulamp_ota core layout
+
+# Paint helpers in um
+proc u {value} { return [expr {round($value * 200.0)}] }
+
+proc rect {layer x1 y1 x2 y2} {
+    box values [u $x1] [u $y1] [u $x2] [u $y2]
+    paint $layer
+}
+
+proc via1 {x y} {
+    rect m1 [expr {$x - 0.13}] [expr {$y - 0.16}] [expr {$x + 0.13}] [expr {$y + 0.16}]
+    rect m2 [expr {$x - 0.13}] [expr {$y - 0.16}] [expr {$x + 0.13}] [expr {$y + 0.16}]
+    rect via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
+}
+
+proc via2 {x y} {
+    rect m3 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
+    rect via2 [expr {$x - 0.14}] [expr {$y - 0.14}] [expr {$x + 0.14}] [expr {$y + 0.14}]
+}
+
+proc via3 {x y} {
+    rect m3 [expr {$x - 0.25}] [expr {$y - 0.25}] [expr {$x + 0.25}] [expr {$y + 0.25}]
+    rect m4 [expr {$x - 0.3}] [expr {$y - 0.3}] [expr {$x + 0.3}] [expr {$y + 0.3}]
+    rect via3 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
+}
+
+# Nets of a row's gates, or of its source and drain strips
+proc nets {name which} {
+    set result {}
+    foreach spec $::spec($name) {
+        if {[lindex $spec 0] eq "gap"} { continue }
+        set found [expr {$which eq "gate" ? [lrange $spec 3 3] : [lrange $spec 4 5]}]
+        foreach net $found {
+            if {$net ni $result} { lappend result $net }
+        }
+    }
+    return $result
+}
+
+# Set a channel of m2 tracks: strip nets low, shared nets, gate nets high
+proc channel {name y below above} {
+    set strips [expr {$below eq "" ? {} : [nets $below strips]}]
+    set gates [expr {$above eq "" ? {} : [nets $above gate]}]
+    set order {}
+    foreach net $strips { if {$net ni $gates} { lappend order $net } }
+    foreach net $strips { if {$net in $gates} { lappend order $net } }
+    foreach net $gates { if {$net ni $order} { lappend order $net } }
+    set y [expr {$y + 0.25}]
+    foreach net $order {
+        set ::track($name,$net) $y
+        set ::reach($name,$net) {}
+        lappend ::channels($net) $name
+        set y [expr {$y + 0.5}]
+    }
+    if {$below ne ""} { set ::above($below) $name }
+    if {$above ne ""} { set ::below($above) $name }
+    return [expr {$y - 0.25}]
+}
+
+# Place a row of devices left to right, bottom-aligned at y
+proc row {name y {gap 1.0}} {
+    set x $::left
+    set top $y
+    foreach spec $::spec($name) {
+        if {[lindex $spec 0] eq "gap"} {
+            set x [expr {$x + [lindex $spec 1]}]
+            continue
+        }
+        lassign $spec device generator parameters
+        box values [u $x] [u $y] [u $x] [u $y]
+        magic::gencell sky130::$generator $device {*}$parameters
+        select cell $device
+        move to [u $x]i [u $y]i
+        select cell $device
+        lassign [box values] x1 y1 x2 y2
+        select clear
+        set ::place($device) [list [expr {$x1 / 200.0}] [expr {$y1 / 200.0}] [expr {$x2 / 200.0}] [expr {$y2 / 200.0}]]
+        set x [expr {$x2 / 200.0 + $gap}]
+        set top [expr {max($top, $y2 / 200.0)}]
+    }
+    set ::right($name) $x
+    return $top
+}
+
+# Drop a via onto a net's track and widen the track to reach it
+proc land {channel net x} {
+    set y $::track($channel,$net)
+    via1 $x $y
+    lappend ::reach($channel,$net) $x
+    return $y
+}
+
+# Wire a row's gates down and its strips up to the channels
+proc wire {name} {
+    foreach spec $::spec($name) {
+        if {[lindex $spec 0] eq "gap"} { continue }
+        lassign $spec device generator parameters gate even odd
+        lassign $::place($device) x1 y1 x2 y2
+        set cx [expr {($x1 + $x2) / 2.0}]
+        if {[string match *res* $generator]} {
+            set y [land $::above($name) $even $cx]
+            rect m1 [expr {$cx - 0.13}] [expr {$y2 - 1.0}] [expr {$cx + 0.13}] $y
+            set y [land $::below($name) $gate $cx]
+            rect m1 [expr {$cx - 0.13}] $y [expr {$cx + 0.13}] [expr {$y1 + 1.0}]
+            continue
+        }
+        set nf [dict get $parameters nf]
+        set pitch [expr {[dict get $parameters l] + 0.29}]
+        set half [expr {max($nf * $pitch / 2.0 - 0.145, 0.145)}]
+        rect m1 [expr {$cx - $half}] [expr {$y1 - 0.25}] [expr {$cx + $half}] [expr {$y1 + 0.27}]
+        set y [land $::below($name) $gate $cx]
+        rect m1 [expr {$cx - 0.13}] $y [expr {$cx + 0.13}] [expr {$y1 - 0.25}]
+        set cy [expr {($y1 + $y2) / 2.0}]
+        for {set k 0} {$k <= $nf} {incr k} {
+            set x [expr {$cx + ($k - $nf / 2.0) * $pitch}]
+            set y [land $::above($name) [expr {$k % 2 ? $odd : $even}] $x]
+            rect m1 [expr {$x - 0.115}] $cy [expr {$x + 0.115}] $y
+        }
+    }
+}
+
+# Tap ring with li all round and m1 on its left and right sides only,
+# so that strips and gate stubs cross its top and bottom on m1
+proc ring {kind x1 y1 x2 y2} {
+    set tap [expr {$kind eq "n" ? "nsubdiff" : "psubdiff"}]
+    set contact [expr {$kind eq "n" ? "nsubdiffcont" : "psubdiffcont"}]
+    set sides [list $x1 $y1 $x2 [expr {$y1 + 0.5}] $x1 [expr {$y2 - 0.5}] $x2 $y2 \
+                   $x1 $y1 [expr {$x1 + 0.5}] $y2 [expr {$x2 - 0.5}] $y1 $x2 $y2]
+    foreach {a b c d} $sides {
+        rect $tap $a $b $c $d
+        rect li $a $b $c $d
+    }
+    foreach {a b c d} $sides {
+        rect $contact [expr {$a + 0.165}] [expr {$b + 0.165}] [expr {$c - 0.165}] [expr {$d - 0.165}]
+    }
+    foreach x [list $x1 [expr {$x2 - 0.5}]] {
+        rect m1 $x [expr {$y1 + 0.6}] [expr {$x + 0.5}] [expr {$y2 - 0.6}]
+        rect mcon [expr {$x + 0.165}] [expr {$y1 + 0.7}] [expr {$x + 0.335}] [expr {$y2 - 0.7}]
+    }
+    if {$kind eq "n"} {
+        rect nwell [expr {$x1 - 0.4}] [expr {$y1 - 0.4}] [expr {$x2 + 0.4}] [expr {$y2 + 0.4}]
+    }
+}
+
+# Device parameters: finger width, length, fingers; gates at the bottom only
+proc fet {w l nf} { return [list w $w l $l nf $nf guard 0 topc 0 botc 1] }
+set nfet sky130_fd_pr__nfet_01v8
+set nlvt sky130_fd_pr__nfet_01v8_lvt
+set pfet sky130_fd_pr__pfet_01v8
+set plvt sky130_fd_pr__pfet_01v8_lvt
+
+# Rows: {name generator parameters gate even-strips odd-strips}
+set spec(resistors) [list \
+    [list RSO sky130_fd_pr__res_high_po_2p85 {l 12 guard 0} vssa so] \
+    [list RSM sky130_fd_pr__res_high_po_2p85 {l 12 guard 0} vssa sm] \
+    [list RZP sky130_fd_pr__res_high_po_0p35 {l 8 guard 0} zp out] \
+    [list RZN sky130_fd_pr__res_high_po_0p35 {l 8 guard 0} zn out]]
+
+set spec(sinks) [list \
+    [list MENN $nfet [fet 0.5 0.15 1] en vssa enb] \
+    [list MFPS $nfet [fet 4 0.15 1] en fpd gn] \
+    [list MCGN $nfet [fet 1 0.5 1] enb vssa gn] \
+    [list MCMG $nfet [fet 1 0.5 1] enb vssa mg] \
+    [list MCNG $nfet [fet 1 0.5 1] enb vssa ngate] \
+    [list MCOUT $nfet [fet 2 0.5 1] enb vssa out] \
+    [list MPSK $nfet [fet 2 1 1] nbias vssa pgate] \
+    [list DS1 $nfet [fet 7.5 1 1] vssa vssa vssa]]
+foreach {unit side} {1 o 1 m 2 o 2 m 3 m 3 o 4 m 4 o} {
+    lappend spec(sinks) [list MS${side}$unit $nfet [fet 7.5 1 2] mg s$side fold$side]
+}
+lappend spec(sinks) [list DS2 $nfet [fet 7.5 1 1] vssa vssa vssa]
+
+set spec(cascodes) [list [list DN1 $nlvt [fet 10 2 1] vssa vssa vssa]]
+foreach {unit side net} {1 O gn 1 M mg 2 M mg 2 O gn} {
+    lappend spec(cascodes) [list MNC$side$unit $nlvt [fet 10 2 2] ncasc fold[string tolower $side] $net]
+}
+lappend spec(cascodes) [list DN2 $nlvt [fet 10 2 1] vssa vssa vssa] \
+    [list MON $nlvt [fet 15 2 8] gn vssa out] \
+    [list MFN $nlvt [fet 5 0.5 5] ngate gn gp] \
+    [list MFN2 $nlvt [fet 5 0.5 5] ngate mg fa] \
+    [list MNS2 $nlvt [fet 5 0.5 1] ngate nmid ngate] \
+    [list MNS1 $nlvt [fet 3 2 1] nmid vssa nmid]
+
+set spec(floating) [list \
+    [list MFP $plvt [fet 8 1 9] pgate gp fpd] {gap 5.0} \
+    [list MFP2 $plvt [fet 8 1 18] pgate fa mg] {gap 5.0} \
+    [list MPS2 $plvt [fet 8 1 2] pgate pmid pgate]]
+
+# Input pair: ABBA over BAAB with dummies at both ends of each row
+proc pair {order} {
+    set result [list [list DP[incr ::dummies] $::plvt [fet 6.25 2 1] vdda vdda vdda]]
+    foreach side [split $order ""] {
+        set unit [incr ::units($side)]
+        if {$side eq "A"} {
+            lappend result [list MINP$unit $::plvt [fet 6.25 2 2] inp tail foldo]
+        } else {
+            lappend result [list MFB$unit $::plvt [fet 6.25 2 2] fb tail foldm]
+        }
+    }
+    lappend result [list DP[incr ::dummies] $::plvt [fet 6.25 2 1] vdda vdda vdda]
+}
+set spec(pair1) [concat [pair ABBA] [list {gap 1.0} \
+    [list MOP $plvt [fet 8 1 16] gp ps out] \
+    [list MPS1 $plvt [fet 4 1 1] pmid pss pmid]]]
+set spec(pair2) [pair BAAB]
+
+set spec(switches) [list \
+    [list MENP $pfet [fet 1 0.15 1] en vdda enb] \
+    [list MPSH $pfet [fet 2.5 0.35 1] enb vdda pss] \
+    [list MNSS $pfet [fet 4 1 1] pbias vdda nsc] \
+    [list MNSC $pfet [fet 4 0.5 1] pcasc nsc ngate] \
+    [list MCGP $pfet [fet 1 0.5 1] en vdda gp] \
+    [list MCPG $pfet [fet 1 0.5 1] en vdda pgate] \
+    [list MHD $pfet [fet 10 0.35 10] enb vdda ps] \
+    [list MT $pfet [fet 12 2 8] pbias vdda tail] \
+    [list DC1 $pfet [fet 8 0.5 1] vdda vdda vdda] \
+    [list MCO1 $pfet [fet 8 0.5 4] pcasc topo gp] \
+    [list MCM1 $pfet [fet 8 0.5 4] pcasc topm fa] \
+    [list MCM2 $pfet [fet 8 0.5 4] pcasc topm fa] \
+    [list MCO2 $pfet [fet 8 0.5 4] pcasc topo gp] \
+    [list DC2 $pfet [fet 8 0.5 1] vdda vdda vdda]]
+
+set spec(sources) [list [list DT1 $pfet [fet 16 2 1] vdda vdda vdda]]
+foreach {unit side} {1 O 1 M 2 O 2 M 3 M 3 O 4 M 4 O} {
+    lappend spec(sources) [list MT$side$unit $pfet [fet 16 2 2] pbias vdda top[string tolower $side]]
+}
+lappend spec(sources) [list DT2 $pfet [fet 16 2 1] vdda vdda vdda]
+
+# Start from an empty folder, because load would read an old top cell
+file delete -force build/layout
+file mkdir build/layout
+cd build/layout
+load kulamp_ota
+snap internal
+set left 3.0
+
+# Stack the rows and channels from vssa upwards
+set y [channel n0 2.0 "" resistors]
+set y [row resistors [expr {$y + 1.5}] 3.0]
+set y [channel n1 [expr {$y + 0.6}] resistors sinks]
+set y [row sinks [expr {$y + 0.8}]]
+set y [channel n2 [expr {$y + 0.6}] sinks cascodes]
+set y [row cascodes [expr {$y + 0.8}]]
+set y [channel n3 [expr {$y + 0.6}] cascodes ""]
+set ntop [expr {$y + 1.0}]
+
+set y [channel w0 [expr {$ntop + 1.0}] "" floating]
+set wbottom [expr {$y + 0.3}]
+set y [row floating [expr {$y + 1.9}]]
+set y [channel w1 [expr {$y + 0.6}] floating ""]
+set wtop [expr {$y + 1.0}]
+
+set pbottom [expr {$wtop + 2.5}]
+set y [channel p0 [expr {$pbottom + 1.0}] "" pair1]
+set y [row pair1 [expr {$y + 0.8}]]
+set y [channel p1 [expr {$y + 0.6}] pair1 pair2]
+set y [row pair2 [expr {$y + 0.8}]]
+set y [channel p2 [expr {$y + 0.6}] pair2 switches]
+set y [row switches [expr {$y + 0.8}]]
+set y [channel p3 [expr {$y + 0.6}] switches sources]
+set y [row sources [expr {$y + 0.8}]]
+set y [channel p4 [expr {$y + 0.6}] sources ""]
+set ptop [expr {$y + 1.0}]
+
+foreach name {resistors sinks cascodes floating pair1 pair2 switches sources} {
+    wire $name
+}
+
+# Widest row sets the rings
+set width 0
+foreach name {resistors sinks cascodes pair1 pair2 switches sources} {
+    set width [expr {max($width, $right($name))}]
+}
+set ringright [expr {$width + 0.5}]
+
+# Tap rings: p-tap round the NMOS, n-tap round the PMOS
+ring p 0.5 0.5 $ringright $ntop
+ring n 0.5 $pbottom $ringright $ptop
+land n2 vssa 0.75
+land p4 vdda 0.75
+
+# Own n-wells for the floating devices, tied to their sources
+foreach {device net} {MFP gp MFP2 fa MPS2 pmid} {
+    lassign $place($device) x1 y1 x2 y2
+    ring n [expr {$x1 - 1.6}] $wbottom [expr {$x2 + 1.6}] $wtop
+    land w1 $net [expr {$x1 - 1.35}]
+}
+
+# Miller capacitors beside the output devices, CCN below CCP
+set capx [expr {$ringright + 3.0}]
+foreach {cap y} {CCN 3.0 CCP 25.4} {
+    box values [u $capx] [u $y] [u $capx] [u $y]
+    magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 $cap w 19 l 19
+    select cell $cap
+    set place($cap) [lmap value [box values] {expr {$value / 200.0}}]
+    select clear
+}
+
+# Bottom plates: zn straight up from its track, zp up the right side
+lassign $place(CCN) x1 y1 x2 y2
+set x [expr {($x1 + $x2) / 2.0}]
+lappend reach(n0,zn) $x
+via2 $x $track(n0,zn)
+rect m3 [expr {$x - 0.2}] $track(n0,zn) [expr {$x + 0.2}] [expr {$y1 + 0.1}]
+set x [expr {$x2 + 1.0}]
+lassign $place(CCP) x1 y1 x2 y2
+lappend reach(n0,zp) $x
+via2 $x $track(n0,zp)
+rect m3 [expr {$x - 0.2}] $track(n0,zp) [expr {$x + 0.2}] [expr {$y1 + 10.0}]
+rect m3 [expr {$x2 - 0.5}] [expr {$y1 + 9.0}] [expr {$x + 0.2}] [expr {$y1 + 10.0}]
+
+# Vertical m3 trunk for every net on more than one track
+set x 3.5
+foreach net [lsort [array names channels]] {
+    set ys {}
+    foreach channel $channels($net) { lappend ys $track($channel,$net) }
+    if {$net in {gp gn}} {
+        set cap [expr {$net eq "gp" ? "CCP" : "CCN"}]
+        lassign $place($cap) x1 y1 x2 y2
+        set ycap [expr {($y1 + $y2) / 2.0}]
+        lappend ys $ycap
+        via3 $x $ycap
+        rect m4 [expr {$x - 0.3}] [expr {$ycap - 0.3}] [expr {$x1 + 2.0}] [expr {$ycap + 0.3}]
+    } elseif {[llength $ys] < 2} {
+        continue
+    }
+    rect m3 [expr {$x - 0.2}] [expr {[tcl::mathfunc::min {*}$ys] - 0.2}] \
+        [expr {$x + 0.2}] [expr {[tcl::mathfunc::max {*}$ys] + 0.2}]
+    foreach channel $channels($net) {
+        via2 $x $track($channel,$net)
+        lappend reach($channel,$net) $x
+    }
+    set x [expr {$x + 0.9}]
+}
+
+# Paint each track across what it reaches
+foreach key [array names reach] {
+    if {$reach($key) eq ""} { continue }
+    lassign [split $key ,] channel net
+    set y $track($key)
+    rect m2 [expr {[tcl::mathfunc::min {*}$reach($key)] - 0.3}] [expr {$y - 0.16}] \
+        [expr {[tcl::mathfunc::max {*}$reach($key)] + 0.3}] [expr {$y + 0.16}]
+}
+
+# Label the ports on their first track
+foreach net {vdda vssa en inp fb out pbias pcasc nbias ncasc} {
+    set key [lindex $channels($net) 0],$net
+    set x [tcl::mathfunc::min {*}$reach($key)]
+    box values [u $x] [u [expr {$track($key) - 0.16}]] [u [expr {$x + 0.3}]] [u [expr {$track($key) + 0.16}]]
+    label $net c metal2
+}
+
+# Save under the block's name; the device cells carry hashed names
+select top cell
+box values 0 0 0 0
+writeall force
+gds write kulamp_ota.gds
+quit -noprompt
