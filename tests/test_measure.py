@@ -157,6 +157,14 @@ def test_loop_margin_tracks_second_pole(tmp_path):
     assert measure.measure_loop(tmp_path)["pm_deg"] == pytest.approx(45, abs=0.5)
 
 
+def test_core_loop_reads_the_loop_table(tmp_path):
+    frequencies, values, margin = two_pole_loop(12e6, 1.5)
+    write_loop(tmp_path, frequencies, values)
+    figures = measure.BENCHES["core_loop"](tmp_path)
+    assert figures["ugf_mhz"] == pytest.approx(12, rel=0.01)
+    assert figures["pm_deg"] == pytest.approx(margin, abs=0.5)
+
+
 def test_loop_keeps_the_loaded_string_pole(tmp_path):
     frequencies, values, margin = two_pole_loop(6e6, 2.2)
     write_loop(tmp_path, frequencies, values, string_ohm=30e3, gate_farad=0.5e-12)
