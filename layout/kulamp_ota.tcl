@@ -143,6 +143,22 @@ proc ring {kind x1 y1 x2 y2} {
     }
 }
 
+# Tap strip across a region between rows, so every diffusion lies near a tap
+proc strip {kind y} {
+    lappend ::strips $kind $y
+    return [expr {$y + 0.5}]
+}
+
+proc strips {x1 x2} {
+    foreach {kind y} $::strips {
+        set tap [expr {$kind eq "n" ? "nsubdiff" : "psubdiff"}]
+        rect $tap $x1 $y $x2 [expr {$y + 0.5}]
+        rect li $x1 $y $x2 [expr {$y + 0.5}]
+        rect [expr {$kind eq "n" ? "nsubdiffcont" : "psubdiffcont"}] \
+            [expr {$x1 + 0.165}] [expr {$y + 0.165}] [expr {$x2 - 0.165}] [expr {$y + 0.335}]
+    }
+}
+
 # Device parameters: finger width, length, fingers; gates at the bottom only
 proc fet {w l nf} { return [list w $w l $l nf $nf guard 0 topc 0 botc 1] }
 set nfet sky130_fd_pr__nfet_01v8
@@ -176,7 +192,7 @@ foreach {unit side net} {1 O gn 1 M mg 2 M mg 2 O gn} {
     lappend spec(cascodes) [list MNC$side$unit $nlvt [fet 10 2 2] ncasc fold[string tolower $side] $net]
 }
 lappend spec(cascodes) [list DN2 $nlvt [fet 10 2 1] vssa vssa vssa] \
-    [list MON $nlvt [fet 15 2 8] gn vssa out] \
+    [list MON $nlvt [fet 10 2 12] gn vssa out] \
     [list MFN $nlvt [fet 5 0.5 5] ngate gn gp] \
     [list MFN2 $nlvt [fet 5 0.5 5] ngate mg fa] \
     [list MNS2 $nlvt [fet 5 0.5 1] ngate nmid ngate] \
@@ -212,8 +228,8 @@ set spec(switches) [list \
     [list MNSC $pfet [fet 4 0.5 1] pcasc nsc ngate] \
     [list MCGP $pfet [fet 1 0.5 1] en vdda gp] \
     [list MCPG $pfet [fet 1 0.5 1] en vdda pgate] \
-    [list MHD $pfet [fet 10 0.35 10] enb vdda ps] \
-    [list MT $pfet [fet 12 2 8] pbias vdda tail] \
+    [list MHD $pfet [fet 5 0.35 20] enb vdda ps] \
+    [list MT $pfet [fet 8 2 12] pbias vdda tail] \
     [list DC1 $pfet [fet 8 0.5 1] vdda vdda vdda] \
     [list MCO1 $pfet [fet 8 0.5 4] pcasc topo gp] \
     [list MCM1 $pfet [fet 8 0.5 4] pcasc topm fa] \
@@ -239,8 +255,10 @@ set left 3.0
 set y [channel n0 2.0 "" resistors]
 set y [row resistors [expr {$y + 1.5}] 3.0]
 set y [channel n1 [expr {$y + 0.6}] resistors sinks]
+set y [strip p [expr {$y + 0.3}]]
 set y [row sinks [expr {$y + 0.8}]]
 set y [channel n2 [expr {$y + 0.6}] sinks cascodes]
+set y [strip p [expr {$y + 0.3}]]
 set y [row cascodes [expr {$y + 0.8}]]
 set y [channel n3 [expr {$y + 0.6}] cascodes ""]
 set ntop [expr {$y + 1.0}]
@@ -253,12 +271,16 @@ set wtop [expr {$y + 1.0}]
 
 set pbottom [expr {$wtop + 2.5}]
 set y [channel p0 [expr {$pbottom + 1.0}] "" pair1]
+set y [strip n [expr {$y + 0.3}]]
 set y [row pair1 [expr {$y + 0.8}]]
 set y [channel p1 [expr {$y + 0.6}] pair1 pair2]
+set y [strip n [expr {$y + 0.3}]]
 set y [row pair2 [expr {$y + 0.8}]]
 set y [channel p2 [expr {$y + 0.6}] pair2 switches]
+set y [strip n [expr {$y + 0.3}]]
 set y [row switches [expr {$y + 0.8}]]
 set y [channel p3 [expr {$y + 0.6}] switches sources]
+set y [strip n [expr {$y + 0.3}]]
 set y [row sources [expr {$y + 0.8}]]
 set y [channel p4 [expr {$y + 0.6}] sources ""]
 set ptop [expr {$y + 1.0}]
@@ -277,6 +299,7 @@ set ringright [expr {$width + 0.5}]
 # Tap rings: p-tap round the NMOS, n-tap round the PMOS
 ring p 0.5 0.5 $ringright $ntop
 ring n 0.5 $pbottom $ringright $ptop
+strips 0.5 $ringright
 land n2 vssa 0.75
 land p4 vdda 0.75
 
@@ -289,7 +312,7 @@ foreach {device net} {MFP gp MFP2 fa MPS2 pmid} {
 
 # Miller capacitors beside the output devices, CCN below CCP
 set capx [expr {$ringright + 3.0}]
-foreach {cap y} {CCN 3.0 CCP 25.4} {
+foreach {cap y} {CCN 5.0 CCP 27.4} {
     box values [u $capx] [u $y] [u $capx] [u $y]
     magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 $cap w 19 l 19
     select cell $cap
