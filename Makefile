@@ -9,7 +9,7 @@ PYTHON ?= python3
 XSCHEM := xschem -n -s -q -x --rcfile xschem/xschemrc \
 	--tcl 'set undo_type memory; set top_is_subckt 1'
 
-SCHEMATIC_PNGS := doc/kulamp_bias_schematic.png
+SCHEMATIC_PNGS := doc/kulamp_bias_schematic.png doc/kulamp_ota_schematic.png
 
 .PHONY: all netlists schematics schematic-png sequencer wake test check-measure signoff pending clean
 
