@@ -11,7 +11,7 @@ MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky
 XSCHEM := xschem -n -s -q -x --rcfile xschem/xschemrc \
 	--tcl 'set undo_type memory; set top_is_subckt 1'
 
-SCHEMATIC_PNGS := doc/kulamp_bias_schematic.png
+SCHEMATIC_PNGS := doc/kulamp_bias_schematic.png doc/kulamp_ota_schematic.png
 
 .PHONY: all netlists schematics schematic-png layout layout-png sequencer wake crossings opoints test check-measure signoff pending clean
 
