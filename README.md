@@ -12,30 +12,40 @@ kulamp is a duty-cycled programmable-gain amplifier hard macro in SKY130. It dri
  clk (16 MHz), rst_n, en ──▶ kulamp_seq ──▶ ready
 ```
 
-This is a first cut. Every block exists as transistors or RTL and meets its rows at the typical corner, but the corners, mismatch of the gain, the layout of the core, the model and the sequencer's own bench and flow are still open. `signoff/pending` lists each open item with its reason.
+The core is drawn in Magic and signed off with its layout, and every row of the specification that the transistors carry is met at every corner on the extracted core, except the project's tighter systematic-offset row at fast_hot. The real-number model, the sequencer's own bench and flow, the datasheet and two of the four planted faults are still to come. `signoff/pending` lists each open item with its reason.
 
 ## Results
 
-Every figure below is from the schematic netlists at the typical corner (tt, 1.80 V, 27 C), made by `signoff run signoff/kulamp.toml` on this tree. No figure comes from an extracted layout or from the model yet. The limits are the specification's, except the last four rows, which hold budgets and cases of the design review.
+The figures below come from `signoff run signoff/kulamp.toml` on this tree, with the core (kulamp_ota) simulated from its extracted layout and the bias block and the feedback string from their schematics. None comes from the model yet. The limits are the specification's, except the rows marked "project", which hold budgets and cases of the design review.
 
-| Row | Condition | Limit | Typical | Other corners |
-|---|---|---|---|---|
-| wake_time | gain 4, 0.15 V in, 2 pF, to 0.1% of 0.6 V | at most 1500 ns | 227 ns | never settles at slow_cold and fast_hot (open) |
-| wake_time_typical (stretch) | as above | at most 700 ns | 227 ns | |
-| slew_rise, slew_fall | gain 1, 5 pF, 0.2 to 0.7 V | at least 8 V/us | 11.0, 12.1 V/us | met |
-| phase_margin | gain 1, 5 pF | at least 55 deg | 65.7 deg | met |
-| dc_gain | output loaded by the string | at least 70 dB | 72.7 dB | 69.5 dB at fast_hot (open) |
-| offset_sigma | 30 mismatch samples | at most 4 mV | 2.59 mV | typical only |
-| supply_enabled | vdda and iref pins | at most 300 uA | 171.5 uA | typical only |
-| supply_powerdown | vdda and iref pins, fast_hot | at most 200 nA | 1.0 nA | 2.4 nA at fast_hot |
-| function_typical, function | whole circuit with the sequencer, error when ready rises | at most 0.1% | 0.009, 0.014, 0.023, 0.065% at gains 1, 2, 4, 8 | up to 0.21% at slow_cold gain 8 (open) |
-| startup | supply ramp, gain 4, 5 us after the ramp | at most 0.1% | 0.023% | up to 0.19% at fast_hot (open) |
-| offset_systematic | no mismatch | at most 200 uV | 79 uV | 254 uV at fast_hot (open) |
-| floating_source_sink | gp source against its replica sink | at most 4 nA | 8.3 nA (open) | 15.8 nA at fast_hot |
-| gbw_floor | gain 1, 5 pF | at least 10 MHz | 15.1 MHz | met |
-| ready_at_earliest | en raised 3 ns before a clock edge | 1500 to 1505 ns | 1503.5 ns | met |
+| Row | Condition | Limit | typical | slow_cold | fast_hot |
+|---|---|---|---|---|---|
+| wake_time | gain 4, 0.15 V in, 2 pF, to 0.1% of 0.6 V | at most 1500 ns | 638.5 ns | 753.6 ns | 514.8 ns |
+| wake_time_typical (stretch) | as above, typical only | at most 700 ns | 638.5 ns | | |
+| slew_rise, slew_fall | gain 1, 5 pF, 0.2 to 0.7 V | at least 8 V/us | 11.3, 13.2 V/us | 10.0, 11.8 V/us | 12.7, 14.6 V/us |
+| phase_margin | gain 1, 5 pF | at least 55 deg | 68.2 deg | 69.4 deg | 61.3 deg |
+| dc_gain | output loaded by the string, 0.6 V out | at least 70 dB | 103.0 dB | 105.4 dB | 94.5 dB |
+| offset_sigma | 30 mismatch samples | at most 4 mV | 2.55 mV | 2.44 mV | 2.62 mV |
+| supply_enabled | vdda and iref pins, typical only | at most 300 uA | 207.7 uA | | |
+| supply_powerdown | vdda and iref pins, fast_hot only | at most 200 nA | | | 6.7 nA |
+| function_typical, function | whole circuit with the sequencer, error when ready rises, gains 1, 2, 4, 8 | at most 0.1% | 0.008 to 0.033% | 0.007 to 0.029% | 0.013 to 0.062% |
+| startup | supply ramp, gain 4, 5 us after the ramp | at most 0.1% | 0.031% | 0.027% | 0.055% |
+| core_phase_margin | core alone as a buffer into 5 pF (`signoff/kulamp_core.toml`) | at least 55 deg | 69.7 deg | 71.3 deg | 62.4 deg |
+| offset_systematic (project) | no mismatch, gain 1 at 0.45 V | at most 50 uV | 44.7 uV | 40.3 uV | 75.4 uV (open) |
+| wake_peak (project) | highest output after en rises | at most 0.9 V | 0.608 V | 0.615 V | 0.604 V |
+| open_loop_gain_budget (project) | at 0.6 and 1.2 V out | at least 90 dB | 103.0, 102.9 dB | 105.4, 104.5 dB | 94.5, 94.8 dB |
+| phase_margin_every_gain (project) | gains 2, 4, 8, 5 pF | at least 55 deg | 73.5 deg or more | 78.7 deg or more | 68.3 deg or more |
+| gain_sigma (project) | gain 8, ratio of out to fb, 30 samples | at most 0.2% | 0.101% | 0.101% | 0.101% |
+| gbw_floor (project) | gain 1, 5 pF | at least 10 MHz | 14.8 MHz | 18.4 MHz | 13.7 MHz |
+| ready_at_earliest (project) | en 3 ns before a clock edge | 1500 to 1505 ns | 1503.5 to 1503.9 ns | 1503.5 to 1503.9 ns | 1503.5 to 1503.9 ns |
 
-The model's agreement, HD3 and the sequencer's rows have no bench yet.
+On the schematic the core gives 12.1 and 13.7 V/us of slew at typical, and 68.4 deg of phase margin. The model's agreement, HD3 and the sequencer's rows have no bench yet. The design notes hold the results at the crossings of the ranges (`make crossings`) and the core's operating points (`make opoints`).
+
+The core, drawn by `layout/kulamp_ota.tcl`, is 110.9 by 153.0 um (16959 um², the `kulamp_ota.area_um2` figure of `signoff run signoff/kulamp_core.toml`), which ends in SIGNOFF PASS with zero DRC errors, an LVS match and both planted faults caught.
+
+![Core schematic](doc/kulamp_ota_schematic.png)
+
+![Core layout](doc/kulamp_ota_layout.png)
 
 ## Set-up
 
@@ -48,6 +58,7 @@ The project needs these tools on the machine:
 | xschem | netlists of the leaf schematics |
 | Icarus Verilog | the sequencer |
 | SKY130 (`sky130A`) under `$PDK_ROOT` | device models and xschem symbols |
+| Magic, netgen and KLayout | the core's layout, its DRC and LVS (run by `signoff`) |
 | Python 3 with pytest | bench measurements and their tests |
 
 To see the whole circuit wake at gain 4 at the typical corner, with its figures printed, run:
@@ -69,12 +80,12 @@ make test
 | Block | Source | Contents |
 |---|---|---|
 | `kulamp_bias` | `xschem/kulamp_bias.sch` | iref series switch, cascoded NMOS and PMOS mirrors, the four gate lines (pbias, pcasc, nbias, ncasc), power-down clamps |
-| `kulamp_ota` | `xschem/kulamp_ota.sch` | lvt PMOS pair and NMOS mirror, class-AB output stage with floating pair and two translinear stacks, header, Miller capacitors with nulling resistors, power-down clamps |
-| `kulamp_fbnet` | `xschem/kulamp_fbnet.sch` | eight 25 kOhm res_high_po units, four transmission gates onto fb, a 2-to-4 decoder of gain1 and gain0 |
+| `kulamp_ota` | `xschem/kulamp_ota.sch`, `layout/kulamp_ota.tcl` | lvt PMOS pair folded into a cascoded NMOS mirror with degenerated sinks, cascoded PMOS top sources, the floating class-AB pair in the output branch and a floating current source in the other, two translinear stacks, header and series switch, Miller capacitors with nulling resistors, power-down clamps |
+| `kulamp_fbnet` | `xschem/kulamp_fbnet.sch` | eight 14.9 kOhm res_high_po units with a 2 pF MIM capacitor across each, four transmission gates onto fb, a 2-to-4 decoder of gain1 and gain0 |
 | `kulamp` | `spice/kulamp.spice` | top level |
 | `kulamp_seq` | `rtl/kulamp_seq.sv` | wake-up sequencer |
 
-The bias schematic is drawn by hand in xschem, and `doc/kulamp_bias_schematic.png` shows it (`make schematic-png` draws it again). The core's and the feedback string's schematics are written by the Python scripts beside them (`xschem/*_sch.py`), so edit the script, not the schematic. The sign-off run checks that the committed feedback string equals what its script writes.
+The core and the bias block are drawn by hand in xschem, and `make schematic-png` draws their pictures in `doc/`. The feedback string is regular, so its schematic is written by `xschem/kulamp_fbnet_sch.py`: edit the script, not the schematic. The sign-off run checks that the committed feedback string equals what its script writes. `make layout` draws the core with Magic into `build/layout/`, and `make layout-png` draws `doc/kulamp_ota_layout.png` from it with `layout/plot_layout.py`.
 
 The ports of the macro are these:
 
@@ -89,18 +100,19 @@ The ports of the macro are these:
 | clk, rst_n | input | sequencer clock (16 MHz) and asynchronous active-low reset |
 | ready | output | rises on the 24th clock edge after the first that samples en high, falls at once with en or rst_n |
 
-`doc/design_review.rst` holds the findings of the plan's review and what covers each. `doc/design_notes.rst` holds the core's operating point and every design failure met so far.
+`doc/design_review.rst` holds the findings of the plan's reviews and what covers each. `doc/design_notes.rst` holds the core's operating points, the crossings and every design failure met so far.
 
 ## Repository
 
 | Folder | Contents |
 |---|---|
-| `xschem/` | leaf schematics, symbols and the scripts that write the regular ones |
+| `xschem/` | leaf schematics, symbols and the script that writes the feedback string |
+| `layout/` | the Magic script that draws the core, and the script that draws its picture |
 | `spice/` | the top level |
 | `rtl/` | the sequencer |
-| `benches/` | one ngspice deck per bench, the bench reference, and `measure.py`, which turns each run into figures |
-| `signoff/` | the configuration, the locked limits and `pending` |
-| `doc/` | design review, design notes and pictures of the schematics |
-| `tests/` | tests of the measurements |
+| `benches/` | one ngspice deck per bench, the bench reference, `measure.py`, which turns each run into figures, and `crossings.toml`, the configuration of `make crossings` and `make opoints` |
+| `signoff/` | the configurations, the locked limits and `pending` |
+| `doc/` | design review, design notes and pictures of the schematics and the layout |
+| `tests/` | tests of the measurements, and `faults/`, the planted faults |
 
 `make` builds into `build/`, which is never committed.
