@@ -16,7 +16,7 @@ The core is drawn in Magic and signed off with its layout, and every row of the 
 
 ## Results
 
-The figures below come from `signoff run signoff/kulamp.toml` on this tree, with the core (kulamp_ota) simulated from its extracted layout and the bias block and the feedback string from their schematics. None comes from the model yet. The limits are the specification's, except the rows marked "project", which hold budgets and cases of the design review.
+The figures below come from `signoff run signoff/kulamp.toml` on this tree, with the core (kulamp_ota) simulated from its extracted layout and the bias block and the feedback string from their schematics. The sign-off run takes its 30 mismatch samples at typical only, so the slow_cold and fast_hot figures of offset_sigma and gain_sigma come from `signoff sim signoff/kulamp.toml offset gain --corner typical,slow_cold,fast_hot` on the same tree. None comes from the model yet. The limits are the specification's, except the rows marked "project", which hold budgets and cases of the design review.
 
 | Row | Condition | Limit | typical | slow_cold | fast_hot |
 |---|---|---|---|---|---|
