@@ -18,12 +18,12 @@ The limits named here are the specification's. No limit was eased for any findin
      - At slow_cold the PMOS translinear stack needs Vsg(output PMOS) + Vsg(floating PMOS) of 1.54 V once both lvt devices are sized for fast_hot leakage, which leaves the stack's sink in triode at 1.62 V, so the quiescent current is undefined.
      - high
      - A pfet_01v8 header in the output PMOS source and a regular-Vt switch in series with the floating PMOS block the leakage, so both lvt devices take L = 0.5 at low density. The floating PMOS and its stack twin have source-tied n-wells. The rule is Vsg(output) + Vsg(floating) + Vds(sink) at most 1.52 V at slow_cold.
-     - ``function`` and ``startup`` rows at every corner and ``supply_powerdown`` at fast_hot (benches exist, corners run by ``signoff run``). The slow_cold operating-point table in the design notes is not written yet.
+     - ``function`` and ``startup`` rows at every corner and ``supply_powerdown`` at fast_hot (benches exist, corners run by ``signoff run``). The operating-point tables of the core at slow_cold and fast_hot in the design notes (``make opoints``), where MPSK keeps 41 mV above its Vdsat at slow_cold.
    * - DR2
      - At a 6 MHz GBW floor, gain 8 at slow_cold from 0.15 V needs 8.2 closed-loop time constants of 212 ns after 250 ns of bias start-up, so it settles at 2.0 us, after ready.
      - high
      - The loop GBW is held at 10 MHz or more at every corner and crossing, and the wake budget is written for each gain.
-     - ``function`` row at gain 8 at every corner. The ss 85 C crossing run has not been made yet.
+     - ``function`` row at gain 8 at every corner. The ss, 1.62 V, 85 C crossing of ``make crossings`` gives 13.2 MHz at gain 1 on the schematic.
    * - DR3
      - Taps at eight, two and one unit gave gains 1, 4 and 8, so code 01 left fb open and out ran to a rail.
      - high
