@@ -77,6 +77,9 @@ crossings: all
 # Print the core's operating points at the three corners, on the schematic
 opoints: all
 	signoff sim benches/crossings.toml opoint --schematic --corner typical,slow_cold,fast_hot --out build/opoints
+	@for corner in typical slow_cold fast_hot; do \
+		echo "Operating point at $$corner"; column -t build/opoints/spec/opoint/$$corner/opoint.txt; \
+	done
 
 check-measure:
 	$(PYTHON) -m pytest -q tests
