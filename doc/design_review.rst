@@ -82,7 +82,7 @@ The limits named here are the specification's. No limit was eased for any findin
    * - DR13
      - At fast_hot the output jumped to 1.29 V about 5 ns after en rose, while its target was 0.6 V.
      - medium
-     - The wake bench prints ``peak_v``, held at 0.9 V by the project row ``wake_peak``. The folded core starts with gp and gn driven by the summing circuit, and the peak is 0.67 V at fast_hot on the schematic.
+     - The wake bench prints ``peak_v``, held at 0.9 V by the project row ``wake_peak``. The folded core starts with gp and gn driven by the summing circuit, and the peak is 0.604 V at fast_hot on the extracted core (``signoff run signoff/kulamp.toml``) and 0.668 V on the schematic (``signoff sim``).
      - ``wake_peak`` at every corner.
    * - DR14
      - With top sources smaller than the tail, the output-side cascode cuts off on the falling edge, which then slews on the top source alone.
