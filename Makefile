@@ -13,7 +13,7 @@ XSCHEM := xschem -n -s -q -x --rcfile xschem/xschemrc \
 
 SCHEMATIC_PNGS := doc/kulamp_bias_schematic.png doc/kulamp_ota_schematic.png
 
-.PHONY: all netlists schematics schematic-png layout layout-png sequencer wake crossings opoints test check-measure signoff pending clean
+.PHONY: all netlists schematics schematic-png layout layout-png plots sequencer wake crossings opoints test check-measure signoff pending clean
 
 all: netlists schematics layout sequencer
 
@@ -58,6 +58,12 @@ build/layout/kulamp_ota.gds: layout/kulamp_ota.tcl
 # make layout-png generates the committed doc/kulamp_ota_layout.png with layout/plot_layout.py.
 doc/kulamp_ota_layout.png: build/layout/kulamp_ota.gds layout/plot_layout.py
 	$(PYTHON_EXE) layout/plot_layout.py $< $@
+
+# Draw the datasheet's plots from a sign-off run (RUN=folder for another run)
+# make plots generates the committed doc/kulamp_{wake,loop,slew,mismatch}.png files with doc/plot_figures.py.
+RUN ?= build/signoff/kulamp
+plots:
+	$(PYTHON) doc/plot_figures.py $(RUN) doc
 
 # Compile the sequencer for d_cosim
 build/kulamp_seq.vvp: rtl/kulamp_seq.sv
