@@ -12,7 +12,7 @@ kulamp is a duty-cycled programmable-gain amplifier hard macro in SKY130. It dri
  clk (16 MHz), rst_n, en ──▶ kulamp_seq ──▶ ready
 ```
 
-The core is drawn in Magic and signed off with its layout, and every row of the specification that the transistors carry is met at every corner on the extracted core, except the project's tighter systematic-offset row at fast_hot. The real-number model, the sequencer's own bench and flow, the datasheet and two of the four planted faults are still to come. `signoff/pending` lists each open item with its reason.
+The core is drawn in Magic and signed off with its layout, and every row of the specification that the transistors carry is met at every corner on the extracted core, except the project's tighter systematic-offset row at fast_hot. The real-number model, the sequencer's own bench and flow and two of the four planted faults are still to come. `signoff/pending` lists each open item with its reason.
 
 ## Results
 
@@ -47,6 +47,8 @@ The core, drawn by `layout/kulamp_ota.tcl`, is 110.9 by 153.0 um (16959 um², th
 
 ![Core layout](doc/kulamp_ota_layout.png)
 
+The datasheet, `doc/datasheet.rst`, is the user guide to the macro. It gives the pins, the operating conditions, the en and ready timing, the electrical characteristics at the three corners with the run behind each figure, the mismatch spread and the area. Its plots of the wake-up, the loop gain, both slew edges and the mismatch samples are drawn by `doc/plot_figures.py`, which `make plots` runs on a sign-off run folder (`build/signoff/kulamp` unless you give `RUN=folder`). It fails if the run lacks a bench, a file or a column.
+
 ## Set-up
 
 The project needs these tools on the machine:
@@ -60,6 +62,7 @@ The project needs these tools on the machine:
 | SKY130 (`sky130A`) under `$PDK_ROOT` | device models and xschem symbols |
 | Magic, netgen and KLayout | the core's layout, its DRC and LVS (run by `signoff`) |
 | Python 3 with pytest | bench measurements and their tests |
+| matplotlib (`python3 -m pip install matplotlib`) | the datasheet's plots (`make plots`), which CI does not draw |
 
 To see the whole circuit wake at gain 4 at the typical corner, with its figures printed, run:
 
@@ -112,7 +115,7 @@ The ports of the macro are these:
 | `rtl/` | the sequencer |
 | `benches/` | one ngspice deck per bench, the bench reference, `measure.py`, which turns each run into figures, and `crossings.toml`, the configuration of `make crossings` and `make opoints` |
 | `signoff/` | the configurations, the locked limits and `pending` |
-| `doc/` | design review, design notes and pictures of the schematics and the layout |
-| `tests/` | tests of the measurements, and `faults/`, the planted faults |
+| `doc/` | datasheet, design review, design notes, the datasheet's plots and their script, and pictures of the schematics and the layout |
+| `tests/` | tests of the measurements and of the plot script's readers, and `faults/`, the planted faults |
 
 `make` builds into `build/`, which is never committed.
