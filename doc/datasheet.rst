@@ -151,7 +151,7 @@ ready is low whenever en or rst_n is low. Either one clears the synchroniser, th
 Electrical characteristics
 --------------------------
 
-Every figure below comes from a transistor simulation of the whole macro at the corner named, with the sequencer running in ``d_cosim`` where the bench needs it. The Source column names the configuration of the ``signoff run`` that made the figure. In both configurations the core (kulamp_ota) is simulated from its Magic extraction, and the bias block and the string from their schematics with estimated wire loads. The limits are the specification's, except the rows marked "project", which hold the design's own budgets. A stretch row is a goal and gates nothing.
+Every figure below comes from a transistor simulation at the corner named, of the whole macro unless the row says otherwise, with the sequencer running in ``d_cosim`` where the bench needs it. The Source column names the configuration of the ``signoff run`` that made the figure. In both configurations the core (kulamp_ota) is simulated from its Magic extraction, and the other blocks from their schematics with estimated wire loads. The limits are the specification's, except the rows marked "project", which hold the design's own budgets. A stretch row is a goal and gates nothing.
 
 .. list-table:: Corners
    :header-rows: 1
@@ -395,7 +395,7 @@ Sigma is the sample standard deviation of the 30 values. The part has no trim. A
 Figures not met
 ---------------
 
-The systematic input offset without mismatch is 75.4 uV at fast_hot, against the project's budget of 50 uV. The two NMOS cascodes of the folded stage see different drain voltages, which part the fold nodes by about 3 mV and the sink currents by about 10 nA. The attempts to close it are recorded in the design notes (Design failures, Folded core). The budget guards the 0.1% band at gain 8, and at fast_hot the whole circuit still meets it with 0.062% of error when ready rises.
+The systematic input offset without mismatch is 75.4 uV at fast_hot, against the project's budget of 50 uV. The two NMOS cascodes of the folded stage see different drain voltages, which part the fold nodes by about 3 mV and the sink currents by about 10 nA. The attempts to close it are recorded in the design notes (Design failures, Folded core). The budget protects the 0.1% band at gain 8, and at fast_hot the whole circuit still lands within that band, with 0.062% of error when ready rises.
 
 This run has no figure for the model's agreement with the transistors, for HD3, or for the sequencer's own bench and OpenROAD flow. These rows stand in ``signoff/pending`` until their benches exist.
 
