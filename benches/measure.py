@@ -237,7 +237,7 @@ def measure_gain(folder):
 
 
 # Devices that must stay saturated: the signal path, its sources and the stack sinks
-SATURATED = ("xmt.", "xminp.", "xmfb.", "xmto.", "xmco.", "xmtm.", "xmcm.", "xmnco.", "xmncm.",
+SATURATED = ("xmt.", "xminp.", "xmfb.", "xmto.", "xmco.", "xmtm.", "xmcm.", "xmnco.", "xmncm.", "xmx.",
              "xmso.", "xmsm.", "xmop.", "xmon.", "xmpsk.", "xmnss.", "xmnsc.")
 
 

@@ -33,7 +33,7 @@ set parameter_vgs = "[vgs]"
 set parameter_vds = "[vds]"
 set parameter_vdsat = "[vdsat]"
 echo "device id_ua vgs_v vds_v vdsat_v" > opoint.txt
-foreach device xmt.msky130_fd_pr__pfet_01v8 xminp.msky130_fd_pr__pfet_01v8_lvt xmfb.msky130_fd_pr__pfet_01v8_lvt xmto.msky130_fd_pr__pfet_01v8 xmco.msky130_fd_pr__pfet_01v8 xmtm.msky130_fd_pr__pfet_01v8 xmcm.msky130_fd_pr__pfet_01v8 xmfp.msky130_fd_pr__pfet_01v8_lvt xmfn.msky130_fd_pr__nfet_01v8_lvt xmfp2.msky130_fd_pr__pfet_01v8_lvt xmfn2.msky130_fd_pr__nfet_01v8_lvt xmnco.msky130_fd_pr__nfet_01v8_lvt xmncm.msky130_fd_pr__nfet_01v8_lvt xmso.msky130_fd_pr__nfet_01v8 xmsm.msky130_fd_pr__nfet_01v8 xmhd.msky130_fd_pr__pfet_01v8 xmop.msky130_fd_pr__pfet_01v8_lvt xmon.msky130_fd_pr__nfet_01v8_lvt xmps1.msky130_fd_pr__pfet_01v8_lvt xmps2.msky130_fd_pr__pfet_01v8_lvt xmpsk.msky130_fd_pr__nfet_01v8 xmnss.msky130_fd_pr__pfet_01v8 xmnsc.msky130_fd_pr__pfet_01v8 xmns2.msky130_fd_pr__nfet_01v8_lvt xmns1.msky130_fd_pr__nfet_01v8_lvt
+foreach device xmt.msky130_fd_pr__pfet_01v8 xminp.msky130_fd_pr__pfet_01v8_lvt xmfb.msky130_fd_pr__pfet_01v8_lvt xmto.msky130_fd_pr__pfet_01v8 xmco.msky130_fd_pr__pfet_01v8 xmtm.msky130_fd_pr__pfet_01v8 xmcm.msky130_fd_pr__pfet_01v8 xmfp.msky130_fd_pr__pfet_01v8_lvt xmfn.msky130_fd_pr__nfet_01v8_lvt xmfp2.msky130_fd_pr__pfet_01v8_lvt xmfn2.msky130_fd_pr__nfet_01v8_lvt xmnco.msky130_fd_pr__nfet_01v8_lvt xmncm.msky130_fd_pr__nfet_01v8_lvt xmx.msky130_fd_pr__nfet_01v8_lvt xmso.msky130_fd_pr__nfet_01v8 xmsm.msky130_fd_pr__nfet_01v8 xmhd.msky130_fd_pr__pfet_01v8 xmop.msky130_fd_pr__pfet_01v8_lvt xmon.msky130_fd_pr__nfet_01v8_lvt xmps1.msky130_fd_pr__pfet_01v8_lvt xmps2.msky130_fd_pr__pfet_01v8_lvt xmpsk.msky130_fd_pr__nfet_01v8 xmnss.msky130_fd_pr__pfet_01v8 xmnsc.msky130_fd_pr__pfet_01v8 xmns2.msky130_fd_pr__nfet_01v8_lvt xmns1.msky130_fd_pr__nfet_01v8_lvt
   let id_ua = @m.xdut.xota.$device$parameter_id * 1e6
   let vgs_v = @m.xdut.xota.$device$parameter_vgs
   let vds_v = @m.xdut.xota.$device$parameter_vds

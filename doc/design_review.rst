@@ -68,7 +68,7 @@ The limits named here are the specification's. No limit was eased for any findin
      - The gp source drained into 1.2 V and its replica sink into 0.5 V, so they parted by 8.3 nA at typical and 15.8 nA at fast_hot, which gave 79 and 254 uV of systematic offset.
      - high
      - The replica sink is gone. A floating current source of the same device types in the summing circuit's other branch balances the branches, and ``offset_systematic`` is tightened to 50 uV. ``floating_source_sink`` was retired with the devices it measured.
-     - ``offset_systematic`` at every corner (its fast_hot figure still misses, see ``signoff/pending``) and ``wake_time``.
+     - ``offset_systematic`` at every corner and ``wake_time``. A level shift in the mirror branch (MX) holds the two cascodes' drains equal, which closed the row at fast_hot.
    * - DR11
      - At ss, 1.62 V, -40 C with resistors and capacitors low, the loop had 55.8 deg on the schematic, with no room for the capacitance that extraction adds on gp and gn.
      - medium

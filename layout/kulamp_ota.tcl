@@ -188,13 +188,14 @@ foreach {unit side} {1 o 1 m 2 o 2 m 3 m 3 o 4 m 4 o} {
 lappend spec(sinks) [list DS2 $nfet [fet 7.5 1 1] vssa vssa vssa]
 
 set spec(cascodes) [list [list DN1 $nlvt [fet 10 2 1] vssa vssa vssa]]
-foreach {unit side net} {1 O gn 1 M mg 2 M mg 2 O gn} {
+foreach {unit side net} {1 O gn 1 M mx 2 M mx 2 O gn} {
     lappend spec(cascodes) [list MNC$side$unit $nlvt [fet 10 2 2] ncasc fold[string tolower $side] $net]
 }
 lappend spec(cascodes) [list DN2 $nlvt [fet 10 2 1] vssa vssa vssa] \
     [list MON $nlvt [fet 10 2 12] gn vssa out] \
     [list MFN $nlvt [fet 5 0.5 5] ngate gn gp] \
     [list MFN2 $nlvt [fet 5 0.5 5] ngate mg fa] \
+    [list MX $nlvt [fet 5 0.5 9] ngate mx mg] \
     [list MNS2 $nlvt [fet 5 0.5 1] ngate nmid ngate] \
     [list MNS1 $nlvt [fet 3 2 1] nmid vssa nmid]
 

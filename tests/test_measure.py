@@ -302,7 +302,7 @@ def test_gain_without_file_fails(tmp_path):
 
 
 def write_opoint(folder, margins):
-    names = ["xmt.m", "xminp.m", "xmfb.m", "xmto.m", "xmco.m", "xmtm.m", "xmcm.m", "xmnco.m", "xmncm.m",
+    names = ["xmt.m", "xminp.m", "xmfb.m", "xmto.m", "xmco.m", "xmtm.m", "xmcm.m", "xmnco.m", "xmncm.m", "xmx.m",
              "xmso.m", "xmsm.m", "xmop.m", "xmon.m", "xmpsk.m", "xmnss.m", "xmnsc.m", "xmps1.m"]
     with open(os.path.join(folder, "opoint.txt"), "w") as handle:
         handle.write("device id_ua vgs_v vds_v vdsat_v\n")

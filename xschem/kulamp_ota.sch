@@ -58,7 +58,8 @@ as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 T {2 x MFP, so fa sits at gp
 with the whole branch current} 411 406 0 0 0.2 0.2 {}
-N 400 410 400 670 {lab=mg}
+N 400 410 400 540 {lab=mg}
+N 400 540 400 570 {lab=mg}
 N 660 310 660 460 {lab=fa}
 C {sky130_fd_pr/nfet3_01v8_lvt.sym} 680 490 0 1 {name=MFN2 W=25 L=0.5 body=vssa nf=5 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -67,17 +68,26 @@ nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix
 T {twin of MFN} 649 516 0 1 0.2 0.2 {}
 N 700 490 760 490 {lab=ngate}
 C {lab_pin.sym} 760 490 0 1 {name=l4 sig_type=std_logic lab=ngate}
-N 660 520 660 670 {lab=mg}
-N 400 670 530 670 {lab=mg}
-N 530 670 660 670 {lab=mg}
-C {lab_wire.sym} 530 670 0 0 {name=l5 sig_type=std_logic lab=mg}
-N 400 670 400 690 {lab=mg}
-N 400 690 400 720 {lab=mg}
-N 400 690 280 690 {lab=mg}
-N 280 690 160 690 {lab=mg}
-N 280 690 280 880 {lab=mg}
+N 660 520 660 540 {lab=mg}
+N 400 540 530 540 {lab=mg}
+N 530 540 660 540 {lab=mg}
+C {lab_wire.sym} 530 540 0 0 {name=l5 sig_type=std_logic lab=mg}
+N 400 540 280 540 {lab=mg}
+N 280 540 160 540 {lab=mg}
+N 280 540 280 880 {lab=mg}
 N 280 880 360 880 {lab=mg}
-N 160 690 160 950 {lab=mg}
+N 160 540 160 950 {lab=mg}
+C {sky130_fd_pr/nfet3_01v8_lvt.sym} 420 600 0 1 {name=MX W=45 L=0.5 body=vssa nf=9 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+T {MFN's density at the whole branch
+current, so mx sits at gn} 389 636 0 1 0.2 0.2 {}
+N 440 600 500 600 {lab=ngate}
+C {lab_pin.sym} 500 600 0 1 {name=l47 sig_type=std_logic lab=ngate}
+N 400 630 400 680 {lab=mx}
+N 400 680 400 720 {lab=mx}
+C {lab_wire.sym} 400 680 0 0 {name=l48 sig_type=std_logic lab=mx}
 C {sky130_fd_pr/nfet3_01v8_lvt.sym} 420 750 0 1 {name=MNCM W=40 L=2 body=vssa nf=8 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
