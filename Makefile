@@ -13,7 +13,7 @@ XSCHEM := xschem -n -s -q -x --rcfile xschem/xschemrc \
 
 SCHEMATIC_PNGS := doc/kulamp_bias_schematic.png doc/kulamp_ota_schematic.png
 
-.PHONY: all netlists schematics schematic-png layout layout-png sequencer wake crossings opoints test check-measure signoff pending clean
+.PHONY: all netlists schematics schematic-png layout layout-png sequencer tb flow wake crossings opoints test check-measure signoff pending clean
 
 all: netlists schematics layout sequencer
 
@@ -63,6 +63,14 @@ doc/kulamp_ota_layout.png: build/layout/kulamp_ota.gds layout/plot_layout.py
 build/kulamp_seq.vvp: rtl/kulamp_seq.sv
 	@mkdir -p $(@D)
 	iverilog -g2012 -o $@ $<
+
+# Run the sequencer bench and reset test in Icarus
+tb:
+	sh tb/run_sequencer.sh
+
+# Take the sequencer through the OpenROAD flow and time it at both corners
+flow:
+	sh flow/run_flow.sh
 
 # Run the main job: the whole circuit waking at gain 4, typical corner
 wake: all

@@ -56,7 +56,8 @@ The project needs these tools on the machine:
 | `signoff` | the project's sign-off command. It simulates every bench at each corner and judges each row. Only a run whose last line is SIGNOFF PASS is signed off |
 | ngspice 45 with XSPICE and `ivlng` | simulation, and the sequencer in `d_cosim` |
 | xschem | netlists of the leaf schematics |
-| Icarus Verilog | the sequencer |
+| Icarus Verilog | the sequencer, its bench and its reset test |
+| OpenROAD flow scripts under `$FLOW_HOME`, with OpenROAD, Yosys and KLayout | the sequencer's synthesis, place and route on sky130hd, and its timing |
 | SKY130 (`sky130A`) under `$PDK_ROOT` | device models and xschem symbols |
 | Magic, netgen and KLayout | the core's layout, its DRC and LVS (run by `signoff`) |
 | Python 3 with pytest | bench measurements and their tests |
@@ -72,6 +73,15 @@ To build everything from source and run the tests (every configuration in `signo
 ```
 make test
 ```
+
+To run the sequencer's bench and reset test in Icarus, or to take the sequencer through the flow and time it at both corners, run:
+
+```
+make tb
+make flow
+```
+
+The flow works in `build/flow/` and takes about a minute.
 
 `.ci/run` installs what it needs and calls `make test`.
 
@@ -110,9 +120,11 @@ The ports of the macro are these:
 | `layout/` | the Magic script that draws the core, and the script that draws its picture |
 | `spice/` | the top level |
 | `rtl/` | the sequencer |
+| `tb/` | the sequencer's bench around the model, its reset test and the script that runs both |
+| `flow/` | the sequencer's configuration for the OpenROAD flow, its constraints and the script that runs and times it |
 | `benches/` | one ngspice deck per bench, the bench reference, `measure.py`, which turns each run into figures, and `crossings.toml`, the configuration of `make crossings` and `make opoints` |
 | `signoff/` | the configurations, the locked limits and `pending` |
 | `doc/` | design review, design notes and pictures of the schematics and the layout |
-| `tests/` | tests of the measurements, and `faults/`, the planted faults |
+| `tests/` | tests of the measurements and of the sequencer's figures, and `faults/`, the planted faults |
 
 `make` builds into `build/`, which is never committed.
