@@ -13,9 +13,9 @@ XSCHEM := xschem -n -s -q -x --rcfile xschem/xschemrc \
 
 SCHEMATIC_PNGS := doc/kulamp_bias_schematic.png doc/kulamp_ota_schematic.png
 
-.PHONY: all netlists schematics schematic-png layout layout-png sequencer wake crossings opoints test check-measure signoff pending clean
+.PHONY: all netlists schematics schematic-png layout layout-png sequencer model wake crossings opoints test check-measure signoff pending clean
 
-all: netlists schematics layout sequencer
+all: netlists schematics layout sequencer model
 
 netlists: $(NETLISTS)
 
@@ -24,6 +24,8 @@ schematics: build/schematic/kulamp_fbnet.sch
 schematic-png: $(SCHEMATIC_PNGS)
 
 sequencer: build/kulamp_seq.vvp
+
+model: build/kulamp_model.vvp
 
 layout: build/layout/kulamp_ota.gds
 
@@ -63,6 +65,11 @@ doc/kulamp_ota_layout.png: build/layout/kulamp_ota.gds layout/plot_layout.py
 build/kulamp_seq.vvp: rtl/kulamp_seq.sv
 	@mkdir -p $(@D)
 	iverilog -g2012 -o $@ $<
+
+# Compile the real-number model with its testbench, at its typical parameters
+build/kulamp_model.vvp: model/kulamp_model.sv model/kulamp_model_tb.sv
+	@mkdir -p $(@D)
+	iverilog -g2012 -o $@ $^
 
 # Run the main job: the whole circuit waking at gain 4, typical corner
 wake: all

@@ -1,0 +1,77 @@
+// kulamp real-number model
+
+`timescale 1ns / 1ps
+
+module kulamp_model #(
+    parameter real gbw_hz = 14.83e6,              // loop unity-gain frequency at gain 1
+    parameter real slew_rise_v_per_us = 11.27,
+    parameter real slew_fall_v_per_us = 13.16,
+    parameter real wake_delay_ns = 309.3,         // from en rising to the release of the output
+    parameter real offset_v = -46.5e-6,           // input-referred, at gain 4
+    parameter real cubic_per_v2 = -3.5e-6,        // times (ideal output - cubic_center_v) cubed
+    parameter real cubic_center_v = 0.7,
+    parameter real swing_low_v = 0.48e-3,
+    parameter real swing_high_v = 1.797,          // highest output, and never above vdda
+    parameter real vdda_min_v = 1.6,              // below this the macro stays powered down
+    parameter real step_ns = 0.1                  // fixed integration step
+) (
+    input  real        vdda,
+    input  real        inp,
+    input  logic       en,
+    input  logic [1:0] gain,                      // 00 gives 1, 01 gives 2, 10 gives 4, 11 gives 8
+    output real        out
+);
+
+    localparam real pi = 3.14159265358979;
+
+    real enable_time_ns;
+    real closed_gain;
+    real ideal_v;
+    real target_v;
+    real ceiling_v;
+    real bandwidth_hz;
+    real change_v;
+    real rise_limit_v;
+    real fall_limit_v;
+    logic powered;
+    logic released;
+
+    initial begin
+        out = 0.0;
+        enable_time_ns = 0.0;
+    end
+
+    // Restart the bias wake delay on every rising edge of en
+    always @(posedge en) enable_time_ns = $realtime;
+
+    always begin
+        #(step_ns);
+
+        // Decode the power state and the gain
+        powered = (en === 1'b1) && !$isunknown(gain) && (vdda >= vdda_min_v);
+        released = powered && ($realtime - enable_time_ns >= wake_delay_ns);
+        closed_gain = powered ? (1 << gain) : 1.0;
+
+        // Static output: gain with offset, plus the cubic term, within the swing
+        ideal_v = closed_gain * (inp + offset_v);
+        target_v = ideal_v + cubic_per_v2 * (ideal_v - cubic_center_v) ** 3;
+        ceiling_v = (swing_high_v < vdda) ? swing_high_v : vdda;
+        if (target_v > ceiling_v) target_v = ceiling_v;
+        if (target_v < swing_low_v) target_v = swing_low_v;
+
+        // Hold out at vssa until the bias has woken
+        if (!released) begin
+            out = 0.0;
+        end else begin
+            // Follow the target with one pole at gbw_hz / gain, then clip each step to the slew rates
+            bandwidth_hz = gbw_hz / closed_gain;
+            change_v = (target_v - out) * (1.0 - $exp(-2.0 * pi * bandwidth_hz * step_ns * 1.0e-9));
+            rise_limit_v = slew_rise_v_per_us * step_ns * 1.0e-3;
+            fall_limit_v = slew_fall_v_per_us * step_ns * 1.0e-3;
+            if (change_v > rise_limit_v) change_v = rise_limit_v;
+            if (change_v < -fall_limit_v) change_v = -fall_limit_v;
+            out = out + change_v;
+        end
+    end
+
+endmodule
