@@ -1,0 +1,471 @@
+#!/usr/bin/env python3
+"""kulamp model fit"""
+
+import math
+import os
+import subprocess
+import sys
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+sys.path.insert(0, os.path.join(ROOT, "benches"))
+import measure  # noqa: E402
+from measure import MeasureError  # noqa: E402
+
+
+# Wake-up case of the wake bench: gain 4 (code 10), 0.15 V in, 2 pF
+WAKE_GAIN = 4
+WAKE_GAIN_CODE = 2
+WAKE_INPUT_V = 0.15
+WAKE_TARGET_V = 0.6
+WAKE_TOLERANCE = 0.001
+WAKE_ENABLE_AT_NS = 1000.0
+WAKE_STOP_NS = 4000.0
+
+# The output's last rise through 2% of its final value marks the end of the bias wake delay
+RELEASE_LEVEL = 0.02
+
+# Slew case of the slew bench: gain 1, 5 pF
+SLEW_LOW_V = 0.2
+SLEW_HIGH_V = 0.7
+SLEW_RISE_AT_S = 2e-6
+SLEW_FALL_AT_S = 4e-6
+
+# Distortion case: 1 Vpp at gain 4 about 0.7 V, so the output spans 0.2 to 1.2 V
+SINE_CENTER_V = 0.7
+SINE_AMPLITUDE_V = 0.5
+SINE_SAMPLES = 4096
+SINE_CYCLES = 13
+SINE_SAMPLE_NS = 10.0
+SINE_SETTLE_NS = 3000.0
+
+# In the HSPICE compatibility mode of the sign-off runs, ngspice falls back to gmin stepping
+# at every DC point (about 0.5 s each), so the transfer is swept in 10 mV steps over the fitted span only
+SWEEP_START_V = 0.05
+SWEEP_STOP_V = 0.3
+SWEEP_STEP_V = 0.01
+SWING_INPUTS_V = (0.0, 0.45)
+
+MODEL_SOURCES = ("model/kulamp_model.sv", "model/kulamp_model_tb.sv")
+MODEL_STEP_NS = 0.1
+
+PARAMETERS = ("gbw_hz", "slew_rise_v_per_us", "slew_fall_v_per_us", "wake_delay_ns", "offset_v",
+              "cubic_per_v2", "cubic_center_v", "swing_low_v", "swing_high_v", "step_ns")
+
+
+class FitError(Exception):
+    pass
+
+
+# Transistor decks
+
+PREAMBLE = """\
+.include $SIGNOFF_HEADER
+.include $SIGNOFF_NETLIST
+.include $ROOT/spice/kulamp.spice
+.include $ROOT/benches/reference.spice
+
+* Supplies and reference
+vdda vdda 0 {vdd}
+vssa vssa 0 0
+vsupply_ref supply_ref 0 {vdd}
+xreference supply_ref iref_source bench_reference
+viref iref_source iref 0
+"""
+
+
+def pins(inp, gain1, gain0, enable):
+    return f"""
+* Input, gain pins and enable
+vinp inp_source 0 {inp}
+rinp inp_source inp 1k
+vgain1 gain1_source 0 {gain1}
+rgain1 gain1_source gain1 1k
+vgain0 gain0_source 0 {gain0}
+rgain0 gain0_source gain0 1k
+ven en_source 0 {enable}
+ren en_source en 500
+"""
+
+
+WAKE_ENABLE = f"pwl(0 0 {WAKE_ENABLE_AT_NS:g}n 0 {WAKE_ENABLE_AT_NS + 1:g}n {{vdd}})"
+
+WAKE_DECK = ("kulamp model fit: wake-up from power-down at gain 4\n" + PREAMBLE
+             + pins(WAKE_INPUT_V, "{vdd}", 0, WAKE_ENABLE) + f"""
+* Amplifier and ADC sampling capacitor
+xdut vdda vssa inp out en gain1 gain0 iref kulamp
+cload out 0 2p
+
+.control
+set num_threads=1
+save v(out) v(en)
+tran 0.2n {WAKE_STOP_NS:g}n 0 0.5n
+set wr_singlescale
+set wr_vecnames
+wrdata wake.txt v(out) v(en)
+.endc
+
+.end
+""")
+
+SLEW_INPUT = (f"pwl(0 {SLEW_LOW_V} {SLEW_RISE_AT_S} {SLEW_LOW_V} {SLEW_RISE_AT_S + 2e-9} {SLEW_HIGH_V} "
+              f"{SLEW_FALL_AT_S} {SLEW_HIGH_V} {SLEW_FALL_AT_S + 2e-9} {SLEW_LOW_V})")
+
+SLEW_DECK = ("kulamp model fit: slew rate at gain 1\n" + PREAMBLE
+             + pins(SLEW_INPUT, 0, 0, "{vdd}") + """
+* Amplifier and ADC sampling capacitor
+xdut vdda vssa inp out en gain1 gain0 iref kulamp
+cload out 0 5p
+
+.control
+set num_threads=1
+save v(out)
+tran 0.2n 6u 0 0.5n
+set wr_singlescale
+set wr_vecnames
+wrdata slew.txt v(out)
+.endc
+
+.end
+""")
+
+LOOP_DECK = ("kulamp model fit: loop gain at gain 1\n" + PREAMBLE
+             + pins(0.45, 0, 0, "{vdd}") + """
+* Blocks as in the top level, broken at fb
+xbias vdda vssa en iref pbias pcasc nbias ncasc kulamp_bias
+xota vdda vssa en inp fb_amp out pbias pcasc nbias ncasc kulamp_ota
+xfbnet vdda vssa out fb_string gain1 gain0 kulamp_fbnet
+cload out 0 5p
+
+* Inject a voltage in series, then a current into the string's side
+vprobe fb_amp fb_string dc 0 ac 1
+iprobe 0 fb_string dc 0 ac 0
+
+.control
+set num_threads=1
+ac dec 40 10 1G
+alter @vprobe[acmag] = 0
+alter @iprobe[acmag] = 1
+ac dec 40 10 1G
+let voltage_ratio = -ac1.v(fb_string) / ac1.v(fb_amp)
+let current_ratio = -(1 + ac2.vprobe#branch) / ac2.vprobe#branch
+let voltage_re = real(voltage_ratio)
+let voltage_im = imag(voltage_ratio)
+let current_re = real(current_ratio)
+let current_im = imag(current_ratio)
+set wr_singlescale
+set wr_vecnames
+wrdata loop.txt voltage_re voltage_im current_re current_im
+.endc
+
+.end
+""")
+
+SWEEP_DECK = ("kulamp model fit: closed-loop transfer at gain 4\n" + PREAMBLE
+              + pins(WAKE_INPUT_V, "{vdd}", 0, "{vdd}") + f"""
+* Amplifier and ADC sampling capacitor
+xdut vdda vssa inp out en gain1 gain0 iref kulamp
+cload out 0 2p
+
+.control
+set num_threads=1
+dc vinp {SWEEP_START_V} {SWEEP_STOP_V} {SWEEP_STEP_V}
+set wr_singlescale
+set wr_vecnames
+wrdata sweep.txt v(inp) v(out)
+dc vinp {SWING_INPUTS_V[0]} {SWING_INPUTS_V[1]} {SWING_INPUTS_V[1] - SWING_INPUTS_V[0]}
+wrdata swing.txt v(inp) v(out)
+.endc
+
+.end
+""")
+
+
+def deck_text(template, header, netlist):
+    return (template.replace("$SIGNOFF_HEADER", header)
+            .replace("$SIGNOFF_NETLIST", netlist)
+            .replace("$ROOT", ROOT))
+
+
+def run_ngspice(folder, name, text, outputs):
+    """Run one deck in folder and fail on an ngspice error or a missing output."""
+    for output in outputs:
+        path = os.path.join(folder, output)
+        if os.path.exists(path):
+            os.remove(path)
+    deck = os.path.join(folder, name + ".sp")
+    with open(deck, "w") as handle:
+        handle.write(text)
+    log = os.path.join(folder, name + ".log")
+    print(f"fit_model: running ngspice on {name}.sp", file=sys.stderr, flush=True)
+    with open(log, "w") as handle:
+        result = subprocess.run(["ngspice", "-b", deck], cwd=folder, stdout=handle, stderr=subprocess.STDOUT)
+    with open(log) as handle:
+        errors = [line.strip() for line in handle
+                  if line.lower().startswith("error") or "aborted" in line.lower() or "too small" in line.lower()]
+    if result.returncode != 0 or errors:
+        detail = errors[0] if errors else f"exit status {result.returncode}"
+        raise FitError(f"ngspice failed on {name}.sp: {detail} (see {log})")
+    for output in outputs:
+        if not os.path.exists(os.path.join(folder, output)):
+            raise FitError(f"ngspice wrote no {output} for {name}.sp (see {log})")
+
+
+# Fits from the transistor runs
+
+def enable_edge(times, enable, supply_v):
+    return measure.crossing(times, enable, supply_v / 2, rising=True)
+
+
+def release_delay(times, out, enable, supply_v, target_v, initial_rate_v_per_s):
+    """Bias wake delay: from en to the output's last rise through RELEASE_LEVEL of its target.
+
+    The model needs about level / initial rate to reach that level once released,
+    so that time is taken off.
+    """
+    edge = enable_edge(times, enable, supply_v)
+    level = RELEASE_LEVEL * target_v
+    start = None
+    for index in range(1, len(times)):
+        if times[index] > edge and out[index - 1] < level <= out[index]:
+            share = (level - out[index - 1]) / (out[index] - out[index - 1])
+            start = times[index - 1] + share * (times[index] - times[index - 1])
+    if start is None:
+        raise MeasureError(f"the output never rises through {level:g} V after en")
+    if initial_rate_v_per_s <= 0:
+        raise MeasureError("the initial rate of the model's rise must be positive")
+    return max(0.0, start - edge - level / initial_rate_v_per_s)
+
+
+def wake_time(times, out, enable, supply_v):
+    edge = enable_edge(times, enable, supply_v)
+    return measure.settle_time(times, out, WAKE_TARGET_V, WAKE_TOLERANCE, edge)
+
+
+def solve(matrix, vector):
+    """Gaussian elimination with partial pivoting."""
+    size = len(vector)
+    rows = [list(matrix[index]) + [vector[index]] for index in range(size)]
+    for column in range(size):
+        pivot = max(range(column, size), key=lambda row: abs(rows[row][column]))
+        if abs(rows[pivot][column]) < 1e-300:
+            raise MeasureError("the least-squares system is singular")
+        rows[column], rows[pivot] = rows[pivot], rows[column]
+        for row in range(column + 1, size):
+            factor = rows[row][column] / rows[column][column]
+            for position in range(column, size + 1):
+                rows[row][position] -= factor * rows[column][position]
+    solution = [0.0] * size
+    for row in range(size - 1, -1, -1):
+        remainder = rows[row][size] - sum(rows[row][position] * solution[position] for position in range(row + 1, size))
+        solution[row] = remainder / rows[row][row]
+    return solution
+
+
+def polynomial_fit(abscissa, ordinate, degree):
+    """Least-squares coefficients c0 .. c_degree of ordinate against abscissa."""
+    if len(abscissa) != len(ordinate):
+        raise MeasureError("the sweep's columns differ in length")
+    if len(abscissa) < 2 * (degree + 1):
+        raise MeasureError(f"{len(abscissa)} points are too few for a degree-{degree} fit")
+    powers = [[x ** power for power in range(degree + 1)] for x in abscissa]
+    normal = [[sum(row[i] * row[j] for row in powers) for j in range(degree + 1)] for i in range(degree + 1)]
+    right = [sum(row[i] * y for row, y in zip(powers, ordinate)) for i in range(degree + 1)]
+    return solve(normal, right)
+
+
+def fit_transfer(inputs, outputs, gain, center_v, amplitude_v):
+    """Offset and cubic term of out = ideal + cubic_per_v2 * (ideal - center_v)^3, ideal = gain * (inp + offset_v).
+
+    Only the points whose ideal output lies within center_v +/- amplitude_v are fitted.
+    A quadratic term is fitted too so that it does not leak into the cubic, and is dropped.
+    """
+    deviation, error = [], []
+    for inp, out in zip(inputs, outputs):
+        ideal = gain * inp - center_v
+        if abs(ideal) <= amplitude_v + 1e-12:
+            deviation.append(ideal)
+            error.append(out - center_v)
+    if len(deviation) < 8:
+        raise MeasureError(f"only {len(deviation)} sweep points lie within {center_v:g} +/- {amplitude_v:g} V")
+    if max(deviation) < 0.9 * amplitude_v or min(deviation) > -0.9 * amplitude_v:
+        raise MeasureError(f"the sweep does not span {center_v:g} +/- {amplitude_v:g} V of ideal output")
+    constant, slope, _quadratic, cubic = polynomial_fit(deviation, error, 3)
+    if not 0.5 < slope < 1.5:
+        raise MeasureError(f"the closed-loop slope is {slope:.4g} of the nominal gain {gain:g}")
+    return {"offset_v": constant / gain, "cubic_per_v2": cubic}
+
+
+def harmonic_amplitude(values, cycles):
+    count = len(values)
+    real = sum(value * math.cos(2 * math.pi * cycles * index / count) for index, value in enumerate(values))
+    imaginary = sum(value * math.sin(2 * math.pi * cycles * index / count) for index, value in enumerate(values))
+    return 2 * math.hypot(real, imaginary) / count
+
+
+def hd3_dbc(values, cycles):
+    """Third harmonic against the fundamental of a record holding exactly `cycles` whole periods."""
+    if cycles < 1 or 3 * cycles >= len(values) / 2:
+        raise MeasureError(f"{len(values)} samples cannot hold the third harmonic of {cycles} cycles")
+    fundamental = harmonic_amplitude(values, cycles)
+    third = harmonic_amplitude(values, 3 * cycles)
+    if fundamental <= 0:
+        raise MeasureError("the record has no fundamental")
+
+    # Floor the third harmonic at the record's arithmetic precision, to avoid log(0)
+    third = max(third, 1e-12 * fundamental)
+    return 20 * math.log10(third / fundamental)
+
+
+# Model runs
+
+def write_parameters(folder, parameters):
+    with open(os.path.join(folder, "model.params"), "w") as handle:
+        for name in PARAMETERS:
+            handle.write(f"{name} = {parameters[name]:.9g}\n")
+    overrides = [f"        .{name}({parameters[name]:.9g})" for name in PARAMETERS]
+    with open(os.path.join(folder, "kulamp_model_fit.svh"), "w") as handle:
+        handle.write(",\n".join(overrides) + "\n")
+
+
+def compile_model(folder):
+    program = os.path.join(folder, "kulamp_model_fit.vvp")
+    if os.path.exists(program):
+        os.remove(program)
+    command = ["iverilog", "-g2012", "-DKULAMP_MODEL_FIT", "-I", folder, "-o", program]
+    command += [os.path.join(ROOT, source) for source in MODEL_SOURCES]
+    print("fit_model: compiling the model with the fitted parameters", file=sys.stderr, flush=True)
+    result = subprocess.run(command, capture_output=True, text=True)
+    if result.returncode != 0 or not os.path.exists(program):
+        raise FitError(f"iverilog failed: {(result.stderr or result.stdout).strip()}")
+    return program
+
+
+def run_model(folder, program, case, samples_file, settings):
+    path = os.path.join(folder, samples_file)
+    if os.path.exists(path):
+        os.remove(path)
+    command = ["vvp", "-n", program, f"+case={case}", f"+samples_file={path}"]
+    command += [f"+{name}={value}" for name, value in settings.items()]
+    print(f"fit_model: running the model's {case} case", file=sys.stderr, flush=True)
+    result = subprocess.run(command, capture_output=True, text=True, cwd=folder)
+    with open(os.path.join(folder, f"model_{case}.log"), "w") as handle:
+        handle.write(result.stdout + result.stderr)
+    if result.returncode != 0 or "done at" not in result.stdout:
+        raise FitError(f"the model's {case} case failed: {(result.stderr or result.stdout).strip()}")
+    return measure.read_table(path)
+
+
+# Main flow
+
+def environment(name):
+    value = os.environ.get(name)
+    if not value:
+        raise FitError(f"{name} is not set")
+    return value
+
+
+def fit(folder, header, netlist, supply_v):
+    """Fit the model from the transistor runs, run it, and return the figures."""
+    def deck(template):
+        return deck_text(template, header, netlist)
+
+    # Fit GBW from the loop gain at gain 1
+    run_ngspice(folder, "fit_loop", deck(LOOP_DECK), ["loop.txt"])
+    loop = measure.measure_loop(folder)
+    gbw_hz = loop["ugf_mhz"] * 1e6
+
+    # Fit both slew rates
+    run_ngspice(folder, "fit_slew", deck(SLEW_DECK), ["slew.txt"])
+    table = measure.read_table(os.path.join(folder, "slew.txt"))
+    times, out = measure.column(table, "time"), measure.column(table, "v(out)")
+    slew_rise = measure.slew_rate(times, out, SLEW_LOW_V, SLEW_HIGH_V, rising=True, after=SLEW_RISE_AT_S)
+    slew_fall = measure.slew_rate(times, out, SLEW_LOW_V, SLEW_HIGH_V, rising=False, after=SLEW_FALL_AT_S)
+
+    # Fit offset, cubic term and swing from the DC transfer at gain 4
+    run_ngspice(folder, "fit_sweep", deck(SWEEP_DECK), ["sweep.txt", "swing.txt"])
+    table = measure.read_table(os.path.join(folder, "sweep.txt"))
+    inputs, outputs = measure.column(table, "v(inp)"), measure.column(table, "v(out)")
+    expected = int(round((SWEEP_STOP_V - SWEEP_START_V) / SWEEP_STEP_V)) + 1
+    if len(inputs) != expected:
+        raise FitError(f"the DC sweep holds {len(inputs)} points, not {expected}")
+    transfer = fit_transfer(inputs, outputs, WAKE_GAIN, SINE_CENTER_V, SINE_AMPLITUDE_V)
+    table = measure.read_table(os.path.join(folder, "swing.txt"))
+    swing = measure.column(table, "v(out)")
+    if len(swing) != len(SWING_INPUTS_V):
+        raise FitError(f"the swing run holds {len(swing)} points, not {len(SWING_INPUTS_V)}")
+
+    # Fit the bias wake delay and time the transistors' wake-up
+    run_ngspice(folder, "fit_wake", deck(WAKE_DECK), ["wake.txt"])
+    table = measure.read_table(os.path.join(folder, "wake.txt"))
+    times, out, enable = measure.column(table, "time"), measure.column(table, "v(out)"), measure.column(table, "v(en)")
+    transistor_wake_s = wake_time(times, out, enable, supply_v)
+    initial_rate = min(slew_rise, WAKE_TARGET_V * 2 * math.pi * gbw_hz / WAKE_GAIN)
+    delay_s = release_delay(times, out, enable, supply_v, WAKE_TARGET_V, initial_rate)
+
+    parameters = {
+        "gbw_hz": gbw_hz,
+        "slew_rise_v_per_us": slew_rise * 1e-6,
+        "slew_fall_v_per_us": slew_fall * 1e-6,
+        "wake_delay_ns": delay_s * 1e9,
+        "offset_v": transfer["offset_v"],
+        "cubic_per_v2": transfer["cubic_per_v2"],
+        "cubic_center_v": SINE_CENTER_V,
+        "swing_low_v": max(0.0, swing[0]),
+        "swing_high_v": swing[1],
+        "step_ns": MODEL_STEP_NS,
+    }
+    write_parameters(folder, parameters)
+    program = compile_model(folder)
+
+    # Time the model's wake-up as the transistors' was timed
+    table = run_model(folder, program, "wake", "model_wake.txt", {
+        "gain_code": WAKE_GAIN_CODE, "enable_at_ns": WAKE_ENABLE_AT_NS, "stop_ns": WAKE_STOP_NS,
+        "sample_ns": 0.5, "vdda": supply_v})
+    model_wake_s = wake_time(measure.column(table, "time"), measure.column(table, "v(out)"),
+                             measure.column(table, "v(en)"), supply_v)
+
+    # Take the model's HD3 from a coherent record
+    table = run_model(folder, program, "sine", "model_sine.txt", {
+        "gain_code": WAKE_GAIN_CODE, "center_v": SINE_CENTER_V, "amplitude_v": SINE_AMPLITUDE_V,
+        "samples": SINE_SAMPLES, "cycles": SINE_CYCLES, "sample_ns": SINE_SAMPLE_NS,
+        "settle_ns": SINE_SETTLE_NS, "vdda": supply_v})
+    record = measure.column(table, "v(out)")
+    if len(record) != SINE_SAMPLES:
+        raise FitError(f"the model's sine record holds {len(record)} samples, not {SINE_SAMPLES}")
+    distortion = hd3_dbc(record, SINE_CYCLES)
+
+    # Report the error's size as wake_error_pct, so that a model too fast fails as one too slow does
+    error = (model_wake_s - transistor_wake_s) / transistor_wake_s * 100
+    return {
+        "wake_error_pct": abs(error),
+        "wake_error_signed_pct": error,
+        "model_wake_ns": model_wake_s * 1e9,
+        "transistor_wake_ns": transistor_wake_s * 1e9,
+        "hd3_dbc": distortion,
+        "gbw_mhz": gbw_hz * 1e-6,
+        "slew_rise_v_per_us": slew_rise * 1e-6,
+        "slew_fall_v_per_us": slew_fall * 1e-6,
+        "wake_delay_ns": delay_s * 1e9,
+        "offset_uv": transfer["offset_v"] * 1e6,
+        "cubic_per_v2": transfer["cubic_per_v2"],
+        "swing_high_v": parameters["swing_high_v"],
+    }
+
+
+def main():
+    try:
+        folder = environment("SIGNOFF_DIR")
+        header = environment("SIGNOFF_HEADER")
+        netlist = environment("SIGNOFF_NETLIST")
+        supply_v = float(environment("SIGNOFF_VDD"))
+        figures = fit(folder, header, netlist, supply_v)
+    except (FitError, MeasureError, ValueError, OSError) as error:
+        print(f"fit_model: {error}", file=sys.stderr)
+        return 1
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,267 @@
+"""Known-answer tests of the model, its fit and its distortion figure."""
+
+import math
+import os
+import sys
+
+import pytest
+
+sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "model"))
+import fit_model  # noqa: E402
+from measure import MeasureError  # noqa: E402
+
+
+TYPICAL = {
+    "gbw_hz": 14.8e6,
+    "slew_rise_v_per_us": 11.3,
+    "slew_fall_v_per_us": 13.2,
+    "wake_delay_ns": 300.0,
+    "offset_v": 0.0,
+    "cubic_per_v2": 0.0,
+    "cubic_center_v": 0.7,
+    "swing_low_v": 0.0,
+    "swing_high_v": 1.8,
+    "step_ns": 0.1,
+}
+
+
+# Run the model in Icarus
+
+def run_case(folder, case, settings, **parameters):
+    fit_model.write_parameters(folder, {**TYPICAL, **parameters})
+    program = fit_model.compile_model(folder)
+    return fit_model.run_model(folder, program, case, f"{case}.txt", settings)
+
+
+def model_wake(folder, gain_code=2, vdda=1.8, **parameters):
+    return run_case(folder, "wake", {"gain_code": gain_code, "vdda": vdda, "stop_ns": 4000}, **parameters)
+
+
+def model_wake_ns(folder, **parameters):
+    table = model_wake(folder, **parameters)
+    return table, fit_model.wake_time(table["time"], table["v(out)"], table["v(en)"], 1.8) * 1e9
+
+
+def test_wake_is_delay_plus_first_order_settling(tmp_path):
+    _, wake = model_wake_ns(tmp_path, gbw_hz=10e6, slew_rise_v_per_us=1e6, wake_delay_ns=200.0)
+    time_constant_ns = 4 / (2 * math.pi * 10e6) * 1e9
+    assert wake == pytest.approx(200 + time_constant_ns * math.log(1000), rel=0.005)
+
+
+def test_wake_scales_with_gbw(tmp_path):
+    _, wake = model_wake_ns(tmp_path, gbw_hz=20e6, slew_rise_v_per_us=1e6, wake_delay_ns=200.0)
+    time_constant_ns = 4 / (2 * math.pi * 20e6) * 1e9
+    assert wake == pytest.approx(200 + time_constant_ns * math.log(1000), rel=0.005)
+
+
+def test_wake_slews_at_the_rising_rate(tmp_path):
+    _, wake = model_wake_ns(tmp_path, gbw_hz=1e9, slew_rise_v_per_us=2.0, slew_fall_v_per_us=50.0,
+                            wake_delay_ns=100.0)
+    assert wake == pytest.approx(100 + 0.6 / 2.0 * 1e3, abs=1.0)
+
+
+def test_output_held_at_vssa_until_the_delay_passes(tmp_path):
+    table, _ = model_wake_ns(tmp_path, wake_delay_ns=250.0)
+    times, out = table["time"], table["v(out)"]
+    held = [value for time, value in zip(times, out) if time < 1.0e-6 + 249e-9]
+    moving = [value for time, value in zip(times, out) if 1.0e-6 + 252e-9 < time < 1.0e-6 + 260e-9]
+    assert max(abs(value) for value in held) == 0.0
+    assert min(moving) > 0.01
+
+
+@pytest.mark.parametrize("gain_code, gain", [(0, 1), (1, 2), (2, 4), (3, 8)])
+def test_gain_pins_select_gain(tmp_path, gain_code, gain):
+    table = model_wake(tmp_path, gain_code=gain_code, offset_v=100e-6)
+    assert table["v(out)"][-1] == pytest.approx(gain * (0.15 + 100e-6), abs=1e-6)
+
+
+def test_low_supply_keeps_the_model_powered_down(tmp_path):
+    table = model_wake(tmp_path, vdda=1.2)
+    assert max(table["v(out)"]) == 0.0
+
+
+def test_output_limited_to_its_swing(tmp_path):
+    table = model_wake(tmp_path, gain_code=3, swing_high_v=0.9)
+    assert table["v(out)"][-1] == pytest.approx(0.9, abs=1e-9)
+
+
+def slew_rates(folder, rise, fall):
+    table = run_case(folder, "slew", {"stop_ns": 6000}, gbw_hz=1e9, slew_rise_v_per_us=rise,
+                     slew_fall_v_per_us=fall)
+    times, out = table["time"], table["v(out)"]
+    return (fit_model.measure.slew_rate(times, out, 0.2, 0.7, rising=True, after=2e-6) * 1e-6,
+            fit_model.measure.slew_rate(times, out, 0.2, 0.7, rising=False, after=4e-6) * 1e-6)
+
+
+def test_model_slews_each_edge_at_its_own_rate(tmp_path):
+    assert slew_rates(tmp_path, 4.0, 8.0) == pytest.approx((4.0, 8.0), rel=0.01)
+
+
+def test_model_slews_each_edge_at_its_own_rate_other_order(tmp_path):
+    assert slew_rates(tmp_path, 8.0, 4.0) == pytest.approx((8.0, 4.0), rel=0.01)
+
+
+# Cubic term through the model and the distortion figure
+
+def cubic_hd3_dbc(cubic, amplitude):
+    """Third harmonic of x + cubic * x^3 for x = amplitude * sin."""
+    third = cubic * amplitude ** 3 / 4
+    fundamental = amplitude + 3 * cubic * amplitude ** 3 / 4
+    return 20 * math.log10(abs(third / fundamental))
+
+
+def model_sine(folder, cubic):
+    settings = {"samples": 1024, "cycles": 7, "sample_ns": 10.0, "settle_ns": 1500.0,
+                "center_v": 0.7, "amplitude_v": 0.5}
+    return run_case(folder, "sine", settings, gbw_hz=1e9, slew_rise_v_per_us=1e3,
+                    slew_fall_v_per_us=1e3, cubic_per_v2=cubic)["v(out)"]
+
+
+@pytest.mark.parametrize("cubic", [0.1, -0.1])
+def test_model_cubic_gives_its_hd3(tmp_path, cubic):
+    record = model_sine(tmp_path, cubic)
+    assert fit_model.hd3_dbc(record, 7) == pytest.approx(cubic_hd3_dbc(cubic, 0.5), abs=0.05)
+
+
+def test_model_cubic_sign_widens_or_narrows_the_peaks(tmp_path):
+    assert max(model_sine(tmp_path, 0.1)) > 1.2 + 0.01
+    assert max(model_sine(tmp_path, -0.1)) < 1.2 - 0.01
+
+
+def sine_record(samples, cycles, harmonics):
+    return [sum(amplitude * math.sin(2 * math.pi * order * cycles * index / samples + phase)
+                for order, amplitude, phase in harmonics)
+            for index in range(samples)]
+
+
+def test_harmonic_amplitude_is_the_peak_amplitude():
+    record = sine_record(1024, 7, [(1, 0.5, 0.4)])
+    assert fit_model.harmonic_amplitude(record, 7) == pytest.approx(0.5, rel=1e-9)
+
+
+def test_hd3_of_a_known_third_harmonic():
+    record = sine_record(4096, 13, [(1, 0.5, 0.0), (3, 0.5 * 10 ** (-70 / 20), 1.0)])
+    assert fit_model.hd3_dbc(record, 13) == pytest.approx(-70, abs=0.01)
+
+
+def test_hd3_ignores_offset_and_second_harmonic():
+    record = sine_record(4096, 13, [(1, 0.5, 0.3), (2, 0.05, 0.0), (3, 0.5 * 10 ** (-50 / 20), 2.0)])
+    assert fit_model.hd3_dbc([value + 0.7 for value in record], 13) == pytest.approx(-50, abs=0.01)
+
+
+def test_hd3_record_too_short_for_the_third_harmonic_fails():
+    with pytest.raises(MeasureError):
+        fit_model.hd3_dbc(sine_record(64, 11, [(1, 0.5, 0.0)]), 11)
+
+
+def test_hd3_of_a_silent_record_fails():
+    with pytest.raises(MeasureError):
+        fit_model.hd3_dbc([0.0] * 1024, 7)
+
+
+# Offset and cubic term from a DC sweep
+
+def sweep(gain, offset, cubic, quadratic=0.0, center=0.7):
+    inputs = [0.05 + 0.01 * index for index in range(26)]
+    outputs = []
+    for inp in inputs:
+        ideal = gain * (inp + offset)
+        outputs.append(ideal + quadratic * (ideal - center) ** 2 + cubic * (ideal - center) ** 3)
+    return inputs, outputs
+
+
+@pytest.mark.parametrize("cubic", [2e-3, -2e-3])
+def test_transfer_fit_finds_cubic_and_sign(cubic):
+    inputs, outputs = sweep(4, 50e-6, cubic, quadratic=1e-3)
+    figures = fit_model.fit_transfer(inputs, outputs, 4, 0.7, 0.5)
+    assert figures["cubic_per_v2"] == pytest.approx(cubic, abs=1e-6)
+    assert figures["offset_v"] == pytest.approx(50e-6, abs=1e-7)
+
+
+def test_transfer_fit_finds_negative_offset():
+    inputs, outputs = sweep(4, -120e-6, 0.0)
+    figures = fit_model.fit_transfer(inputs, outputs, 4, 0.7, 0.5)
+    assert figures["offset_v"] == pytest.approx(-120e-6, abs=1e-7)
+    assert figures["cubic_per_v2"] == pytest.approx(0.0, abs=1e-6)
+
+
+def test_transfer_fit_at_the_wrong_gain_fails():
+    inputs, outputs = sweep(8, 0.0, 0.0)
+    with pytest.raises(MeasureError):
+        fit_model.fit_transfer(inputs, outputs, 4, 0.7, 0.5)
+
+
+def test_transfer_fit_of_a_short_sweep_fails():
+    inputs, outputs = sweep(4, 0.0, 0.0)
+    with pytest.raises(MeasureError):
+        fit_model.fit_transfer(inputs[5:15], outputs[5:15], 4, 0.7, 0.5)
+
+
+# Bias wake delay from a transistor wake-up
+
+def transistor_wake(release_s, rate_v_per_s):
+    times = [index * 0.5e-9 for index in range(8001)]
+    enable = [0.0 if time < 1e-6 else 1.8 for time in times]
+    out = []
+    for time in times:
+        if 1.01e-6 < time < 1.03e-6:
+            value = 0.37
+        elif time < release_s:
+            value = -0.002
+        else:
+            value = min(0.6, rate_v_per_s * (time - release_s))
+        out.append(value)
+    return times, out, enable
+
+
+def test_release_delay_takes_the_last_rise():
+    times, out, enable = transistor_wake(1.3e-6, 10e6)
+    delay = fit_model.release_delay(times, out, enable, 1.8, 0.6, 10e6)
+    assert delay * 1e9 == pytest.approx(300.0, abs=0.3)
+
+
+def test_release_delay_follows_the_release():
+    times, out, enable = transistor_wake(1.15e-6, 10e6)
+    assert fit_model.release_delay(times, out, enable, 1.8, 0.6, 10e6) * 1e9 == pytest.approx(150.0, abs=0.3)
+
+
+def test_release_delay_without_a_rise_fails():
+    times, _, enable = transistor_wake(1.3e-6, 10e6)
+    with pytest.raises(MeasureError):
+        fit_model.release_delay(times, [0.0] * len(times), enable, 1.8, 0.6, 10e6)
+
+
+# Missing and garbled input
+
+def test_missing_environment_fails(monkeypatch, capsys):
+    monkeypatch.delenv("SIGNOFF_DIR", raising=False)
+    assert fit_model.main() == 1
+    assert "SIGNOFF_DIR" in capsys.readouterr().err
+
+
+def test_ngspice_error_fails(tmp_path):
+    with pytest.raises(fit_model.FitError):
+        fit_model.run_ngspice(str(tmp_path), "broken", "broken deck\nq1 a b c nomodel\n.end\n", ["broken.txt"])
+
+
+def test_sweep_with_unequal_columns_fails():
+    inputs, outputs = sweep(4, 0.0, 0.0)
+    with pytest.raises(MeasureError):
+        fit_model.fit_transfer(inputs, outputs[:-3], 4, 0.7, 0.5)
+
+
+def test_empty_sweep_fails():
+    with pytest.raises(MeasureError):
+        fit_model.fit_transfer([], [], 4, 0.7, 0.5)
+
+
+def test_model_without_its_program_fails(tmp_path):
+    with pytest.raises(fit_model.FitError):
+        fit_model.run_model(str(tmp_path), os.path.join(tmp_path, "missing.vvp"), "wake", "wake.txt", {})
+
+
+def test_model_with_an_unknown_case_fails(tmp_path):
+    fit_model.write_parameters(tmp_path, TYPICAL)
+    program = fit_model.compile_model(tmp_path)
+    with pytest.raises(fit_model.FitError):
+        fit_model.run_model(tmp_path, program, "ramp", "ramp.txt", {})
