@@ -38,7 +38,7 @@ The limits named here are the specification's. No limit was eased for any findin
      - A 30 ns en-low pulse between two clock edges at 1400 ns restarts the analog side, but no edge samples it, so ready rises 80 ns after the restart. When en falls, ready stays high for up to 125 ns on a discharging output.
      - high
      - en low, like rst_n, clears the synchroniser, the counter and ready asynchronously, and only the release is synchronised.
-     - The ``function`` row runs the sequencer in the whole circuit. The sequencer's own self-checking bench (glitch shorter than a clock period, en low and reset mid-count, ready falling with en) is not built yet.
+     - ``logic_bench``: the sequencer's self-checking bench (``tb/kulamp_seq_tb.sv``) runs a 25 ns en-low glitch between two edges, en low and rst_n low mid-count, ready falling with en and with rst_n within 0.2 ns, and 400 random en and rst_n events, and checks the model's output within 0.1% at every rise of ready. ``logic_reset`` checks that ready is never unknown under reset. The ``function`` row runs the sequencer in the whole circuit.
    * - DR6
      - With the pair's gm/Id fixed near 15 per V, a 10 MHz GBW floor and a 12 V/us slew budget cannot both hold at 5 pF: the Miller capacitance that keeps 10 MHz gives 8.2 V/us at typical and 7.3 V/us at slow_cold.
      - medium
@@ -82,7 +82,7 @@ The limits named here are the specification's. No limit was eased for any findin
    * - DR13
      - At fast_hot the output jumped to 1.29 V about 5 ns after en rose, while its target was 0.6 V.
      - medium
-     - The wake bench prints ``peak_v``, held at 0.9 V by the project row ``wake_peak``. The folded core starts with gp and gn driven by the summing circuit, and the peak is 0.604 V at fast_hot on the extracted core (``signoff run signoff/kulamp.toml``) and 0.668 V on the schematic (``signoff sim``).
+     - The wake bench prints ``peak_v``, held at 0.9 V by the project row ``wake_peak``. The folded core starts with gp and gn driven by the summing circuit, and the peak is 0.606 V at fast_hot on the extracted core (``signoff run signoff/kulamp.toml``) and 0.665 V on the schematic (``signoff sim``).
      - ``wake_peak`` at every corner.
    * - DR14
      - With top sources smaller than the tail, the output-side cascode cuts off on the falling edge, which then slews on the top source alone.
