@@ -192,23 +192,23 @@ Every figure below comes from a transistor simulation at the corner named, of th
    * - Wake-up time
      - gain 4, 0.15 V in, 2 pF, from en to the last exit from 0.6 V ± 0.1%
      - at most 1500 ns
-     - 638.5 ns
-     - 753.6 ns
-     - 514.8 ns
+     - 650.5 ns
+     - 778.9 ns
+     - 532.9 ns
      - ``signoff/kulamp.toml``, extracted core
    * - Wake-up time (stretch)
      - as above, typical only
      - at most 700 ns
-     - 638.5 ns
+     - 650.5 ns
      -
      -
      - ``signoff/kulamp.toml``, extracted core
    * - Output peak after en rises (project)
      - as above
      - at most 0.9 V
-     - 0.608 V
-     - 0.615 V
-     - 0.604 V
+     - 0.612 V
+     - 0.626 V
+     - 0.606 V
      - ``signoff/kulamp.toml``, extracted core
    * - Slew rate, rising
      - gain 1, 5 pF, 0.2 to 0.7 V, 20 to 80%
@@ -220,16 +220,16 @@ Every figure below comes from a transistor simulation at the corner named, of th
    * - Slew rate, falling
      - gain 1, 5 pF, 0.7 to 0.2 V, 80 to 20%
      - at least 8 V/us
-     - 13.2 V/us
+     - 13.3 V/us
      - 11.8 V/us
-     - 14.6 V/us
+     - 14.7 V/us
      - ``signoff/kulamp.toml``, extracted core
    * - Phase margin
      - gain 1, 5 pF
      - at least 55 deg
-     - 68.2 deg
-     - 69.4 deg
-     - 61.3 deg
+     - 67.6 deg
+     - 68.9 deg
+     - 59.9 deg
      - ``signoff/kulamp.toml``, extracted core
    * - Unity-gain frequency (project)
      - gain 1, 5 pF
@@ -241,16 +241,16 @@ Every figure below comes from a transistor simulation at the corner named, of th
    * - Phase margin at gains 2, 4 and 8 (project)
      - 5 pF
      - at least 55 deg
-     - 73.5, 77.4, 83.0 deg
-     - 78.7, 79.4, 83.4 deg
-     - 68.3, 75.4, 82.4 deg
+     - 73.4, 77.4, 83.0 deg
+     - 78.6, 79.4, 83.4 deg
+     - 67.9, 75.2, 82.4 deg
      - ``signoff/kulamp.toml``, extracted core
    * - Phase margin of the core alone
      - core as a unity-gain buffer into 5 pF, gate lines from the bias block's schematic
      - at least 55 deg
-     - 69.7 deg
-     - 71.3 deg
-     - 62.4 deg
+     - 69.1 deg
+     - 70.7 deg
+     - 61.0 deg
      - ``signoff/kulamp_core.toml``, extracted core
    * - Open-loop DC gain
      - output loaded by the string, 0.6 V out
@@ -269,28 +269,28 @@ Every figure below comes from a transistor simulation at the corner named, of th
    * - Systematic input offset (project)
      - no mismatch, gain 1 at 0.45 V, magnitude
      - at most 50 uV
-     - 44.7 uV
-     - 40.3 uV
-     - 75.4 uV (not met)
+     - 3.2 uV
+     - 9.1 uV
+     - 8.9 uV
      - ``signoff/kulamp.toml``, extracted core
    * - Offset sigma
      - 30 mismatch samples
      - at most 4 mV
-     - 2.55 mV
-     -
-     -
-     - ``signoff/kulamp.toml``, extracted core
+     - 2.56 mV
+     - 2.42 mV
+     - 2.66 mV
+     - ``signoff/kulamp.toml``, extracted core (slow_cold and fast_hot from ``signoff sim signoff/kulamp.toml offset gain --samples 30``)
    * - Gain error sigma (project)
      - gain 8, 0.15 V in, ratio of out to fb, 30 mismatch samples
      - at most 0.2%
-     - 0.101%
-     -
-     -
-     - ``signoff/kulamp.toml``, extracted core
+     - 0.084%
+     - 0.084%
+     - 0.084%
+     - ``signoff/kulamp.toml``, extracted core (slow_cold and fast_hot from ``signoff sim signoff/kulamp.toml offset gain --samples 30``)
    * - Supply current, enabled
      - vdda and iref pins, gain 4, 0.15 V in
      - at most 300 uA
-     - 207.6 uA
+     - 207.7 uA
      -
      -
      - ``signoff/kulamp.toml``, extracted core
@@ -299,49 +299,49 @@ Every figure below comes from a transistor simulation at the corner named, of th
      - at most 200 nA
      -
      -
-     - 6.7 nA
+     - 6.5 nA
      - ``signoff/kulamp.toml``, extracted core
    * - Output error when ready rises, gain 1
      - whole circuit with the sequencer, 0.6 V in, 5 pF
      - at most 0.1%
-     - 0.008%
-     - 0.007%
-     - 0.013%
+     - 0.0007%
+     - 0.0017%
+     - 0.0010%
      - ``signoff/kulamp.toml``, extracted core
    * - Output error when ready rises, gain 2
      - as above, 0.3 V in
      - at most 0.1%
-     - 0.015%
-     - 0.014%
-     - 0.026%
+     - 0.0015%
+     - 0.0033%
+     - 0.0020%
      - ``signoff/kulamp.toml``, extracted core
    * - Output error when ready rises, gain 4
      - as above, 0.15 V in
      - at most 0.1%
-     - 0.031%
-     - 0.027%
-     - 0.055%
+     - 0.0029%
+     - 0.0065%
+     - 0.0043%
      - ``signoff/kulamp.toml``, extracted core
    * - Output error when ready rises, gain 8
      - as above, 0.15 V in
      - at most 0.1%
-     - 0.033%
-     - 0.029%
-     - 0.062%
+     - 0.0057%
+     - 0.0086%
+     - 0.0030%
      - ``signoff/kulamp.toml``, extracted core
    * - Delay from en to ready (project)
      - en 3 ns before a clk edge, gains 1, 2, 4 and 8
      - 1500 to 1505 ns
-     - 1503.46 to 1503.87 ns
-     - 1503.45 to 1503.83 ns
-     - 1503.45 to 1503.84 ns
+     - 1503.44 to 1503.73 ns
+     - 1503.45 to 1503.64 ns
+     - 1503.52 to 1503.73 ns
      - ``signoff/kulamp.toml``, extracted core
    * - Output error after a supply ramp
      - vdda ramps in 10 us with en high, gain 4, 0.15 V in, 5 us after the ramp
      - at most 0.1%
-     - 0.031%
-     - 0.027%
-     - 0.055%
+     - 0.0029%
+     - 0.0065%
+     - 0.0043%
      - ``signoff/kulamp.toml``, extracted core
 
 The plots below are drawn from the waveforms of the same run by ``doc/plot_figures.py`` (``make plots``), which also prints the figures that it marks.
@@ -361,7 +361,7 @@ The plots below are drawn from the waveforms of the same run by ``doc/plot_figur
 Offset and gain error under mismatch
 ------------------------------------
 
-The sign-off run draws 30 fixed-seed mismatch samples at typical for the offset bench (gain 1 at 0.45 V) and for the gain bench (gain 8, ratio of out to fb, so that the offset cancels). The spread at slow_cold and fast_hot is not part of the run.
+The sign-off run draws 30 fixed-seed mismatch samples at typical for the offset bench (gain 1 at 0.45 V) and for the gain bench (gain 8, ratio of out to fb, so that the offset cancels). At slow_cold and fast_hot, 30 samples of the same benches (``signoff sim signoff/kulamp.toml offset gain --samples 30``) give an offset sigma of 2.42 and 2.66 mV and a gain error sigma of 0.084% at both.
 
 .. list-table::
    :header-rows: 1
@@ -374,16 +374,16 @@ The sign-off run draws 30 fixed-seed mismatch samples at typical for the offset 
      - Greatest
      - Limit on sigma
    * - Input offset
-     - -0.333 mV
-     - 2.553 mV
-     - -5.106 mV
-     - 5.124 mV
+     - 0.032 mV
+     - 2.560 mV
+     - -6.795 mV
+     - 4.060 mV
      - at most 4 mV
    * - Gain error at gain 8
-     - -0.035%
-     - 0.101%
-     - -0.235%
-     - 0.125%
+     - 0.001%
+     - 0.084%
+     - -0.199%
+     - 0.131%
      - at most 0.2% (project)
 
 Sigma is the sample standard deviation of the 30 values. The part has no trim. Allow for the whole spread of the offset at the output, which is the offset times the gain.
@@ -395,14 +395,12 @@ Sigma is the sample standard deviation of the 30 values. The part has no trim. A
 Figures not met
 ---------------
 
-The systematic input offset without mismatch is 75.4 uV at fast_hot, against the project's budget of 50 uV. The two NMOS cascodes of the folded stage see different drain voltages, which part the fold nodes by about 3 mV and the sink currents by about 10 nA. The attempts to close it are recorded in the design notes (Design failures, Folded core). The budget protects the 0.1% band at gain 8, and at fast_hot the whole circuit still lands within that band, with 0.062% of error when ready rises.
-
-This run has no figure for the model's agreement with the transistors, for HD3, or for the sequencer's own bench and OpenROAD flow. These rows stand in ``signoff/pending`` until their benches exist.
+Every row of the specification and every row of the project is met at every corner where it is judged. The model's wake-up time is judged against the transistors at typical alone, and the section on the model gives how far it lies from them at the other two corners.
 
 Area
 ----
 
-The core is drawn and measured. The bias block and the string are not drawn yet, and their areas are estimated from the devices in their schematics. Each MOSFET counts as its diffusion outline (its fingers' gate lengths plus the 0.29 um contacted source and drain strips, times the finger width), each resistor as its body and each capacitor as its MIM plate. The drawn core is 5.3 times the same sum of its own devices (3196 um²) because of dummies, guard rings, tap strips and wiring, so the bias block, which holds small devices of the same kind, is given that factor. The string is mostly large passives that tile closely, and its sum is given 50% for spacing, resistor heads and wiring.
+The core is drawn and measured. The bias block and the string are not drawn yet, and their areas are estimated from the devices in their schematics. Each MOSFET counts as its diffusion outline (its fingers' gate lengths plus the 0.29 um contacted source and drain strips, times the finger width), each resistor as its body and each capacitor as its MIM plate. The drawn core is 5.3 times the same sum of its own devices (3233 um²) because of dummies, guard rings, tap strips and wiring, so the bias block, which holds small devices of the same kind, is given that factor. The string is mostly large passives that tile closely, and its sum is given 50% for spacing, resistor heads and wiring.
 
 .. list-table::
    :header-rows: 1
@@ -412,22 +410,23 @@ The core is drawn and measured. The bias block and the string are not drawn yet,
      - Area
      - Source
    * - kulamp_ota
-     - 16959 um²
-     - drawn, 110.9 by 153.0 um (``kulamp_ota.area_um2`` of ``signoff run signoff/kulamp_core.toml``)
+     - 17262 um²
+     - drawn, 112.5 by 153.4 um (``kulamp_ota.area_um2`` of ``signoff run signoff/kulamp_core.toml``)
    * - kulamp_bias
      - about 800 um²
      - estimate, 43 MOSFETs of 151 um² in all, times 5.3
    * - kulamp_fbnet
      - about 16500 um²
      - estimate, eight MIM capacitors of 31.6 by 31.6 um (7989 um²), eight res_high_po units of 2.85 by 130 um (2964 um²) and 36 MOSFETs (20 um²), plus 50%
+   * - kulamp_seq
+     - 2500 um²
+     - routed, 50 by 50 um die with 31 cells in a 39.1 by 39.4 um core (the ``flow`` bench, OpenROAD on sky130hd)
    * - Wiring between the blocks
-     - about 3400 um²
-     - allowance of 10% of the three blocks
-   * - Analog macro
-     - about 37700 um²
+     - about 3700 um²
+     - allowance of 10% of the four blocks
+   * - Macro
+     - about 40800 um²
      - sum of the rows above
-
-These figures do not include the sequencer, whose area comes from its routed layout.
 
 .. figure:: kulamp_ota_layout.png
    :width: 50%
