@@ -21,8 +21,17 @@ WAKE_TOLERANCE = 0.001
 WAKE_ENABLE_AT_NS = 1000.0
 WAKE_STOP_NS = 4000.0
 
-# The output's last rise through 2% of its final value marks the end of the bias wake delay
+# The output's last rise through 2% of its final value marks the end of the bias wake delay.
+# It is taken from a run of its own that stops before the output settles.
 RELEASE_LEVEL = 0.02
+RELEASE_ENABLE_AT_NS = 100.0
+RELEASE_STOP_NS = 600.0
+
+# String step: gain 4 with the amplifier on, out from 0.5 to 0.6 V, slow enough to stay off the slew limit
+STRING_LOW_V = 0.125
+STRING_STEP_AT_NS = 300.0
+STRING_STOP_NS = 900.0
+STRING_UNITS = 8
 
 # Slew case of the slew bench: gain 1, 5 pF
 SLEW_LOW_V = 0.2
@@ -49,7 +58,8 @@ MODEL_SOURCES = ("model/kulamp_model.sv", "model/kulamp_model_tb.sv")
 MODEL_STEP_NS = 0.1
 
 PARAMETERS = ("gbw_hz", "slew_rise_v_per_us", "slew_fall_v_per_us", "wake_delay_ns", "offset_v",
-              "cubic_per_v2", "cubic_center_v", "swing_low_v", "swing_high_v", "step_ns")
+              "cubic_per_v2", "cubic_center_v", "swing_low_v", "swing_high_v", "string_time_constant_ns",
+              "fb_load_time_constant_ns", "step_ns")
 
 
 class FitError(Exception):
@@ -87,10 +97,13 @@ ren en_source en 500
 """
 
 
-WAKE_ENABLE = f"pwl(0 0 {WAKE_ENABLE_AT_NS:g}n 0 {WAKE_ENABLE_AT_NS + 1:g}n {{vdd}})"
+def enable_at(time_ns):
+    return f"pwl(0 0 {time_ns:g}n 0 {time_ns + 1:g}n {{vdd}})"
 
-WAKE_DECK = ("kulamp model fit: wake-up from power-down at gain 4\n" + PREAMBLE
-             + pins(WAKE_INPUT_V, "{vdd}", 0, WAKE_ENABLE) + f"""
+
+def wake_deck(title, enable_at_ns, stop_ns, output):
+    return (f"kulamp model fit: {title}\n" + PREAMBLE
+            + pins(WAKE_INPUT_V, "{vdd}", 0, enable_at(enable_at_ns)) + f"""
 * Amplifier and ADC sampling capacitor
 xdut vdda vssa inp out en gain1 gain0 iref kulamp
 cload out 0 2p
@@ -98,10 +111,37 @@ cload out 0 2p
 .control
 set num_threads=1
 save v(out) v(en)
-tran 0.2n {WAKE_STOP_NS:g}n 0 0.5n
+tran 0.2n {stop_ns:g}n 0 0.5n
 set wr_singlescale
 set wr_vecnames
-wrdata wake.txt v(out) v(en)
+wrdata {output} v(out) v(en)
+.endc
+
+.end
+""")
+
+
+WAKE_DECK = wake_deck("wake-up from power-down at gain 4", WAKE_ENABLE_AT_NS, WAKE_STOP_NS, "wake.txt")
+
+RELEASE_DECK = wake_deck("release of the output after power-down at gain 4", RELEASE_ENABLE_AT_NS,
+                         RELEASE_STOP_NS, "release.txt")
+
+STRING_INPUT = (f"pwl(0 {STRING_LOW_V} {STRING_STEP_AT_NS:g}n {STRING_LOW_V} "
+                f"{STRING_STEP_AT_NS + 1:g}n {WAKE_INPUT_V})")
+
+STRING_DECK = ("kulamp model fit: input step at gain 4 with the amplifier on\n" + PREAMBLE
+               + pins(STRING_INPUT, "{vdd}", 0, "{vdd}") + f"""
+* Amplifier and ADC sampling capacitor
+xdut vdda vssa inp out en gain1 gain0 iref kulamp
+cload out 0 2p
+
+.control
+set num_threads=1
+save v(out) v(xdut.fb)
+tran 0.2n {STRING_STOP_NS:g}n 0 0.5n
+set wr_singlescale
+set wr_vecnames
+wrdata string.txt v(out) v(xdut.fb)
 .endc
 
 .end
@@ -239,6 +279,50 @@ def release_delay(times, out, enable, supply_v, target_v, initial_rate_v_per_s):
 def wake_time(times, out, enable, supply_v):
     edge = enable_edge(times, enable, supply_v)
     return measure.settle_time(times, out, WAKE_TARGET_V, WAKE_TOLERANCE, edge)
+
+
+def string_time_constants(times, out, feedback, step_at, gain):
+    """Zero and pole of the string's divider from out and fb around an input step.
+
+    The divider obeys pole * d(fb)/dt + fb = ratio * (out + zero * d(out)/dt). Integrated
+    from the step it is linear in the two time constants, so no waveform is differentiated.
+    The zero is one unit's resistance times its capacitor at every tap, and the capacitance
+    at fb adds the tap's Thevenin resistance, units below times units above over 8 units,
+    times that capacitance to the pole.
+    """
+    if not len(times) == len(out) == len(feedback):
+        raise MeasureError("the step run's columns differ in length")
+    units_below = STRING_UNITS / gain
+    if gain <= 1 or units_below != int(units_below):
+        raise MeasureError(f"gain {gain:g} has no tap below out on a string of {STRING_UNITS} units")
+    start = next((index for index, time in enumerate(times) if time >= step_at), None)
+    if start is None or start == 0 or len(times) - start < 100:
+        raise MeasureError("the step run holds too few points after the step")
+    start -= 1
+    if out[start] <= 0 or feedback[start] <= 0:
+        raise MeasureError("out and fb are not above vssa before the step")
+    ratio = feedback[start] / out[start]
+
+    # Integrate the divider's equation from just before the step
+    integral = 0.0
+    rows = []
+    for index in range(start + 1, len(times)):
+        span = times[index] - times[index - 1]
+        integral += span * ((feedback[index] - ratio * out[index]) + (feedback[index - 1] - ratio * out[index - 1])) / 2
+        rows.append((feedback[start] - feedback[index], ratio * (out[index] - out[start]), integral))
+    step_v = max(abs(row[1]) for row in rows) / ratio
+    if step_v < 0.01:
+        raise MeasureError(f"the output moves by only {step_v * 1e3:.3g} mV after the step")
+
+    # Fit integral = pole * row[0] + zero * row[1]
+    normal = [[sum(row[i] * row[j] for row in rows) for j in range(2)] for i in range(2)]
+    right = [sum(row[i] * row[2] for row in rows) for i in range(2)]
+    pole, zero = solve(normal, right)
+    if zero <= 0 or pole < zero:
+        raise MeasureError(f"the string's zero ({zero * 1e9:.3g} ns) and pole ({pole * 1e9:.3g} ns) are not a divider's")
+    units_above = STRING_UNITS - units_below
+    return {"string_time_constant_ns": zero * 1e9,
+            "fb_load_time_constant_ns": (pole - zero) * STRING_UNITS / (units_below * units_above) * 1e9}
 
 
 def solve(matrix, vector):
@@ -394,13 +478,24 @@ def fit(folder, header, netlist, supply_v):
     if len(swing) != len(SWING_INPUTS_V):
         raise FitError(f"the swing run holds {len(swing)} points, not {len(SWING_INPUTS_V)}")
 
-    # Fit the bias wake delay and time the transistors' wake-up
+    # Fit the string's zero and the load at fb from a step with the amplifier on
+    run_ngspice(folder, "fit_string", deck(STRING_DECK), ["string.txt"])
+    table = measure.read_table(os.path.join(folder, "string.txt"))
+    string = string_time_constants(measure.column(table, "time"), measure.column(table, "v(out)"),
+                                   measure.column(table, "v(xdut.fb)"), STRING_STEP_AT_NS * 1e-9, WAKE_GAIN)
+
+    # Fit the bias wake delay from a wake-up that stops before the output settles
+    run_ngspice(folder, "fit_release", deck(RELEASE_DECK), ["release.txt"])
+    table = measure.read_table(os.path.join(folder, "release.txt"))
+    times, out, enable = measure.column(table, "time"), measure.column(table, "v(out)"), measure.column(table, "v(en)")
+    initial_rate = min(slew_rise, WAKE_TARGET_V * 2 * math.pi * gbw_hz / WAKE_GAIN)
+    delay_s = release_delay(times, out, enable, supply_v, WAKE_TARGET_V, initial_rate)
+
+    # Time the transistors' wake-up
     run_ngspice(folder, "fit_wake", deck(WAKE_DECK), ["wake.txt"])
     table = measure.read_table(os.path.join(folder, "wake.txt"))
     times, out, enable = measure.column(table, "time"), measure.column(table, "v(out)"), measure.column(table, "v(en)")
     transistor_wake_s = wake_time(times, out, enable, supply_v)
-    initial_rate = min(slew_rise, WAKE_TARGET_V * 2 * math.pi * gbw_hz / WAKE_GAIN)
-    delay_s = release_delay(times, out, enable, supply_v, WAKE_TARGET_V, initial_rate)
 
     parameters = {
         "gbw_hz": gbw_hz,
@@ -412,6 +507,7 @@ def fit(folder, header, netlist, supply_v):
         "cubic_center_v": SINE_CENTER_V,
         "swing_low_v": max(0.0, swing[0]),
         "swing_high_v": swing[1],
+        **string,
         "step_ns": MODEL_STEP_NS,
     }
     write_parameters(folder, parameters)
@@ -449,6 +545,7 @@ def fit(folder, header, netlist, supply_v):
         "offset_uv": transfer["offset_v"] * 1e6,
         "cubic_per_v2": transfer["cubic_per_v2"],
         "swing_high_v": parameters["swing_high_v"],
+        **string,
     }
 
 

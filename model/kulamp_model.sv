@@ -3,17 +3,19 @@
 `timescale 1ns / 1ps
 
 module kulamp_model #(
-    parameter real gbw_hz = 14.83e6,              // loop unity-gain frequency at gain 1
+    parameter real gbw_hz = 14.83e6,                 // loop unity-gain frequency at gain 1
     parameter real slew_rise_v_per_us = 11.27,
     parameter real slew_fall_v_per_us = 13.16,
-    parameter real wake_delay_ns = 309.3,         // from en rising to the release of the output
-    parameter real offset_v = -46.5e-6,           // input-referred, at gain 4
-    parameter real cubic_per_v2 = -3.5e-6,        // times (ideal output - cubic_center_v) cubed
+    parameter real wake_delay_ns = 309.3,            // from en rising to the release of the output
+    parameter real offset_v = -46.5e-6,              // input-referred, at gain 4
+    parameter real cubic_per_v2 = -3.5e-6,           // times (ideal output - cubic_center_v) cubed
     parameter real cubic_center_v = 0.7,
     parameter real swing_low_v = 0.48e-3,
-    parameter real swing_high_v = 1.797,          // highest output, and never above vdda
-    parameter real vdda_min_v = 1.6,              // below this the macro stays powered down
-    parameter real step_ns = 0.1                  // fixed integration step
+    parameter real swing_high_v = 1.797,             // highest output, and never above vdda
+    parameter real vdda_min_v = 1.6,                 // below this the macro stays powered down
+    parameter real string_time_constant_ns = 33.18,  // one string unit's resistance times its capacitor
+    parameter real fb_load_time_constant_ns = 6.734, // one unit's resistance times the capacitance at fb
+    parameter real step_ns = 0.1                     // fixed integration step
 ) (
     input  real        vdda,
     input  real        inp,
@@ -33,11 +35,17 @@ module kulamp_model #(
     real change_v;
     real rise_limit_v;
     real fall_limit_v;
+    real units_below;
+    real zero_ns;
+    real pole_ns;
+    real string_lag_v;
+    real feedback_v;
     logic powered;
     logic released;
 
     initial begin
         out = 0.0;
+        string_lag_v = 0.0;
         enable_time_ns = 0.0;
     end
 
@@ -52,6 +60,11 @@ module kulamp_model #(
         released = powered && ($realtime - enable_time_ns >= wake_delay_ns);
         closed_gain = powered ? (1 << gain) : 1.0;
 
+        // Place the string's zero and pole for the tap in use
+        units_below = 8.0 / closed_gain;
+        zero_ns = string_time_constant_ns;
+        pole_ns = zero_ns + units_below * (8.0 - units_below) / 8.0 * fb_load_time_constant_ns;
+
         // Static output: gain with offset, plus the cubic term, within the swing
         ideal_v = closed_gain * (inp + offset_v);
         target_v = ideal_v + cubic_per_v2 * (ideal_v - cubic_center_v) ** 3;
@@ -59,18 +72,24 @@ module kulamp_model #(
         if (target_v > ceiling_v) target_v = ceiling_v;
         if (target_v < swing_low_v) target_v = swing_low_v;
 
-        // Hold out at vssa until the bias has woken
+        // Hold out and the string at vssa until the bias has woken
         if (!released) begin
             out = 0.0;
+            string_lag_v = 0.0;
         end else begin
-            // Follow the target with one pole at gbw_hz / gain, then clip each step to the slew rates
+            // Divide out through the string: its capacitors pass zero_ns / pole_ns of a step at once,
+            // and its resistors the rest with the time constant pole_ns
+            feedback_v = (zero_ns / pole_ns * out + (1.0 - zero_ns / pole_ns) * string_lag_v) / closed_gain;
+
+            // Integrate the error at fb up to gbw_hz, then clip each step to the slew rates
             bandwidth_hz = gbw_hz / closed_gain;
-            change_v = (target_v - out) * (1.0 - $exp(-2.0 * pi * bandwidth_hz * step_ns * 1.0e-9));
+            change_v = (target_v - closed_gain * feedback_v) * (1.0 - $exp(-2.0 * pi * bandwidth_hz * step_ns * 1.0e-9));
             rise_limit_v = slew_rise_v_per_us * step_ns * 1.0e-3;
             fall_limit_v = slew_fall_v_per_us * step_ns * 1.0e-3;
             if (change_v > rise_limit_v) change_v = rise_limit_v;
             if (change_v < -fall_limit_v) change_v = -fall_limit_v;
             out = out + change_v;
+            string_lag_v = string_lag_v + (out - string_lag_v) * (1.0 - $exp(-step_ns / pole_ns));
         end
     end
 

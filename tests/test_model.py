@@ -21,6 +21,8 @@ TYPICAL = {
     "cubic_center_v": 0.7,
     "swing_low_v": 0.0,
     "swing_high_v": 1.8,
+    "string_time_constant_ns": 30.0,
+    "fb_load_time_constant_ns": 0.0,
     "step_ns": 0.1,
 }
 
@@ -99,6 +101,113 @@ def test_model_slews_each_edge_at_its_own_rate(tmp_path):
 
 def test_model_slews_each_edge_at_its_own_rate_other_order(tmp_path):
     assert slew_rates(tmp_path, 8.0, 4.0) == pytest.approx((8.0, 4.0), rel=0.01)
+
+
+# String's zero and pole in the model
+
+def settle_ns(table, target):
+    return fit_model.measure.settle_time(table["time"], table["v(out)"], target, 0.001, 1.0e-6) * 1e9
+
+
+def fast_string_wake(folder, gain_code, **parameters):
+    """A fast amplifier leaves the string's doublet alone in the settling."""
+    return model_wake(folder, gain_code=gain_code, gbw_hz=1e10, slew_rise_v_per_us=1e6, slew_fall_v_per_us=1e6,
+                      wake_delay_ns=100.0, **parameters)
+
+
+def overshoot_at(table, time_s, target):
+    return fit_model.measure.value_at(table["time"], table["v(out)"], time_s) / target - 1
+
+
+def test_string_doublet_at_gain_4(tmp_path):
+    # Pole 30 + 1.5 * 10 = 45 ns: a step overshoots by 45/30 - 1 and decays with the 30 ns zero
+    table = fast_string_wake(tmp_path, 2, string_time_constant_ns=30.0, fb_load_time_constant_ns=10.0)
+    assert overshoot_at(table, 1.16e-6, 0.6) == pytest.approx(0.5 * math.exp(-60 / 30), rel=0.01)
+    assert settle_ns(table, 0.6) == pytest.approx(100 + 30 * math.log(0.5 / 0.001), rel=0.01)
+
+
+def test_string_doublet_at_gain_8(tmp_path):
+    # Pole 30 + 7/8 * 16 = 44 ns
+    table = fast_string_wake(tmp_path, 3, string_time_constant_ns=30.0, fb_load_time_constant_ns=16.0)
+    assert overshoot_at(table, 1.16e-6, 1.2) == pytest.approx((44 / 30 - 1) * math.exp(-60 / 30), rel=0.01)
+    assert settle_ns(table, 1.2) == pytest.approx(100 + 30 * math.log((44 / 30 - 1) / 0.001), rel=0.01)
+
+
+def test_string_without_fb_load_is_flat(tmp_path):
+    table = fast_string_wake(tmp_path, 2, string_time_constant_ns=30.0, fb_load_time_constant_ns=0.0)
+    assert max(table["v(out)"]) == pytest.approx(0.6, abs=1e-4)
+    assert settle_ns(table, 0.6) < 110
+
+
+def test_string_is_bypassed_at_gain_1(tmp_path):
+    table = model_wake(tmp_path, gain_code=0, gbw_hz=10e6, slew_rise_v_per_us=1e6, wake_delay_ns=200.0,
+                       string_time_constant_ns=30.0, fb_load_time_constant_ns=10.0)
+    time_constant_ns = 1 / (2 * math.pi * 10e6) * 1e9
+    assert settle_ns(table, 0.15) == pytest.approx(200 + time_constant_ns * math.log(1000), rel=0.005)
+
+
+# String's zero and pole from a step with the amplifier on
+
+def divider_step(zero_s, pole_s, ratio=0.25, step_at=300e-9, span=600e-9, interval=0.5e-9):
+    """out rises 0.1 V with 20 ns and 150 ns parts, and fb follows it through the divider exactly."""
+    count = int(round((step_at + span) / interval)) + 1
+    times = [index * interval for index in range(count)]
+    out = [0.5 + (0.1 * (1 - 0.8 * math.exp(-(time - step_at) / 20e-9) - 0.2 * math.exp(-(time - step_at) / 150e-9))
+                  if time > step_at else 0.0) for time in times]
+
+    # Solve pole * fb' + fb = ratio * (out + zero * out') with out linear over each interval
+    feedback = [ratio * out[0]]
+    for index in range(1, count):
+        decay = math.exp(-interval / pole_s)
+        slope = (out[index] - out[index - 1]) / interval
+        forced = ratio * (out[index] + (zero_s - pole_s) * slope)
+        start = ratio * (out[index - 1] + (zero_s - pole_s) * slope)
+        feedback.append(forced + (feedback[-1] - start) * decay)
+    return times, out, feedback
+
+
+def test_string_fit_finds_zero_and_fb_load():
+    times, out, feedback = divider_step(30e-9, 30e-9 + 1.5 * 8e-9)
+    figures = fit_model.string_time_constants(times, out, feedback, 300e-9, 4)
+    assert figures["string_time_constant_ns"] == pytest.approx(30.0, rel=0.005)
+    assert figures["fb_load_time_constant_ns"] == pytest.approx(8.0, rel=0.01)
+
+
+def test_string_fit_scales_the_fb_load_by_the_tap():
+    times, out, feedback = divider_step(25e-9, 25e-9 + 2.0 * 5e-9, ratio=0.5)
+    figures = fit_model.string_time_constants(times, out, feedback, 300e-9, 2)
+    assert figures["string_time_constant_ns"] == pytest.approx(25.0, rel=0.005)
+    assert figures["fb_load_time_constant_ns"] == pytest.approx(5.0, rel=0.01)
+
+
+def test_string_fit_with_the_pole_before_the_zero_fails():
+    times, out, feedback = divider_step(40e-9, 30e-9)
+    with pytest.raises(MeasureError):
+        fit_model.string_time_constants(times, out, feedback, 300e-9, 4)
+
+
+def test_string_fit_without_a_step_fails():
+    times, out, feedback = divider_step(30e-9, 40e-9)
+    with pytest.raises(MeasureError):
+        fit_model.string_time_constants(times, [0.5] * len(times), [0.125] * len(times), 300e-9, 4)
+
+
+def test_string_fit_with_the_step_after_the_record_fails():
+    times, out, feedback = divider_step(30e-9, 40e-9)
+    with pytest.raises(MeasureError):
+        fit_model.string_time_constants(times, out, feedback, 2e-6, 4)
+
+
+def test_string_fit_with_unequal_columns_fails():
+    times, out, feedback = divider_step(30e-9, 40e-9)
+    with pytest.raises(MeasureError):
+        fit_model.string_time_constants(times, out, feedback[:-5], 300e-9, 4)
+
+
+def test_string_fit_at_gain_1_fails():
+    times, out, feedback = divider_step(30e-9, 40e-9, ratio=1.0)
+    with pytest.raises(MeasureError):
+        fit_model.string_time_constants(times, out, feedback, 300e-9, 1)
 
 
 # Cubic term through the model and the distortion figure
