@@ -148,6 +148,8 @@ ready is low whenever en or rst_n is low. Either one clears the synchroniser, th
    * - en low for any time while counting
      - the count restarts from the next rise of en
 
+The sequencer's testbench (``tb/kulamp_seq_tb.sv``) checks this timing in Icarus around the model: en 3 ns before and 1 ns after a clock edge, a 25 ns en-low glitch between two edges, en and rst_n low in mid-count, ready falling within 0.2 ns of en and of rst_n, and 400 random en and rst_n events from a fixed seed. At every rise of ready it also checks that the model's output lies within 0.1% of its target. The bench reports no failure, and the reset test no unknown output with the clock running or stopped. The sequencer routed on sky130hd has 4.217 ns of setup slack and 0.209 ns of hold slack, the worst of the slow and fast corners with a 5% derate, and no routing violation (bench ``flow`` of ``signoff run signoff/kulamp.toml``).
+
 Electrical characteristics
 --------------------------
 
@@ -436,49 +438,61 @@ The core is drawn and measured. The bias block and the string are not drawn yet,
 Behavioural model
 -----------------
 
-A real-number SystemVerilog model of the macro carries its gain, GBW, slew rate, bias wake delay, offset and a cubic term. You can use it in a system simulation in place of the transistors. Its parameters are fitted at each corner from block benches that run the same transistor netlists, and the model reports its own wake-up time, its fitted GBW and its HD3. Records too long for a transistor run, such as HD3, come from the model alone.
+``model/kulamp_model.sv`` is a real-number SystemVerilog model of the macro, with the pins inp, out, en, gain and vdda. You can use it in a system simulation in place of the transistors, and the sequencer's testbench runs around it. It holds out at vssa while en is low and for the bias wake delay after en rises. It then drives out toward gain times (inp plus the offset), with a cubic term about 0.7 V, within the output swing. The loop integrates the error at the GBW divided by the gain, each step is limited by the rising or falling slew rate, and the feedback string enters as a zero and a pole, so that a fast step passes the string's capacitive ratio before its resistive one.
 
-.. list-table:: Fitted parameters
+The ``model`` bench fits the parameters at each corner from short runs of the same transistor netlists that ``signoff run`` simulates (the extracted core, the bias block and the string from their schematics). It then runs the model in Icarus on the wake-up case and on a 1 Vpp sine at gain 4, and times the transistors' own wake-up.
+
+.. list-table:: Fitted parameters (``signoff run signoff/kulamp.toml``, bench ``model``)
    :header-rows: 1
-   :widths: 34 14 14 14 24
+   :widths: 30 14 14 14 28
 
    * - Parameter
      - typical
      - slow_cold
      - fast_hot
-     - Source
+     - Transistor run
    * - GBW at gain 1
-     -
-     -
-     -
-     -
+     - 14.85 MHz
+     - 18.38 MHz
+     - 13.71 MHz
+     - loop gain at gain 1, 5 pF
    * - Slew rate, rising
-     -
-     -
-     -
-     -
+     - 11.27 V/us
+     - 9.97 V/us
+     - 12.75 V/us
+     - 0.2 to 0.7 V step at gain 1, 5 pF
    * - Slew rate, falling
-     -
-     -
-     -
-     -
+     - 13.29 V/us
+     - 11.83 V/us
+     - 14.74 V/us
+     - as above
    * - Bias wake delay
-     -
-     -
-     -
-     -
+     - 297.4 ns
+     - 425.1 ns
+     - 230.5 ns
+     - en to the output's last rise through 2% of 0.6 V, in a wake-up run of its own
    * - Input offset
-     -
-     -
-     -
-     -
-   * - Cubic term
-     -
-     -
-     -
-     -
+     - -5.1 uV
+     - -10.3 uV
+     - 4.3 uV
+     - DC sweep at gain 4
+   * - Cubic term, per V²
+     - -6.2e-6
+     - -3.7e-6
+     - -34.5e-6
+     - DC sweep at gain 4, 0.2 to 1.2 V out
+   * - String time constant
+     - 33.2 ns
+     - 38.3 ns
+     - 27.4 ns
+     - 25 mV step at gain 4 with the amplifier on
+   * - Load time constant at fb
+     - 6.73 ns
+     - 8.48 ns
+     - 5.15 ns
+     - as above
 
-.. list-table:: Model figures
+.. list-table:: Model figures (``signoff run signoff/kulamp.toml``, bench ``model``)
    :header-rows: 1
    :widths: 30 22 16 16 16
 
@@ -489,21 +503,23 @@ A real-number SystemVerilog model of the macro carries its gain, GBW, slew rate,
      - fast_hot
    * - Wake-up time, model
      -
-     -
-     -
-     -
+     - 624.3 ns
+     - 738.7 ns
+     - 536.5 ns
    * - Wake-up time, extracted transistors
      -
-     - 638.5 ns
-     - 753.6 ns
-     - 514.8 ns
-   * - Agreement of the model's wake-up time
+     - 650.5 ns
+     - 778.9 ns
+     - 532.9 ns
+   * - Model's wake-up time against the transistors'
      - within 10% at typical
-     -
-     -
-     -
-   * - HD3 at gain 4, 1 Vpp output (stretch)
+     - -4.0%
+     - -5.2%
+     - +0.7%
+   * - HD3 at gain 4, 1 Vpp output about 0.7 V (stretch)
      - below -60 dBc
-     -
-     -
-     -
+     - -128.3 dBc
+     - -132.6 dBc
+     - -113.5 dBc
+
+The agreement is judged at typical alone, and the other two corners are printed for you. HD3 comes from the model alone, from a coherent record of 13 periods of a 317 kHz sine in 4096 points. The model does not slew at that frequency, so its HD3 is that of the cubic term fitted to the closed loop's DC transfer.
