@@ -3,17 +3,17 @@
 `timescale 1ns / 1ps
 
 module kulamp_model #(
-    parameter real gbw_hz = 14.83e6,                 // loop unity-gain frequency at gain 1
+    parameter real gbw_hz = 14.85e6,                 // loop unity-gain frequency at gain 1
     parameter real slew_rise_v_per_us = 11.27,
-    parameter real slew_fall_v_per_us = 13.16,
-    parameter real wake_delay_ns = 309.3,            // from en rising to the release of the output
-    parameter real offset_v = -46.5e-6,              // input-referred, at gain 4
-    parameter real cubic_per_v2 = -3.5e-6,           // times (ideal output - cubic_center_v) cubed
+    parameter real slew_fall_v_per_us = 13.29,
+    parameter real wake_delay_ns = 297.4,            // from en rising to the release of the output
+    parameter real offset_v = -5.1e-6,               // input-referred, at gain 4
+    parameter real cubic_per_v2 = -6.2e-6,           // times (ideal output - cubic_center_v) cubed
     parameter real cubic_center_v = 0.7,
-    parameter real swing_low_v = 0.48e-3,
+    parameter real swing_low_v = 0.62e-3,
     parameter real swing_high_v = 1.797,             // highest output, and never above vdda
     parameter real vdda_min_v = 1.6,                 // below this the macro stays powered down
-    parameter real string_time_constant_ns = 33.18,  // one string unit's resistance times its capacitor
+    parameter real string_time_constant_ns = 33.17,  // one string unit's resistance times its capacitor
     parameter real fb_load_time_constant_ns = 6.734, // one unit's resistance times the capacitance at fb
     parameter real step_ns = 0.1                     // fixed integration step
 ) (
