@@ -33,12 +33,6 @@ STRING_STEP_AT_NS = 300.0
 STRING_STOP_NS = 900.0
 STRING_UNITS = 8
 
-# Slew case of the slew bench: gain 1, 5 pF
-SLEW_LOW_V = 0.2
-SLEW_HIGH_V = 0.7
-SLEW_RISE_AT_S = 2e-6
-SLEW_FALL_AT_S = 4e-6
-
 # Distortion case: 1 Vpp at gain 4 about 0.7 V, so the output spans 0.2 to 1.2 V
 SINE_CENTER_V = 0.7
 SINE_AMPLITUDE_V = 0.5
@@ -121,8 +115,6 @@ wrdata {output} v(out) v(en)
 """)
 
 
-WAKE_DECK = wake_deck("wake-up from power-down at gain 4", WAKE_ENABLE_AT_NS, WAKE_STOP_NS, "wake.txt")
-
 RELEASE_DECK = wake_deck("release of the output after power-down at gain 4", RELEASE_ENABLE_AT_NS,
                          RELEASE_STOP_NS, "release.txt")
 
@@ -147,59 +139,6 @@ wrdata string.txt v(out) v(xdut.fb)
 .end
 """)
 
-SLEW_INPUT = (f"pwl(0 {SLEW_LOW_V} {SLEW_RISE_AT_S} {SLEW_LOW_V} {SLEW_RISE_AT_S + 2e-9} {SLEW_HIGH_V} "
-              f"{SLEW_FALL_AT_S} {SLEW_HIGH_V} {SLEW_FALL_AT_S + 2e-9} {SLEW_LOW_V})")
-
-SLEW_DECK = ("kulamp model fit: slew rate at gain 1\n" + PREAMBLE
-             + pins(SLEW_INPUT, 0, 0, "{vdd}") + """
-* Amplifier and ADC sampling capacitor
-xdut vdda vssa inp out en gain1 gain0 iref kulamp
-cload out 0 5p
-
-.control
-set num_threads=1
-save v(out)
-tran 0.2n 6u 0 0.5n
-set wr_singlescale
-set wr_vecnames
-wrdata slew.txt v(out)
-.endc
-
-.end
-""")
-
-LOOP_DECK = ("kulamp model fit: loop gain at gain 1\n" + PREAMBLE
-             + pins(0.45, 0, 0, "{vdd}") + """
-* Blocks as in the top level, broken at fb
-xbias vdda vssa en iref pbias pcasc nbias ncasc kulamp_bias
-xota vdda vssa en inp fb_amp out pbias pcasc nbias ncasc kulamp_ota
-xfbnet vdda vssa out fb_string gain1 gain0 kulamp_fbnet
-cload out 0 5p
-
-* Inject a voltage in series, then a current into the string's side
-vprobe fb_amp fb_string dc 0 ac 1
-iprobe 0 fb_string dc 0 ac 0
-
-.control
-set num_threads=1
-ac dec 40 10 1G
-alter @vprobe[acmag] = 0
-alter @iprobe[acmag] = 1
-ac dec 40 10 1G
-let voltage_ratio = -ac1.v(fb_string) / ac1.v(fb_amp)
-let current_ratio = -(1 + ac2.vprobe#branch) / ac2.vprobe#branch
-let voltage_re = real(voltage_ratio)
-let voltage_im = imag(voltage_ratio)
-let current_re = real(current_ratio)
-let current_im = imag(current_ratio)
-set wr_singlescale
-set wr_vecnames
-wrdata loop.txt voltage_re voltage_im current_re current_im
-.endc
-
-.end
-""")
-
 SWEEP_DECK = ("kulamp model fit: closed-loop transfer at gain 4\n" + PREAMBLE
               + pins(WAKE_INPUT_V, "{vdd}", 0, "{vdd}") + f"""
 * Amplifier and ADC sampling capacitor
@@ -218,6 +157,17 @@ wrdata swing.txt v(inp) v(out)
 
 .end
 """)
+
+
+def bench_deck(name):
+    """A bench deck of benches/, with the corner's header and netlist included after its title."""
+    path = os.path.join(ROOT, "benches", name + ".sp")
+    try:
+        with open(path) as handle:
+            title, _, body = handle.read().partition("\n")
+    except OSError as error:
+        raise FitError(f"cannot read {path}: {error.strerror}") from error
+    return f"{title}\n.include $SIGNOFF_HEADER\n.include $SIGNOFF_NETLIST\n{body}"
 
 
 def deck_text(template, header, netlist):
@@ -453,17 +403,15 @@ def fit(folder, header, netlist, supply_v):
     def deck(template):
         return deck_text(template, header, netlist)
 
-    # Fit GBW from the loop gain at gain 1
-    run_ngspice(folder, "fit_loop", deck(LOOP_DECK), ["loop.txt"])
-    loop = measure.measure_loop(folder)
-    gbw_hz = loop["ugf_mhz"] * 1e6
+    # Fit GBW from the loop bench at gain 1
+    run_ngspice(folder, "fit_loop", deck(bench_deck("loop")), ["loop.txt"])
+    gbw_hz = measure.measure_loop(folder)["ugf_mhz"] * 1e6
 
-    # Fit both slew rates
-    run_ngspice(folder, "fit_slew", deck(SLEW_DECK), ["slew.txt"])
-    table = measure.read_table(os.path.join(folder, "slew.txt"))
-    times, out = measure.column(table, "time"), measure.column(table, "v(out)")
-    slew_rise = measure.slew_rate(times, out, SLEW_LOW_V, SLEW_HIGH_V, rising=True, after=SLEW_RISE_AT_S)
-    slew_fall = measure.slew_rate(times, out, SLEW_LOW_V, SLEW_HIGH_V, rising=False, after=SLEW_FALL_AT_S)
+    # Fit both slew rates from the slew bench
+    run_ngspice(folder, "fit_slew", deck(bench_deck("slew")), ["slew.txt", "slew.params"])
+    slew = measure.measure_slew(folder)
+    slew_rise = slew["rise_v_per_us"] * 1e6
+    slew_fall = slew["fall_v_per_us"] * 1e6
 
     # Fit offset, cubic term and swing from the DC transfer at gain 4
     run_ngspice(folder, "fit_sweep", deck(SWEEP_DECK), ["sweep.txt", "swing.txt"])
@@ -491,11 +439,9 @@ def fit(folder, header, netlist, supply_v):
     initial_rate = min(slew_rise, WAKE_TARGET_V * 2 * math.pi * gbw_hz / WAKE_GAIN)
     delay_s = release_delay(times, out, enable, supply_v, WAKE_TARGET_V, initial_rate)
 
-    # Time the transistors' wake-up
-    run_ngspice(folder, "fit_wake", deck(WAKE_DECK), ["wake.txt"])
-    table = measure.read_table(os.path.join(folder, "wake.txt"))
-    times, out, enable = measure.column(table, "time"), measure.column(table, "v(out)"), measure.column(table, "v(en)")
-    transistor_wake_s = wake_time(times, out, enable, supply_v)
+    # Time the transistors' wake-up with the wake bench
+    run_ngspice(folder, "fit_wake", deck(bench_deck("wake")), ["wake.txt", "wake.params"])
+    transistor_wake_s = measure.measure_wake(folder)["settle_ns"] * 1e-9
 
     parameters = {
         "gbw_hz": gbw_hz,

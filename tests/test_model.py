@@ -374,3 +374,18 @@ def test_model_with_an_unknown_case_fails(tmp_path):
     program = fit_model.compile_model(tmp_path)
     with pytest.raises(fit_model.FitError):
         fit_model.run_model(tmp_path, program, "ramp", "ramp.txt", {})
+
+
+# Bench decks reused by the fit
+
+def test_bench_deck_includes_the_corner_after_its_title():
+    lines = fit_model.bench_deck("wake").splitlines()
+    assert lines[0] == "kulamp wake-up from power-down at gain 4"
+    assert lines[1:3] == [".include $SIGNOFF_HEADER", ".include $SIGNOFF_NETLIST"]
+    assert "wrdata wake.txt v(out) v(en)" in lines
+
+
+def test_missing_bench_deck_fails(monkeypatch, tmp_path):
+    monkeypatch.setattr(fit_model, "ROOT", str(tmp_path))
+    with pytest.raises(fit_model.FitError):
+        fit_model.bench_deck("wake")
