@@ -12,6 +12,8 @@ XSCHEM := xschem -n -s -q -x --rcfile xschem/xschemrc \
 	--tcl 'set undo_type memory; set top_is_subckt 1'
 
 SCHEMATIC_PNGS := doc/kulamp_bias_schematic.png doc/kulamp_ota_schematic.png
+LAYOUTS := $(BLOCKS:%=build/layout/%.gds) build/layout/kulamp.gds
+LAYOUT_PNGS := $(BLOCKS:%=doc/%_layout.png) doc/kulamp_layout.png
 
 .PHONY: all netlists schematics schematic-png layout layout-png plots sequencer model tb flow wake crossings opoints test check-measure signoff pending clean
 
@@ -27,9 +29,9 @@ sequencer: build/kulamp_seq.vvp
 
 model: build/kulamp_model.vvp
 
-layout: build/layout/kulamp_ota.gds
+layout: $(LAYOUTS) build/layout/kulamp.lef build/kulamp_macro.spice
 
-layout-png: doc/kulamp_ota_layout.png
+layout-png: $(LAYOUT_PNGS)
 
 # Rewrite the feedback string from its script, for comparison with the committed one
 build/schematic/kulamp_fbnet.sch: xschem/kulamp_fbnet_sch.py
@@ -50,15 +52,24 @@ doc/%_schematic.png: xschem/%.sch xschem/%.sym xschem/xschemrc
 		--svg --plotfile build/png/$*.svg $<
 	rsvg-convert -w 1400 build/png/$*.svg -o $@
 
-# Draw the core in Magic with the kit's device generators
-build/layout/kulamp_ota.gds: layout/kulamp_ota.tcl
-	@mkdir -p build
-	$(MAGIC) $< > build/kulamp_ota_layout.log 2>&1 || { tail -20 build/kulamp_ota_layout.log; exit 1; }
+# Draw each block in Magic with the kit's device generators, each in a folder of its own
+build/layout/%.gds: layout/%.tcl
+	@mkdir -p build/layout
+	$(MAGIC) $< > build/layout/$*.log 2>&1 || { tail -20 build/layout/$*.log; exit 1; }
 	@test -s $@ || { echo "Magic wrote no $@"; exit 1; }
 
-# Draw the core layout's picture for doc/
-# make layout-png generates the committed doc/kulamp_ota_layout.png with layout/plot_layout.py.
-doc/kulamp_ota_layout.png: build/layout/kulamp_ota.gds layout/plot_layout.py
+# Assemble the macro from the drawn blocks; its script also writes the LEF
+build/layout/kulamp.gds: $(BLOCKS:%=build/layout/%.gds)
+build/layout/kulamp.lef: build/layout/kulamp.gds
+	@test -s $@ || { echo "Magic wrote no $@"; exit 1; }
+
+# Netlist of the whole macro for its LVS: the leaf blocks and the top level
+build/kulamp_macro.spice: $(NETLISTS) spice/kulamp.spice
+	cat $^ > $@
+
+# Draw each layout's picture for doc/
+# make layout-png generates the committed doc/*_layout.png files with layout/plot_layout.py.
+doc/%_layout.png: build/layout/%.gds layout/plot_layout.py
 	$(PYTHON_EXE) layout/plot_layout.py $< $@
 
 # Draw the datasheet's plots from a sign-off run (RUN=folder for another run)

@@ -245,9 +245,9 @@ foreach {unit side} {1 O 1 M 2 O 2 M 3 M 3 O 4 M 4 O} {
 lappend spec(sources) [list DT2 $pfet [fet 16 2 1] vdda vdda vdda]
 
 # Start from an empty folder, because load would read an old top cell
-file delete -force build/layout
-file mkdir build/layout
-cd build/layout
+file delete -force build/layout/kulamp_ota
+file mkdir build/layout/kulamp_ota
+cd build/layout/kulamp_ota
 load kulamp_ota
 snap internal
 set left 3.0
@@ -379,5 +379,5 @@ foreach net {vdda vssa en inp fb out pbias pcasc nbias ncasc} {
 select top cell
 box values 0 0 0 0
 writeall force
-gds write kulamp_ota.gds
+gds write ../kulamp_ota.gds
 quit -noprompt

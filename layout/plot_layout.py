@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Kulamp core layout picture."""
+"""Kulamp layout picture."""
 
 import sys
 
