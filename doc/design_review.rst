@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work began, by reviewers who had only the requirements and the plan, and again after the first cut (DR8 to DR17), when the 5T first stage was replaced by a folded one. Each finding below is a case that fails under the plan as first written, the change that was made, and the bench or run that shows the fix. Where that bench or run does not exist yet, the last column says so, and the item stands in ``signoff/pending``.
+The plan was reviewed before design work began, by reviewers who had only the requirements and the plan, and again after the first cut (DR8 to DR17), when the 5T first stage was replaced by a folded one. DR18 to DR22 come from the review of the drawn macro, the chopped input and the model's distortion. Each finding below is a case that fails under the plan as first written, the change that was made, and the bench or run that shows the fix. Where that bench or run does not exist yet, the last column says so, and the item stands in ``signoff/pending``.
 
 The limits named here are the specification's. No limit was eased for any finding.
 
@@ -104,3 +104,28 @@ The limits named here are the specification's. No limit was eased for any findin
      - medium
      - The ``gain`` bench takes the ratio of out to fb of the same sample, and its measurement is tested with a known offset of each sign.
      - The ``gain`` bench and the measurement tests in ``tests/test_measure.py``.
+   * - DR18
+     - The kit's MIM generator stops at 30 um a side, so the string's 31.6 um capacitors would be drawn at 30 um, 1.82 pF against 2.02 pF, and LVS would fail on all eight units. The sixteen plates also cover about twice the resistor array.
+     - high
+     - Each unit's capacitor is two equal MIM devices in parallel, in the schematic as in the layout, and the string is drawn at the size of its capacitor field.
+     - ``lvs`` in ``signoff/kulamp_fbnet.toml`` and ``signoff/kulamp_macro.toml``, and ``string_function`` at every gain and corner.
+   * - DR19
+     - The bias block's and the string's netlists held ideal wire-load capacitors, which LVS refuses, and a bench of the bias or string configuration that included the core's schematic would run a core with neither wire loads nor extraction.
+     - high
+     - A block loses its wire loads when it is drawn. The bias and string configurations list the drawn core with its layout beside their own block.
+     - ``lvs`` in each configuration, and ``bias_wake_time`` and ``string_function`` on extracted netlists.
+   * - DR20
+     - The chop pin was not wired through the macro, so a drawn macro would have no chop pin in its layout or LEF, and the core's chop inverter would float.
+     - medium
+     - chop runs from its pin through ``spice/kulamp.spice``, the macro's layout and LEF, and every bench's instance line.
+     - Not built yet. It comes with the chopped input stage, which stands in ``signoff/pending``, and will be covered by ``lvs`` and ``lef`` in ``signoff/kulamp_macro.toml``.
+   * - DR21
+     - A cubic error added at the model's input passes at the closed-loop gain, so the model's HD3 stays at its DC value at every frequency. At 317 kHz it gave -128 dBc where the extracted core gives about -68 dBc, because the loop gain at gain 4 is only about 21 dB there.
+     - medium
+     - The model's nonlinearity sits inside its loop, a cubic on the error signal ahead of the integrator and a term on the output stage after it, fitted from transistor runs other than the comparison record.
+     - The ``hd3`` transistor bench at every corner, and the project row ``model_hd3_agreement`` in ``signoff/kulamp.toml``.
+   * - DR22
+     - At gain 8 the output starts at 1.2 V from 0.15 V in, the top of its range, so a sensor channel with a 50 mV span would clip near 0.186 V in at slow_cold.
+     - medium
+     - The sensor mode is budgeted at gain 4 with 0.15 to 0.3 V in, and the datasheet tells you to shift a sensor into that range.
+     - Not built yet. It comes with the chopped input stage, which stands in ``signoff/pending``, and will be covered by ``function_chopped`` and the chopped offset row.
