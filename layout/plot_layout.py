@@ -37,8 +37,12 @@ def main(argv):
         view.insert_layer(view.end_layers(), properties)
     view.max_hier()
     view.zoom_fit()
+
+    # Size the picture to the layout's own aspect
+    box = view.active_cellview().cell.dbbox()
+    height = max(300, min(1400, round(900 * box.height() / box.width())))
     print(f"drawing {argv[1]} into {argv[2]}")
-    view.save_image(argv[2], 900, 1400)
+    view.save_image(argv[2], 900, height)
     return 0
 
 
