@@ -8,7 +8,7 @@ T {kulamp bias distribution} -480 -600 0 0 0.5 0.5 {}
 T {M5 passes about 0.75 V with only 1.62 V of gate drive when cold, so it is made wide to keep its drop small.} -480 -520 0 0 0.25 0.25 {}
 T {ncasc is fed from the pcasc stack rather than from pbias, so that start-up cannot lock with every line off.} 640 -520 0 0 0.25 0.25 {}
 T {Enable buffer} -440 520 0 0 0.4 0.4 {}
-T {Output lines, power-down clamps and line loads} 520 520 0 0 0.4 0.4 {}
+T {Output lines and power-down clamps} 520 520 0 0 0.4 0.4 {}
 C {iopin.sym} -480 -400 0 1 {name=p1 lab=vdda}
 C {iopin.sym} -480 400 0 1 {name=p2 lab=vssa}
 C {ipin.sym} -440 -250 0 0 {name=p3 lab=iref}
@@ -20,21 +20,12 @@ C {opin.sym} 2160 850 0 0 {name=p8 lab=ncasc}
 N -480 -400 560 -400 {lab=vdda}
 N 560 -400 1120 -400 {lab=vdda}
 N 1120 -400 1680 -400 {lab=vdda}
-N -480 400 -320 400 {lab=vssa}
-N -320 400 -200 400 {lab=vssa}
-N -200 400 0 400 {lab=vssa}
+N -480 400 0 400 {lab=vssa}
 N 0 400 560 400 {lab=vssa}
-N 560 400 760 400 {lab=vssa}
-N 760 400 1120 400 {lab=vssa}
-N 1120 400 1400 400 {lab=vssa}
-N 1400 400 1680 400 {lab=vssa}
-N -440 -250 -320 -250 {lab=iref}
-N -320 -250 0 -250 {lab=iref}
+N 560 400 1120 400 {lab=vssa}
+N 1120 400 1680 400 {lab=vssa}
+N -440 -250 0 -250 {lab=iref}
 N 0 -250 0 -190 {lab=iref}
-N -320 -250 -320 -230 {lab=iref}
-C {capa.sym} -320 -200 0 0 {name=C13 m=1 value=5f}
-T {to the pin} -305 -180 0 0 0.2 0.2 {}
-N -320 -170 -320 400 {lab=vssa}
 C {sky130_fd_pr/nfet3_01v8.sym} -20 -160 0 0 {name=M5 W=20 L=0.15 body=vssa nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -60,13 +51,7 @@ C {lab_pin.sym} -120 160 0 0 {name=l3 sig_type=std_logic lab=ncasc}
 N -120 160 -40 160 {lab=ncasc}
 N 0 190 0 230 {lab=ref_tail}
 N 0 230 0 270 {lab=ref_tail}
-N 0 230 -100 230 {lab=ref_tail}
-N -100 230 -200 230 {lab=ref_tail}
-C {lab_wire.sym} -100 230 0 0 {name=l4 sig_type=std_logic lab=ref_tail}
-N -200 230 -200 250 {lab=ref_tail}
-C {capa.sym} -200 280 0 0 {name=C5 m=1 value=5f}
-T {local} -185 298 0 0 0.2 0.2 {}
-N -200 310 -200 400 {lab=vssa}
+C {lab_wire.sym} 0 230 0 0 {name=l4 sig_type=std_logic lab=ref_tail}
 C {sky130_fd_pr/nfet3_01v8.sym} 20 300 0 1 {name=M14[3:0] W=2 L=1 body=vssa nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -81,12 +66,7 @@ T {unit replica, 4 for slew rate} 571 -274 0 0 0.2 0.2 {}
 N 560 -400 560 -330 {lab=vdda}
 N 560 -270 560 -230 {lab=pbias_tail}
 N 560 -230 560 -190 {lab=pbias_tail}
-N 560 -230 660 -230 {lab=pbias_tail}
-N 660 -230 760 -230 {lab=pbias_tail}
-C {lab_wire.sym} 660 -230 0 0 {name=l5 sig_type=std_logic lab=pbias_tail}
-C {capa.sym} 760 -200 0 0 {name=C6 m=1 value=5f}
-T {local} 775 -182 0 0 0.2 0.2 {}
-C {lab_pin.sym} 760 -170 0 0 {name=l6 sig_type=std_logic lab=vssa}
+C {lab_wire.sym} 560 -230 0 0 {name=l5 sig_type=std_logic lab=pbias_tail}
 C {sky130_fd_pr/pfet3_01v8.sym} 540 -160 0 0 {name=M22[3:0] W=4 L=0.5 body=vdda nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -110,13 +90,7 @@ C {lab_pin.sym} 440 160 0 0 {name=l9 sig_type=std_logic lab=ncasc}
 N 440 160 520 160 {lab=ncasc}
 N 560 190 560 230 {lab=pbias_sink}
 N 560 230 560 270 {lab=pbias_sink}
-N 560 230 660 230 {lab=pbias_sink}
-N 660 230 760 230 {lab=pbias_sink}
-C {lab_wire.sym} 660 230 0 0 {name=l10 sig_type=std_logic lab=pbias_sink}
-N 760 230 760 250 {lab=pbias_sink}
-C {capa.sym} 760 280 0 0 {name=C7 m=1 value=5f}
-T {local} 775 298 0 0 0.2 0.2 {}
-N 760 310 760 400 {lab=vssa}
+C {lab_wire.sym} 560 230 0 0 {name=l10 sig_type=std_logic lab=pbias_sink}
 C {sky130_fd_pr/nfet3_01v8.sym} 540 300 0 0 {name=M30[3:0] W=2 L=1 body=vssa nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -131,12 +105,7 @@ T {sets unit Vsd near 0.2 V} 1131 -274 0 0 0.2 0.2 {}
 N 1120 -400 1120 -330 {lab=vdda}
 N 1120 -270 1120 -230 {lab=pcasc_tail}
 N 1120 -230 1120 -190 {lab=pcasc_tail}
-N 1120 -230 1220 -230 {lab=pcasc_tail}
-N 1220 -230 1320 -230 {lab=pcasc_tail}
-C {lab_wire.sym} 1220 -230 0 0 {name=l11 sig_type=std_logic lab=pcasc_tail}
-C {capa.sym} 1320 -200 0 0 {name=C8 m=1 value=3f}
-T {local} 1335 -182 0 0 0.2 0.2 {}
-C {lab_pin.sym} 1320 -170 0 0 {name=l12 sig_type=std_logic lab=vssa}
+C {lab_wire.sym} 1120 -230 0 0 {name=l11 sig_type=std_logic lab=pcasc_tail}
 C {sky130_fd_pr/pfet3_01v8.sym} 1100 -160 0 0 {name=M36[1:0] W=4 L=0.5 body=vdda nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -172,12 +141,7 @@ T {copy of pcasc stack} 1691 -274 0 0 0.2 0.2 {}
 N 1680 -400 1680 -330 {lab=vdda}
 N 1680 -270 1680 -230 {lab=ncasc_feed}
 N 1680 -230 1680 -190 {lab=ncasc_feed}
-N 1680 -230 1780 -230 {lab=ncasc_feed}
-N 1780 -230 1880 -230 {lab=ncasc_feed}
-C {lab_wire.sym} 1780 -230 0 0 {name=l15 sig_type=std_logic lab=ncasc_feed}
-C {capa.sym} 1880 -200 0 0 {name=C9 m=1 value=2f}
-T {local} 1895 -182 0 0 0.2 0.2 {}
-C {lab_pin.sym} 1880 -170 0 0 {name=l16 sig_type=std_logic lab=vssa}
+C {lab_wire.sym} 1680 -230 0 0 {name=l15 sig_type=std_logic lab=ncasc_feed}
 C {sky130_fd_pr/pfet3_01v8.sym} 1660 -160 0 0 {name=M41 W=4 L=0.5 body=vdda nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -199,13 +163,7 @@ nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 T {cascode replica} 1660 186 0 1 0.2 0.2 {}
 N 1680 190 1680 230 {lab=ncasc_tail}
 N 1680 230 1680 270 {lab=ncasc_tail}
-N 1680 230 1540 230 {lab=ncasc_tail}
-N 1540 230 1400 230 {lab=ncasc_tail}
-C {lab_wire.sym} 1540 230 0 0 {name=l18 sig_type=std_logic lab=ncasc_tail}
-N 1400 230 1400 250 {lab=ncasc_tail}
-C {capa.sym} 1400 280 0 0 {name=C10 m=1 value=2f}
-T {local} 1415 298 0 0 0.2 0.2 {}
-N 1400 310 1400 400 {lab=vssa}
+C {lab_wire.sym} 1680 230 0 0 {name=l18 sig_type=std_logic lab=ncasc_tail}
 C {sky130_fd_pr/nfet3_01v8.sym} 1700 300 0 1 {name=M43 W=1 L=4 body=vssa nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -219,15 +177,11 @@ N -200 600 120 600 {lab=vdda}
 N 120 600 640 600 {lab=vdda}
 N 640 600 1000 600 {lab=vdda}
 N -440 1100 -200 1100 {lab=vssa}
-N -200 1100 -20 1100 {lab=vssa}
-N -20 1100 120 1100 {lab=vssa}
-N 120 1100 280 1100 {lab=vssa}
-N 280 1100 640 1100 {lab=vssa}
+N -200 1100 120 1100 {lab=vssa}
+N 120 1100 640 1100 {lab=vssa}
 N 640 1100 1000 1100 {lab=vssa}
-N 1000 1100 1360 1100 {lab=vssa}
-N 1360 1100 1520 1100 {lab=vssa}
-N 1520 1100 1880 1100 {lab=vssa}
-N 1880 1100 2040 1100 {lab=vssa}
+N 1000 1100 1520 1100 {lab=vssa}
+N 1520 1100 2040 1100 {lab=vssa}
 C {sky130_fd_pr/pfet3_01v8.sym} -220 760 0 0 {name=M1 W=1 L=0.5 body=vdda nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -248,13 +202,8 @@ N -280 850 -280 940 {lab=en}
 N -280 940 -240 940 {lab=en}
 N -440 850 -280 850 {lab=en}
 N -200 850 -100 850 {lab=disable}
-N -100 850 -20 850 {lab=disable}
-N -20 850 40 850 {lab=disable}
+N -100 850 40 850 {lab=disable}
 C {lab_wire.sym} -100 850 0 0 {name=l21 sig_type=std_logic lab=disable}
-N -20 850 -20 980 {lab=disable}
-C {capa.sym} -20 1010 0 0 {name=C11 m=1 value=5f}
-T {local} -5 1028 0 0 0.2 0.2 {}
-N -20 1040 -20 1100 {lab=vssa}
 C {sky130_fd_pr/pfet3_01v8.sym} 100 760 0 0 {name=M3 W=1 L=0.5 body=vdda nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -273,13 +222,8 @@ N 120 600 120 730 {lab=vdda}
 N 120 790 120 850 {lab=enable}
 N 120 850 120 910 {lab=enable}
 N 120 970 120 1100 {lab=vssa}
-N 120 850 280 850 {lab=enable}
-N 280 850 360 850 {lab=enable}
+N 120 850 360 850 {lab=enable}
 C {lab_pin.sym} 360 850 0 1 {name=l22 sig_type=std_logic lab=enable}
-N 280 850 280 980 {lab=enable}
-C {capa.sym} 280 1010 0 0 {name=C12 m=1 value=10f}
-T {to the switches} 295 1028 0 0 0.2 0.2 {}
-N 280 1040 280 1100 {lab=vssa}
 C {sky130_fd_pr/pfet3_01v8.sym} 620 760 0 0 {name=M8 W=2 L=0.5 body=vdda nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -292,10 +236,6 @@ N 640 790 640 850 {lab=pbias}
 C {lab_pin.sym} 560 850 0 0 {name=l24 sig_type=std_logic lab=pbias}
 N 560 850 640 850 {lab=pbias}
 N 640 850 760 850 {lab=pbias}
-N 640 850 640 980 {lab=pbias}
-C {capa.sym} 640 1010 0 0 {name=C1 m=1 value=20f}
-T {across core} 655 1028 0 0 0.2 0.2 {}
-N 640 1040 640 1100 {lab=vssa}
 C {sky130_fd_pr/pfet3_01v8.sym} 980 760 0 0 {name=M9 W=2 L=0.5 body=vdda nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -308,17 +248,8 @@ N 1000 790 1000 850 {lab=pcasc}
 C {lab_pin.sym} 920 850 0 0 {name=l26 sig_type=std_logic lab=pcasc}
 N 920 850 1000 850 {lab=pcasc}
 N 1000 850 1120 850 {lab=pcasc}
-N 1000 850 1000 980 {lab=pcasc}
-C {capa.sym} 1000 1010 0 0 {name=C2 m=1 value=20f}
-T {across core} 1015 1028 0 0 0.2 0.2 {}
-N 1000 1040 1000 1100 {lab=vssa}
 C {lab_pin.sym} 1280 850 0 0 {name=l27 sig_type=std_logic lab=nbias}
-N 1280 850 1360 850 {lab=nbias}
-N 1360 850 1360 980 {lab=nbias}
-C {capa.sym} 1360 1010 0 0 {name=C3 m=1 value=20f}
-T {across core} 1375 1028 0 0 0.2 0.2 {}
-N 1360 1040 1360 1100 {lab=vssa}
-N 1360 850 1520 850 {lab=nbias}
+N 1280 850 1520 850 {lab=nbias}
 N 1520 850 1520 910 {lab=nbias}
 N 1520 850 1640 850 {lab=nbias}
 C {sky130_fd_pr/nfet3_01v8.sym} 1500 940 0 0 {name=M6 W=1 L=0.5 body=vssa nf=1 mult=1
@@ -330,12 +261,7 @@ C {lab_pin.sym} 1440 940 0 0 {name=l28 sig_type=std_logic lab=disable}
 N 1440 940 1480 940 {lab=disable}
 N 1520 970 1520 1100 {lab=vssa}
 C {lab_pin.sym} 1800 850 0 0 {name=l29 sig_type=std_logic lab=ncasc}
-N 1800 850 1880 850 {lab=ncasc}
-N 1880 850 1880 980 {lab=ncasc}
-C {capa.sym} 1880 1010 0 0 {name=C4 m=1 value=20f}
-T {across core} 1895 1028 0 0 0.2 0.2 {}
-N 1880 1040 1880 1100 {lab=vssa}
-N 1880 850 2040 850 {lab=ncasc}
+N 1800 850 2040 850 {lab=ncasc}
 N 2040 850 2040 910 {lab=ncasc}
 N 2040 850 2160 850 {lab=ncasc}
 C {sky130_fd_pr/nfet3_01v8.sym} 2020 940 0 0 {name=M7 W=1 L=0.5 body=vssa nf=1 mult=1
