@@ -13,7 +13,7 @@ RESISTOR = "res_high_po_2p85"
 CAPACITOR = "cap_mim_m3_1"
 PIN_SYMBOLS = {"inout": "iopin", "in": "ipin", "out": "opin"}
 UNIT_LENGTH = 130
-CAP_SIDE = 31.6
+CAP_WIDTH, CAP_LENGTH = 30, 16.56
 
 # List ports in order with symbol pin side and height
 PORTS = [("vdda", "inout", 0, -100), ("vssa", "inout", 0, 100), ("out", "inout", -1, -40),
@@ -67,13 +67,7 @@ def resistor(name, x, y):
 
 def capacitor(name, x, y):
     lines.append("C {sky130_fd_pr/%s.sym} %g %g 0 0 {name=%s model=%s W=%g L=%g MF=1 spiceprefix=X}"
-                 % (CAPACITOR, x, y, name, CAPACITOR, CAP_SIDE, CAP_SIDE))
-
-
-def wire_load(name, x, y, net, value):
-    lines.append("C {capa.sym} %g %g 0 0 {name=%s m=1 value=%s}" % (x, y, name, value))
-    label(x, y - 30, net, False)
-    label(x, y + 30, "vssa", False)
+                 % (CAPACITOR, x, y, name, CAPACITOR, CAP_WIDTH, CAP_LENGTH))
 
 
 if len(sys.argv) != 2:
@@ -92,29 +86,35 @@ text("Ports", -600, -400, 0.3)
 for index, net in enumerate(["vdda", "gain1", "gain0"]):
     port(net, -540, -340 + 30 * index)
 
-# Stack the string from out down to vssa, a capacitor across each unit
+# Stack the string from out down to vssa, two capacitors in parallel across each unit
 text("Resistor string", -100, -560, 0.3)
 nodes = ["out", "string7", "string6", "string5", "tap2", "string3", "tap4", "tap8", "vssa"]
-string_x, capacitor_x, body_x, top = 0, 100, -60, -460
+string_x, capacitor_x, twin_x, body_x, top = 0, 100, 220, -60, -460
 for index, net in enumerate(nodes):
     y = top + 120 * index
     wire(string_x, y, 50, y)
     wire(50, y, capacitor_x, y)
+    wire(capacitor_x, y, twin_x, y)
     net_name(50, y, net)
     if index > 0:
         wire(string_x, y - 30, string_x, y)
         wire(capacitor_x, y - 30, capacitor_x, y)
+        wire(twin_x, y - 30, twin_x, y)
     if index < 8:
         unit = 8 - index
         wire(string_x, y, string_x, y + 30)
         wire(capacitor_x, y, capacitor_x, y + 30)
+        wire(twin_x, y, twin_x, y + 30)
         resistor("R%d" % unit, string_x, y + 60)
-        capacitor("CU%d" % unit, capacitor_x, y + 60)
+        capacitor("CU%dA" % unit, capacitor_x, y + 60)
+        capacitor("CU%dB" % unit, twin_x, y + 60)
         wire(body_x, y + 60, string_x - 20, y + 60)
         wire(body_x, y + 60, body_x, y + 180)
 text("R: 14.9k, 2.85 x 130 um, 0.19% sigma at gain 8", -380, -430, 0.15)
-text("CU: 2 pF MIM, holds the tap ratio past the GBW", -380, -410, 0.15)
-text("eight equal units", -380, -390, 0.15)
+text("CUA, CUB: 30 x 16.56 MIM, 2.02 pF a pair as one", -380, -410, 0.15)
+text("31.6 um square within the 30 um generator limit,", -380, -390, 0.15)
+text("holds the tap ratio past the GBW", -380, -370, 0.15)
+text("eight equal units", -380, -350, 0.15)
 wire(body_x, top + 960, string_x, top + 960)
 wire(body_x, top + 960, body_x, top + 1000)
 port("vssa", body_x, top + 1000)
@@ -122,15 +122,15 @@ wire(string_x, top, string_x, top - 40)
 port("out", string_x, top - 40)
 
 # Place one transmission gate beside each tap, all onto the fb line
-text("Tap switches", 300, -560, 0.3)
+text("Tap switches", 360, -560, 0.3)
 switches = [("1", 0, 3, "MSN1 W=3 helps near fb = 0.7 V, ss"),
             ("2", 4, 1, "W=1 and 2: Ron small against the string"),
             ("4", 6, 1, "as gain 2"),
             ("8", 7, 1, "as gain 2")]
-nmos_x, pmos_x, fb_x = 300, 520, 640
+nmos_x, pmos_x, fb_x = 360, 580, 700
 for number, (gain, index, width, note) in enumerate(switches):
     y = top + 120 * index
-    wire(capacitor_x, y, nmos_x + 20, y)
+    wire(twin_x, y, nmos_x + 20, y)
     wire(nmos_x + 20, y, pmos_x + 20, y)
     device(NFET, "MSN" + gain, nmos_x, y + 30, width, 0.15)
     device(PFET, "MSP" + gain, pmos_x, y + 30, 2, 0.15)
@@ -146,14 +146,6 @@ for number, (gain, index, width, note) in enumerate(switches):
     text(note, fb_x + 40, y + 20, 0.15)
 wire(fb_x, top + 60, fb_x + 80, top + 60)
 port("fb", fb_x + 80, top + 60)
-
-# Place wire loads
-text("Estimated wire loads", 1000, -560, 0.3)
-for index, (net, value) in enumerate([("fb", "5f"), ("tap2", "3f"), ("tap4", "3f"), ("tap8", "3f")]):
-    wire_load("C%d" % (index + 1), 1040 + 80 * index, -480, net, value)
-selects = ["sel1", "sel1_n", "sel2", "sel2_n", "sel4", "sel4_n", "sel8", "sel8_n"]
-for index, net in enumerate(selects):
-    wire_load("C%d" % (index + 5), 1040 + 80 * (index % 4), -340 + 120 * (index // 4), net, "2f")
 
 # Place code inverters
 text("Code inverters", 1000, 0, 0.3)
