@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 """Bench measurements for kulamp."""
 
+import cmath
 import math
 import os
 import sys
@@ -136,6 +137,48 @@ def slew_rate(times, values, low, high, rising, after):
     if stop <= start:
         raise MeasureError("the step's 80% point does not follow its 20% point")
     return 0.6 * step / (stop - start)
+
+
+# Harmonics of a whole-period record
+
+def whole_periods(times, values, frequency, cycles):
+    """Samples of a uniform record that spans `cycles` periods from its first sample to its last.
+
+    The last sample repeats the first one's phase, so it is dropped.
+    """
+    if len(times) != len(values):
+        raise MeasureError("the record's columns differ in length")
+    if len(times) < 3:
+        raise MeasureError("the record holds too few samples")
+    if frequency <= 0 or cycles < 1 or cycles != int(cycles):
+        raise MeasureError(f"{cycles:g} cycles at {frequency:g} Hz is not a record of whole periods")
+    step = (times[-1] - times[0]) / (len(times) - 1)
+    if step <= 0 or any(abs(later - earlier - step) > 1e-3 * step for earlier, later in zip(times, times[1:])):
+        raise MeasureError("the record's samples are not evenly spaced")
+    periods = (times[-1] - times[0]) * frequency
+    if abs(periods - cycles) > 1e-4:
+        raise MeasureError(f"the record spans {periods:.6g} periods, not {cycles:g} whole periods")
+    return values[:-1]
+
+
+def harmonic(values, cycles, order):
+    """Complex peak amplitude of one harmonic of a record that holds exactly `cycles` periods."""
+    count = len(values)
+    position = order * cycles
+    if cycles < 1 or 2 * position >= count:
+        raise MeasureError(f"{count} samples cannot hold harmonic {order} of {cycles} periods")
+    total = sum(value * cmath.exp(-2j * math.pi * position * index / count)
+                for index, value in enumerate(values))
+    return 2 * total / count
+
+
+def relative_harmonic(values, cycles, order):
+    """Harmonic against the fundamental, its phase taken from `order` times the fundamental's phase."""
+    fundamental = harmonic(values, cycles, 1)
+    size = abs(fundamental)
+    if size <= 1e-6 * max(abs(value) for value in values):
+        raise MeasureError("the record has no fundamental")
+    return harmonic(values, cycles, order) * (fundamental.conjugate() / size) ** order / size
 
 
 # Frequency-domain helpers
@@ -310,6 +353,30 @@ def measure_startup(folder):
     return {"error_pct": error * 100}
 
 
+def record_harmonics(folder):
+    """Second and third harmonics of the distortion record against its fundamental, as complex ratios."""
+    table = read_table(os.path.join(folder, "hd3.txt"))
+    params = read_params(os.path.join(folder, "hd3.params"))
+    times, out = column(table, "time"), column(table, "v(out)")
+    if times[0] < param(params, "record_start_s") * (1 - 1e-9):
+        raise MeasureError(f"the record starts at {times[0]:g} s, before the settling ends")
+    cycles, span = param(params, "cycles"), param(params, "record_s")
+    if span <= 0:
+        raise MeasureError(f"the record lasts {span:g} s")
+    record = whole_periods(times, out, cycles / span, cycles)
+    return {order: relative_harmonic(record, int(cycles), order) for order in (2, 3)}
+
+
+def decibels(ratio):
+    """Size of a harmonic ratio in dBc, floored at the record's arithmetic precision."""
+    return 20 * math.log10(max(abs(ratio), 1e-12))
+
+
+def measure_hd3(folder):
+    harmonics = record_harmonics(folder)
+    return {"hd3_dbc": decibels(harmonics[3]), "hd2_dbc": decibels(harmonics[2])}
+
+
 BENCHES = {
     "wake": measure_wake,
     "slew": measure_slew,
@@ -322,6 +389,7 @@ BENCHES = {
     "supply": measure_supply,
     "function": measure_function,
     "startup": measure_startup,
+    "hd3": measure_hd3,
 }
 
 

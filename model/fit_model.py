@@ -33,13 +33,26 @@ STRING_STEP_AT_NS = 300.0
 STRING_STOP_NS = 900.0
 STRING_UNITS = 8
 
-# Distortion case: 1 Vpp at gain 4 about 0.7 V, so the output spans 0.2 to 1.2 V
+# Distortion records of the hd3 bench: 1 Vpp at gain 4 about 0.7 V, so the output spans 0.2 to 1.2 V,
+# recorded for 4096 steps of 10 ns after 3 us. The 13-period record (317 kHz) is the comparison,
+# and the 4- and 40-period records (98 and 977 kHz) on either side of it fit the distortion terms.
 SINE_CENTER_V = 0.7
 SINE_AMPLITUDE_V = 0.5
 SINE_SAMPLES = 4096
 SINE_CYCLES = 13
+FIT_CYCLES = (4, 40)
 SINE_SAMPLE_NS = 10.0
 SINE_SETTLE_NS = 3000.0
+
+# Distortion terms, each with the harmonic that it fits and the size of its basis run, near the typical fit
+TERMS = {
+    "pair_square_per_v": (2, -0.2),
+    "pair_cubic_per_v2": (3, -15.0),
+    "output_square_per_v": (2, -0.003),
+    "output_cubic_per_v2": (3, -0.025),
+}
+FIT_ROUNDS = 3
+FIT_TOLERANCE = 0.01
 
 # In the HSPICE compatibility mode of the sign-off runs, ngspice falls back to gmin stepping
 # at every DC point (about 0.5 s each), so the transfer is swept in 10 mV steps over the fitted span only
@@ -52,8 +65,8 @@ MODEL_SOURCES = ("model/kulamp_model.sv", "model/kulamp_model_tb.sv")
 MODEL_STEP_NS = 0.1
 
 PARAMETERS = ("gbw_hz", "slew_rise_v_per_us", "slew_fall_v_per_us", "wake_delay_ns", "offset_v",
-              "cubic_per_v2", "cubic_center_v", "swing_low_v", "swing_high_v", "string_time_constant_ns",
-              "fb_load_time_constant_ns", "step_ns")
+              "pair_square_per_v", "pair_cubic_per_v2", "output_square_per_v", "output_cubic_per_v2", "output_center_v",
+              "swing_low_v", "swing_high_v", "string_time_constant_ns", "fb_load_time_constant_ns", "step_ns")
 
 
 class FitError(Exception):
@@ -295,23 +308,31 @@ def solve(matrix, vector):
     return solution
 
 
+def least_squares(rows, right):
+    """Unknowns that best satisfy rows . unknowns = right."""
+    if len(rows) < len(rows[0]):
+        raise MeasureError(f"{len(rows)} equations are too few for {len(rows[0])} unknowns")
+    size = len(rows[0])
+    normal = [[sum(row[i] * row[j] for row in rows) for j in range(size)] for i in range(size)]
+    vector = [sum(row[i] * value for row, value in zip(rows, right)) for i in range(size)]
+    return solve(normal, vector)
+
+
 def polynomial_fit(abscissa, ordinate, degree):
     """Least-squares coefficients c0 .. c_degree of ordinate against abscissa."""
     if len(abscissa) != len(ordinate):
         raise MeasureError("the sweep's columns differ in length")
     if len(abscissa) < 2 * (degree + 1):
         raise MeasureError(f"{len(abscissa)} points are too few for a degree-{degree} fit")
-    powers = [[x ** power for power in range(degree + 1)] for x in abscissa]
-    normal = [[sum(row[i] * row[j] for row in powers) for j in range(degree + 1)] for i in range(degree + 1)]
-    right = [sum(row[i] * y for row, y in zip(powers, ordinate)) for i in range(degree + 1)]
-    return solve(normal, right)
+    return least_squares([[x ** power for power in range(degree + 1)] for x in abscissa], ordinate)
 
 
 def fit_transfer(inputs, outputs, gain, center_v, amplitude_v):
-    """Offset and cubic term of out = ideal + cubic_per_v2 * (ideal - center_v)^3, ideal = gain * (inp + offset_v).
+    """Offset of out = gain * (inp + offset_v) from the DC transfer about center_v.
 
     Only the points whose ideal output lies within center_v +/- amplitude_v are fitted.
-    A quadratic term is fitted too so that it does not leak into the cubic, and is dropped.
+    Quadratic and cubic terms are fitted too so that the DC bend does not leak into the offset,
+    and are dropped, because the model's loop holds its DC transfer straight.
     """
     deviation, error = [], []
     for inp, out in zip(inputs, outputs):
@@ -323,31 +344,42 @@ def fit_transfer(inputs, outputs, gain, center_v, amplitude_v):
         raise MeasureError(f"only {len(deviation)} sweep points lie within {center_v:g} +/- {amplitude_v:g} V")
     if max(deviation) < 0.9 * amplitude_v or min(deviation) > -0.9 * amplitude_v:
         raise MeasureError(f"the sweep does not span {center_v:g} +/- {amplitude_v:g} V of ideal output")
-    constant, slope, _quadratic, cubic = polynomial_fit(deviation, error, 3)
+    constant, slope, _quadratic, _cubic = polynomial_fit(deviation, error, 3)
     if not 0.5 < slope < 1.5:
         raise MeasureError(f"the closed-loop slope is {slope:.4g} of the nominal gain {gain:g}")
-    return {"offset_v": constant / gain, "cubic_per_v2": cubic}
+    return {"offset_v": constant / gain}
 
 
-def harmonic_amplitude(values, cycles):
-    count = len(values)
-    real = sum(value * math.cos(2 * math.pi * cycles * index / count) for index, value in enumerate(values))
-    imaginary = sum(value * math.sin(2 * math.pi * cycles * index / count) for index, value in enumerate(values))
-    return 2 * math.hypot(real, imaginary) / count
+def distortion_deck(cycles):
+    """The hd3 bench with a record of another whole number of periods."""
+    text = bench_deck("hd3")
+    line = f".param cycles = {SINE_CYCLES}\n"
+    if text.count(line) != 1:
+        raise FitError(f"the hd3 bench does not hold the line {line.strip()!r} once")
+    return text.replace(line, f".param cycles = {cycles}\n")
 
 
-def hd3_dbc(values, cycles):
-    """Third harmonic against the fundamental of a record holding exactly `cycles` whole periods."""
-    if cycles < 1 or 3 * cycles >= len(values) / 2:
-        raise MeasureError(f"{len(values)} samples cannot hold the third harmonic of {cycles} cycles")
-    fundamental = harmonic_amplitude(values, cycles)
-    third = harmonic_amplitude(values, 3 * cycles)
-    if fundamental <= 0:
-        raise MeasureError("the record has no fundamental")
+def term_step(targets, present, basis):
+    """Least-squares change of the distortion terms that brings the model's harmonics to the transistors'.
 
-    # Floor the third harmonic at the record's arithmetic precision, to avoid log(0)
-    third = max(third, 1e-12 * fundamental)
-    return 20 * math.log10(third / fundamental)
+    targets and present hold the transistors' and the model's complex harmonics, by order, one for each
+    fit record. basis holds, by term, the model's harmonic of that term's order in the term's basis run.
+    Each record's equations are divided by the size of the transistors' harmonic, so that the
+    records count alike in dB.
+    """
+    step = {}
+    for order in (2, 3):
+        names = [name for name, (term_order, _) in TERMS.items() if term_order == order]
+        rows, right = [], []
+        for index, (target, model) in enumerate(zip(targets[order], present[order])):
+            if abs(target) <= 0:
+                raise MeasureError(f"the transistors' harmonic {order} of fit record {index + 1} is zero")
+            slopes = [basis[name][index] / TERMS[name][1] / abs(target) for name in names]
+            residual = (target - model) / abs(target)
+            rows += [[slope.real for slope in slopes], [slope.imag for slope in slopes]]
+            right += [residual.real, residual.imag]
+        step.update(zip(names, least_squares(rows, right)))
+    return step
 
 
 # Model runs
@@ -372,6 +404,64 @@ def compile_model(folder):
     if result.returncode != 0 or not os.path.exists(program):
         raise FitError(f"iverilog failed: {(result.stderr or result.stdout).strip()}")
     return program
+
+
+def compiled_model(folder, parameters):
+    os.makedirs(folder, exist_ok=True)
+    write_parameters(folder, parameters)
+    return compile_model(folder)
+
+
+def model_harmonics(folder, program, cycles, supply_v):
+    """Second and third harmonics of the model's record of `cycles` periods, as complex ratios."""
+    table = run_model(folder, program, "sine", f"model_sine_{cycles}.txt", {
+        "gain_code": WAKE_GAIN_CODE, "center_v": SINE_CENTER_V, "amplitude_v": SINE_AMPLITUDE_V,
+        "samples": SINE_SAMPLES, "cycles": cycles, "sample_ns": SINE_SAMPLE_NS,
+        "settle_ns": SINE_SETTLE_NS, "vdda": supply_v})
+    record = measure.column(table, "v(out)")
+    if len(record) != SINE_SAMPLES:
+        raise FitError(f"the model's sine record holds {len(record)} samples, not {SINE_SAMPLES}")
+    return {order: measure.relative_harmonic(record, cycles, order) for order in (2, 3)}
+
+
+def transistor_harmonics(folder, header, netlist, cycles):
+    """Second and third harmonics of the hd3 bench's record of `cycles` periods, as complex ratios."""
+    os.makedirs(folder, exist_ok=True)
+    run_ngspice(folder, "hd3", deck_text(distortion_deck(cycles), header, netlist), ["hd3.txt", "hd3.params"])
+    span = measure.param(measure.read_params(os.path.join(folder, "hd3.params")), "record_s")
+    if abs(span / (SINE_SAMPLES * SINE_SAMPLE_NS * 1e-9) - 1) > 1e-6:
+        raise FitError(f"the hd3 bench records {span:g} s where the model records {SINE_SAMPLES} steps "
+                       f"of {SINE_SAMPLE_NS:g} ns")
+    return measure.record_harmonics(folder)
+
+
+def fit_distortion(folder, parameters, targets, supply_v):
+    """Distortion terms whose model harmonics match the transistors' in the fit records.
+
+    The model's harmonics are nearly linear in the terms, so one basis run of each term gives
+    the slopes, and each round corrects the terms by the residual of a run with the present ones,
+    until a round would move no term by more than FIT_TOLERANCE of its value.
+    """
+    basis = {}
+    for name, (order, size) in TERMS.items():
+        run_folder = os.path.join(folder, f"model_basis_{name}")
+        program = compiled_model(run_folder, {**parameters, name: size})
+        basis[name] = [model_harmonics(run_folder, program, cycles, supply_v)[order] for cycles in FIT_CYCLES]
+
+    terms = {name: 0.0 for name in TERMS}
+    present = {order: [0j for _ in FIT_CYCLES] for order in (2, 3)}
+    for round_number in range(1, FIT_ROUNDS + 1):
+        step = term_step(targets, present, basis)
+        if round_number > 1 and all(abs(step[name]) <= FIT_TOLERANCE * abs(terms[name]) for name in TERMS):
+            break
+        terms = {name: terms[name] + step[name] for name in TERMS}
+        run_folder = os.path.join(folder, f"model_round_{round_number}")
+        program = compiled_model(run_folder, {**parameters, **terms})
+        runs = [model_harmonics(run_folder, program, cycles, supply_v) for cycles in FIT_CYCLES]
+        present = {order: [run[order] for run in runs] for order in (2, 3)}
+        print(f"fit_model: distortion round {round_number}: "
+              + ", ".join(f"{name} = {value:.4g}" for name, value in terms.items()), file=sys.stderr, flush=True)
+    return terms, present
 
 
 def run_model(folder, program, case, samples_file, settings):
@@ -413,7 +503,7 @@ def fit(folder, header, netlist, supply_v):
     slew_rise = slew["rise_v_per_us"] * 1e6
     slew_fall = slew["fall_v_per_us"] * 1e6
 
-    # Fit offset, cubic term and swing from the DC transfer at gain 4
+    # Fit offset and swing from the DC transfer at gain 4
     run_ngspice(folder, "fit_sweep", deck(SWEEP_DECK), ["sweep.txt", "swing.txt"])
     table = measure.read_table(os.path.join(folder, "sweep.txt"))
     inputs, outputs = measure.column(table, "v(inp)"), measure.column(table, "v(out)")
@@ -449,13 +539,25 @@ def fit(folder, header, netlist, supply_v):
         "slew_fall_v_per_us": slew_fall * 1e-6,
         "wake_delay_ns": delay_s * 1e9,
         "offset_v": transfer["offset_v"],
-        "cubic_per_v2": transfer["cubic_per_v2"],
-        "cubic_center_v": SINE_CENTER_V,
+        "pair_square_per_v": 0.0,
+        "pair_cubic_per_v2": 0.0,
+        "output_square_per_v": 0.0,
+        "output_cubic_per_v2": 0.0,
+        "output_center_v": SINE_CENTER_V,
         "swing_low_v": max(0.0, swing[0]),
         "swing_high_v": swing[1],
         **string,
         "step_ns": MODEL_STEP_NS,
     }
+
+    # Record the transistors' harmonics on either side of the comparison, and at it
+    transistor = {cycles: transistor_harmonics(os.path.join(folder, f"hd3_{cycles}_periods"), header, netlist, cycles)
+                  for cycles in FIT_CYCLES + (SINE_CYCLES,)}
+
+    # Fit the distortion terms from the records on either side only
+    targets = {order: [transistor[cycles][order] for cycles in FIT_CYCLES] for order in (2, 3)}
+    terms, fitted = fit_distortion(folder, parameters, targets, supply_v)
+    parameters.update(terms)
     write_parameters(folder, parameters)
     program = compile_model(folder)
 
@@ -466,15 +568,14 @@ def fit(folder, header, netlist, supply_v):
     model_wake_s = wake_time(measure.column(table, "time"), measure.column(table, "v(out)"),
                              measure.column(table, "v(en)"), supply_v)
 
-    # Take the model's HD3 from a coherent record
-    table = run_model(folder, program, "sine", "model_sine.txt", {
-        "gain_code": WAKE_GAIN_CODE, "center_v": SINE_CENTER_V, "amplitude_v": SINE_AMPLITUDE_V,
-        "samples": SINE_SAMPLES, "cycles": SINE_CYCLES, "sample_ns": SINE_SAMPLE_NS,
-        "settle_ns": SINE_SETTLE_NS, "vdda": supply_v})
-    record = measure.column(table, "v(out)")
-    if len(record) != SINE_SAMPLES:
-        raise FitError(f"the model's sine record holds {len(record)} samples, not {SINE_SAMPLES}")
-    distortion = hd3_dbc(record, SINE_CYCLES)
+    # Take the model's harmonics from the comparison record
+    model = model_harmonics(folder, program, SINE_CYCLES, supply_v)
+    model_hd3, transistor_hd3 = measure.decibels(model[3]), measure.decibels(transistor[SINE_CYCLES][3])
+
+    # Keep the fitted model's misses at the fit records, in dB
+    misses = {f"fit_hd{order}_{cycles}_periods_db":
+              measure.decibels(fitted[order][index]) - measure.decibels(transistor[cycles][order])
+              for order in (2, 3) for index, cycles in enumerate(FIT_CYCLES)}
 
     # Report the error's size as wake_error_pct, so that a model too fast fails as one too slow does
     error = (model_wake_s - transistor_wake_s) / transistor_wake_s * 100
@@ -483,13 +584,18 @@ def fit(folder, header, netlist, supply_v):
         "wake_error_signed_pct": error,
         "model_wake_ns": model_wake_s * 1e9,
         "transistor_wake_ns": transistor_wake_s * 1e9,
-        "hd3_dbc": distortion,
+        "hd3_dbc": model_hd3,
+        "hd2_dbc": measure.decibels(model[2]),
+        "transistor_hd3_dbc": transistor_hd3,
+        "transistor_hd2_dbc": measure.decibels(transistor[SINE_CYCLES][2]),
+        "hd3_agreement_db": abs(model_hd3 - transistor_hd3),
+        **misses,
         "gbw_mhz": gbw_hz * 1e-6,
         "slew_rise_v_per_us": slew_rise * 1e-6,
         "slew_fall_v_per_us": slew_fall * 1e-6,
         "wake_delay_ns": delay_s * 1e9,
         "offset_uv": transfer["offset_v"] * 1e6,
-        "cubic_per_v2": transfer["cubic_per_v2"],
+        **terms,
         "swing_high_v": parameters["swing_high_v"],
         **string,
     }

@@ -3,18 +3,21 @@
 `timescale 1ns / 1ps
 
 module kulamp_model #(
-    parameter real gbw_hz = 14.85e6,                 // loop unity-gain frequency at gain 1
-    parameter real slew_rise_v_per_us = 11.27,
-    parameter real slew_fall_v_per_us = 13.29,
-    parameter real wake_delay_ns = 297.4,            // from en rising to the release of the output
+    parameter real gbw_hz = 14.76e6,                 // loop unity-gain frequency at gain 1
+    parameter real slew_rise_v_per_us = 11.24,
+    parameter real slew_fall_v_per_us = 13.26,
+    parameter real wake_delay_ns = 298.8,            // from en rising to the release of the output
     parameter real offset_v = -5.1e-6,               // input-referred, at gain 4
-    parameter real cubic_per_v2 = -6.2e-6,           // times (ideal output - cubic_center_v) cubed
-    parameter real cubic_center_v = 0.7,
+    parameter real pair_square_per_v = -0.162,       // pair's transfer, times its output squared
+    parameter real pair_cubic_per_v2 = -15.17,       // pair's transfer, times the error at fb cubed
+    parameter real output_square_per_v = -2.76e-3,   // output stage, times (stage - output_center_v) squared
+    parameter real output_cubic_per_v2 = -26.1e-3,   // output stage, times (stage - output_center_v) cubed
+    parameter real output_center_v = 0.7,
     parameter real swing_low_v = 0.62e-3,
     parameter real swing_high_v = 1.797,             // highest output, and never above vdda
     parameter real vdda_min_v = 1.6,                 // below this the macro stays powered down
-    parameter real string_time_constant_ns = 33.17,  // one string unit's resistance times its capacitor
-    parameter real fb_load_time_constant_ns = 6.734, // one unit's resistance times the capacitance at fb
+    parameter real string_time_constant_ns = 34.56,  // one string unit's resistance times its capacitor
+    parameter real fb_load_time_constant_ns = 8.581, // one unit's resistance times the capacitance at fb
     parameter real step_ns = 0.1                     // fixed integration step
 ) (
     input  real        vdda,
@@ -26,10 +29,15 @@ module kulamp_model #(
 
     localparam real pi = 3.14159265358979;
 
+    // A compressive pair saturates as a tanh whose cubic term is pair_cubic_per_v2
+    localparam real pair_span_v = (pair_cubic_per_v2 < 0.0) ? 1.0 / $sqrt(-3.0 * pair_cubic_per_v2) : 0.0;
+
     real enable_time_ns;
     real closed_gain;
-    real ideal_v;
-    real target_v;
+    real error_v;
+    real pair_v;
+    real stage_v;
+    real deviation_v;
     real ceiling_v;
     real bandwidth_hz;
     real change_v;
@@ -45,6 +53,7 @@ module kulamp_model #(
 
     initial begin
         out = 0.0;
+        stage_v = 0.0;
         string_lag_v = 0.0;
         enable_time_ns = 0.0;
     end
@@ -65,30 +74,42 @@ module kulamp_model #(
         zero_ns = string_time_constant_ns;
         pole_ns = zero_ns + units_below * (8.0 - units_below) / 8.0 * fb_load_time_constant_ns;
 
-        // Static output: gain with offset, plus the cubic term, within the swing
-        ideal_v = closed_gain * (inp + offset_v);
-        target_v = ideal_v + cubic_per_v2 * (ideal_v - cubic_center_v) ** 3;
+        // Cap the swing at vdda
         ceiling_v = (swing_high_v < vdda) ? swing_high_v : vdda;
-        if (target_v > ceiling_v) target_v = ceiling_v;
-        if (target_v < swing_low_v) target_v = swing_low_v;
 
         // Hold out and the string at vssa until the bias has woken
         if (!released) begin
             out = 0.0;
+            stage_v = 0.0;
             string_lag_v = 0.0;
         end else begin
             // Divide out through the string: its capacitors pass zero_ns / pole_ns of a step at once,
             // and its resistors the rest with the time constant pole_ns
             feedback_v = (zero_ns / pole_ns * out + (1.0 - zero_ns / pole_ns) * string_lag_v) / closed_gain;
 
-            // Integrate the error at fb up to gbw_hz, then clip each step to the slew rates
+            // Pass the error at fb through the pair's transfer. A compressive cubic alone would fold back
+            // beyond its peak and hold the output at a rail, so it saturates as the pair's tail current does.
+            error_v = inp + offset_v - feedback_v;
+            if (pair_cubic_per_v2 < 0.0) pair_v = pair_span_v * $tanh(error_v / pair_span_v);
+            else pair_v = error_v + pair_cubic_per_v2 * error_v ** 3;
+            pair_v = pair_v + pair_square_per_v * pair_v ** 2;
+
+            // Integrate it up to gbw_hz, then clip each step to the slew rates and the stage to the swing
             bandwidth_hz = gbw_hz / closed_gain;
-            change_v = (target_v - closed_gain * feedback_v) * (1.0 - $exp(-2.0 * pi * bandwidth_hz * step_ns * 1.0e-9));
+            change_v = closed_gain * pair_v * (1.0 - $exp(-2.0 * pi * bandwidth_hz * step_ns * 1.0e-9));
             rise_limit_v = slew_rise_v_per_us * step_ns * 1.0e-3;
             fall_limit_v = slew_fall_v_per_us * step_ns * 1.0e-3;
             if (change_v > rise_limit_v) change_v = rise_limit_v;
             if (change_v < -fall_limit_v) change_v = -fall_limit_v;
-            out = out + change_v;
+            stage_v = stage_v + change_v;
+            if (stage_v > ceiling_v) stage_v = ceiling_v;
+            if (stage_v < swing_low_v) stage_v = swing_low_v;
+
+            // Bend the stage through the output stage's terms, within the swing
+            deviation_v = stage_v - output_center_v;
+            out = stage_v + output_square_per_v * deviation_v ** 2 + output_cubic_per_v2 * deviation_v ** 3;
+            if (out > ceiling_v) out = ceiling_v;
+            if (out < swing_low_v) out = swing_low_v;
             string_lag_v = string_lag_v + (out - string_lag_v) * (1.0 - $exp(-step_ns / pole_ns));
         end
     end

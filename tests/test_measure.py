@@ -388,6 +388,140 @@ def test_function_ready_before_enable_fails(tmp_path):
         measure.measure_function(tmp_path)
 
 
+# Harmonics of a whole-period record
+
+CASES = os.path.join(os.path.dirname(__file__), "cases")
+
+
+def distorted_record(cycles, samples, harmonics, start=3e-6, step=10e-9, center=0.7):
+    """Times and values of samples + 1 points, the last a whole record after the first."""
+    times = [start + index * step for index in range(samples + 1)]
+    values = [center + sum(amplitude * math.cos(2 * math.pi * order * cycles * index / samples + phase)
+                           for order, amplitude, phase in harmonics)
+              for index in range(samples + 1)]
+    return times, values
+
+
+def write_hd3(folder, cycles=13, samples=4096, harmonics=None, start=3e-6, step=10e-9, params=None):
+    harmonics = harmonics or [(1, 0.5, 0.3), (2, 0.5 * 10 ** (-80 / 20), 1.1), (3, 0.5 * 10 ** (-70 / 20), -2.0)]
+    times, values = distorted_record(cycles, samples, harmonics, start, step)
+    write_table(folder, "hd3.txt", {"time": times, "v(out)": values})
+    write_params(folder, "hd3.params", params or {"record_start_s": start, "record_s": samples * step,
+                                                  "cycles": cycles})
+
+
+def test_hd3_and_hd2_of_a_known_record(tmp_path):
+    write_hd3(tmp_path)
+    figures = measure.measure_hd3(tmp_path)
+    assert figures["hd3_dbc"] == pytest.approx(-70, abs=0.1)
+    assert figures["hd2_dbc"] == pytest.approx(-80, abs=0.1)
+
+
+def test_hd3_and_hd2_of_a_known_record_other_order(tmp_path):
+    write_hd3(tmp_path, harmonics=[(1, 0.5, 2.0), (2, 0.5 * 10 ** (-70 / 20), 0.0), (3, 0.5 * 10 ** (-80 / 20), 0.7)])
+    figures = measure.measure_hd3(tmp_path)
+    assert figures["hd3_dbc"] == pytest.approx(-80, abs=0.1)
+    assert figures["hd2_dbc"] == pytest.approx(-70, abs=0.1)
+
+
+def test_hd3_of_a_record_written_by_ngspice():
+    # The case's deck shapes a known record in ngspice and writes it as the hd3 bench does
+    figures = measure.measure_hd3(os.path.join(CASES, "hd3_ngspice"))
+    assert figures["hd3_dbc"] == pytest.approx(-70, abs=0.1)
+    assert figures["hd2_dbc"] == pytest.approx(-80, abs=0.1)
+
+
+def test_harmonic_is_the_peak_amplitude_and_phase():
+    _, values = distorted_record(7, 1024, [(1, 0.25, 0.4)])
+    assert measure.harmonic(values[:-1], 7, 1) == pytest.approx(cmath.rect(0.25, 0.4), abs=1e-12)
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_relative_harmonic_keeps_the_sign_of_the_third(sign):
+    _, values = distorted_record(7, 1024, [(1, 0.5, 0.9), (3, sign * 0.005, 3 * 0.9)])
+    third = measure.relative_harmonic(values[:-1], 7, 3)
+    assert third == pytest.approx(complex(sign * 0.01, 0.0), abs=1e-12)
+
+
+@pytest.mark.parametrize("phase", [0.5, -0.5])
+def test_relative_harmonic_phase_follows_the_fundamental(phase):
+    _, values = distorted_record(7, 1024, [(1, 0.5, 1.3), (2, 0.01, 2 * 1.3 + phase)])
+    assert measure.relative_harmonic(values[:-1], 7, 2) == pytest.approx(cmath.rect(0.02, phase), abs=1e-12)
+
+
+def test_record_one_sample_short_fails(tmp_path):
+    write_hd3(tmp_path)
+    path = os.path.join(tmp_path, "hd3.txt")
+    lines = open(path).read().splitlines()
+    with open(path, "w") as handle:
+        handle.write("\n".join(lines[:-1]) + "\n")
+    with pytest.raises(measure.MeasureError):
+        measure.measure_hd3(tmp_path)
+
+
+def test_record_of_other_period_count_fails(tmp_path):
+    write_hd3(tmp_path, params={"record_start_s": 3e-6, "record_s": 4096 * 10e-9, "cycles": 12.5})
+    with pytest.raises(measure.MeasureError):
+        measure.measure_hd3(tmp_path)
+
+
+def test_record_longer_than_its_period_count_fails(tmp_path):
+    write_hd3(tmp_path, params={"record_start_s": 3e-6, "record_s": 4000 * 10e-9, "cycles": 13})
+    with pytest.raises(measure.MeasureError):
+        measure.measure_hd3(tmp_path)
+
+
+def test_record_before_the_settling_ends_fails(tmp_path):
+    write_hd3(tmp_path, start=1e-6, params={"record_start_s": 3e-6, "record_s": 4096 * 10e-9, "cycles": 13})
+    with pytest.raises(measure.MeasureError):
+        measure.measure_hd3(tmp_path)
+
+
+def test_unevenly_spaced_record_fails(tmp_path):
+    times, values = distorted_record(13, 4096, [(1, 0.5, 0.0)])
+    times[100] += 3e-9
+    write_table(tmp_path, "hd3.txt", {"time": times, "v(out)": values})
+    write_params(tmp_path, "hd3.params", {"record_start_s": 3e-6, "record_s": 4096 * 10e-9, "cycles": 13})
+    with pytest.raises(measure.MeasureError):
+        measure.measure_hd3(tmp_path)
+
+
+def test_record_too_short_for_the_third_harmonic_fails():
+    _, values = distorted_record(11, 64, [(1, 0.5, 0.0)])
+    with pytest.raises(measure.MeasureError):
+        measure.relative_harmonic(values[:-1], 11, 3)
+
+
+def test_record_without_a_fundamental_fails(tmp_path):
+    write_hd3(tmp_path, harmonics=[(2, 0.01, 0.0)])
+    with pytest.raises(measure.MeasureError):
+        measure.measure_hd3(tmp_path)
+
+
+def test_empty_record_fails(tmp_path):
+    open(os.path.join(tmp_path, "hd3.txt"), "w").close()
+    write_params(tmp_path, "hd3.params", {"record_start_s": 3e-6, "record_s": 4096 * 10e-9, "cycles": 13})
+    with pytest.raises(measure.MeasureError):
+        measure.measure_hd3(tmp_path)
+
+
+def test_garbled_record_fails(tmp_path):
+    write_hd3(tmp_path)
+    path = os.path.join(tmp_path, "hd3.txt")
+    lines = open(path).read().splitlines()
+    lines[2000] = lines[2000].replace("e-01", "e-0l")
+    with open(path, "w") as handle:
+        handle.write("\n".join(lines) + "\n")
+    with pytest.raises(measure.MeasureError):
+        measure.measure_hd3(tmp_path)
+
+
+def test_record_without_its_period_count_fails(tmp_path):
+    write_hd3(tmp_path, params={"record_start_s": 3e-6, "record_s": 4096 * 10e-9})
+    with pytest.raises(measure.MeasureError):
+        measure.measure_hd3(tmp_path)
+
+
 # Missing and garbled input
 
 def test_missing_file_fails(tmp_path):

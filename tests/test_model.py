@@ -17,8 +17,11 @@ TYPICAL = {
     "slew_fall_v_per_us": 13.2,
     "wake_delay_ns": 300.0,
     "offset_v": 0.0,
-    "cubic_per_v2": 0.0,
-    "cubic_center_v": 0.7,
+    "pair_square_per_v": 0.0,
+    "pair_cubic_per_v2": 0.0,
+    "output_square_per_v": 0.0,
+    "output_cubic_per_v2": 0.0,
+    "output_center_v": 0.7,
     "swing_low_v": 0.0,
     "swing_high_v": 1.8,
     "string_time_constant_ns": 30.0,
@@ -210,65 +213,152 @@ def test_string_fit_at_gain_1_fails():
         fit_model.string_time_constants(times, out, feedback, 300e-9, 1)
 
 
-# Cubic term through the model and the distortion figure
+# Distortion terms inside the model's loop
 
-def cubic_hd3_dbc(cubic, amplitude):
-    """Third harmonic of x + cubic * x^3 for x = amplitude * sin."""
-    third = cubic * amplitude ** 3 / 4
-    fundamental = amplitude + 3 * cubic * amplitude ** 3 / 4
-    return 20 * math.log10(abs(third / fundamental))
+LOOP_GBW_HZ = 10e6
+LOOP_GAIN = 4
 
 
-def model_sine(folder, cubic):
-    settings = {"samples": 1024, "cycles": 7, "sample_ns": 10.0, "settle_ns": 1500.0,
+def loop_record(folder, cycles, **terms):
+    """The model's sine record at gain 4 with a flat string and no slew limit."""
+    settings = {"samples": 1024, "cycles": cycles, "sample_ns": 10.0, "settle_ns": 1500.0,
                 "center_v": 0.7, "amplitude_v": 0.5}
-    return run_case(folder, "sine", settings, gbw_hz=1e9, slew_rise_v_per_us=1e3,
-                    slew_fall_v_per_us=1e3, cubic_per_v2=cubic)["v(out)"]
+    return run_case(folder, "sine", settings, gbw_hz=LOOP_GBW_HZ, slew_rise_v_per_us=1e3, slew_fall_v_per_us=1e3,
+                    fb_load_time_constant_ns=0.0, **terms)["v(out)"]
 
 
-@pytest.mark.parametrize("cubic", [0.1, -0.1])
-def test_model_cubic_gives_its_hd3(tmp_path, cubic):
-    record = model_sine(tmp_path, cubic)
-    assert fit_model.hd3_dbc(record, 7) == pytest.approx(cubic_hd3_dbc(cubic, 0.5), abs=0.05)
+def loop_harmonic(cycles, term, size):
+    """Small-signal harmonic of one term, against the fundamental, from the loop's equations.
+
+    The stage integrates the error at fb with unity gain at LOOP_GBW_HZ, so the error is
+    out * j f / gbw. The loop divides a term added after the stage by 1 + L, and passes a term
+    added to the error through the integrator first.
+    """
+    frequency = cycles / (1024 * 10e-9)
+    corner = LOOP_GBW_HZ / LOOP_GAIN
+    out = 0.5 / (1 + 1j * frequency / corner)
+    error = out * 1j * frequency / LOOP_GBW_HZ
+    order = 3 if "cubic" in term else 2
+    injected = {"pair_square_per_v": error ** 2 / 2, "pair_cubic_per_v2": error ** 3 / 4,
+                "output_square_per_v": out ** 2 / 2, "output_cubic_per_v2": out ** 3 / 4}[term] * size
+    if term.startswith("pair"):
+        harmonic = injected * LOOP_GBW_HZ / (corner + 1j * order * frequency)
+    else:
+        harmonic = injected / (1 + corner / (1j * order * frequency))
+    return order, harmonic * (out.conjugate() / abs(out)) ** order / abs(out)
 
 
-def test_model_cubic_sign_widens_or_narrows_the_peaks(tmp_path):
-    assert max(model_sine(tmp_path, 0.1)) > 1.2 + 0.01
-    assert max(model_sine(tmp_path, -0.1)) < 1.2 - 0.01
+TERM_SIZES = [("pair_square_per_v", 0.5), ("pair_square_per_v", -0.5), ("pair_cubic_per_v2", 4.0),
+              ("pair_cubic_per_v2", -4.0), ("output_square_per_v", 0.01), ("output_square_per_v", -0.01),
+              ("output_cubic_per_v2", 0.03), ("output_cubic_per_v2", -0.03)]
 
 
-def sine_record(samples, cycles, harmonics):
-    return [sum(amplitude * math.sin(2 * math.pi * order * cycles * index / samples + phase)
-                for order, amplitude, phase in harmonics)
-            for index in range(samples)]
+@pytest.mark.parametrize("cycles", [3, 7])
+@pytest.mark.parametrize("term, size", TERM_SIZES)
+def test_term_gives_its_harmonic_through_the_loop(tmp_path, term, size, cycles):
+    order, expected = loop_harmonic(cycles, term, size)
+    measured = fit_model.measure.relative_harmonic(loop_record(tmp_path, cycles, **{term: size}), cycles, order)
+    assert abs(measured - expected) < 0.03 * abs(expected)
 
 
-def test_harmonic_amplitude_is_the_peak_amplitude():
-    record = sine_record(1024, 7, [(1, 0.5, 0.4)])
-    assert fit_model.harmonic_amplitude(record, 7) == pytest.approx(0.5, rel=1e-9)
+def test_output_term_rises_with_frequency_as_the_loop_gain_falls(tmp_path):
+    low = fit_model.measure.relative_harmonic(loop_record(tmp_path, 3, output_cubic_per_v2=0.03), 3, 3)
+    high = fit_model.measure.relative_harmonic(loop_record(tmp_path, 7, output_cubic_per_v2=0.03), 7, 3)
+    assert abs(high) / abs(low) == pytest.approx(abs(loop_harmonic(7, "output_cubic_per_v2", 0.03)[1])
+                                                 / abs(loop_harmonic(3, "output_cubic_per_v2", 0.03)[1]), rel=0.03)
+    assert abs(high) > 1.5 * abs(low)
 
 
-def test_hd3_of_a_known_third_harmonic():
-    record = sine_record(4096, 13, [(1, 0.5, 0.0), (3, 0.5 * 10 ** (-70 / 20), 1.0)])
-    assert fit_model.hd3_dbc(record, 13) == pytest.approx(-70, abs=0.01)
+def test_terms_leave_the_settled_output_alone(tmp_path):
+    table = model_wake(tmp_path, pair_square_per_v=-0.2, pair_cubic_per_v2=-15.0, output_square_per_v=-0.003,
+                       output_cubic_per_v2=-0.03)
+    assert table["v(out)"][-1] == pytest.approx(0.6, abs=1e-6)
 
 
-def test_hd3_ignores_offset_and_second_harmonic():
-    record = sine_record(4096, 13, [(1, 0.5, 0.3), (2, 0.05, 0.0), (3, 0.5 * 10 ** (-50 / 20), 2.0)])
-    assert fit_model.hd3_dbc([value + 0.7 for value in record], 13) == pytest.approx(-50, abs=0.01)
+def test_compressive_pair_saturates_without_folding_back(tmp_path):
+    # A bare cubic of -100 per V^2 would turn the pair's drive negative at the 0.15 V error of the wake-up
+    table = model_wake(tmp_path, pair_cubic_per_v2=-100.0)
+    assert table["v(out)"][-1] == pytest.approx(0.6, abs=1e-6)
 
 
-def test_hd3_record_too_short_for_the_third_harmonic_fails():
+def test_model_without_terms_is_linear(tmp_path):
+    record = loop_record(tmp_path, 7)
+    assert abs(fit_model.measure.relative_harmonic(record, 7, 2)) < 1e-9
+    assert abs(fit_model.measure.relative_harmonic(record, 7, 3)) < 1e-9
+
+
+# Distortion terms from the fit records
+
+def synthetic_basis():
+    """Basis harmonics of each term at two records, and the harmonics of known terms."""
+    basis = {"pair_square_per_v": [0.3 - 0.2j, 2.0 + 1.0j], "pair_cubic_per_v2": [0.1 + 0.4j, -3.0 - 2.0j],
+             "output_square_per_v": [-0.5j, 0.2 - 0.6j], "output_cubic_per_v2": [1.0 - 0.1j, 0.5 + 0.5j]}
+    basis = {name: [value * 1e-4 for value in values] for name, values in basis.items()}
+    known = {"pair_square_per_v": -0.15, "pair_cubic_per_v2": -20.0, "output_square_per_v": 0.004,
+             "output_cubic_per_v2": -0.02}
+    targets = {order: [sum(known[name] / size * basis[name][index]
+                           for name, (term_order, size) in fit_model.TERMS.items() if term_order == order)
+                       for index in range(2)] for order in (2, 3)}
+    return basis, known, targets
+
+
+def test_term_step_finds_known_terms():
+    basis, known, targets = synthetic_basis()
+    step = fit_model.term_step(targets, {2: [0j, 0j], 3: [0j, 0j]}, basis)
+    for name, value in known.items():
+        assert step[name] == pytest.approx(value, rel=1e-9)
+
+
+def test_term_step_corrects_by_the_residual_only():
+    basis, known, targets = synthetic_basis()
+    step = fit_model.term_step(targets, targets, basis)
+    assert all(abs(value) < 1e-12 for value in step.values())
+
+
+def test_term_step_with_a_silent_record_fails():
+    basis, _, targets = synthetic_basis()
+    targets[3][1] = 0j
     with pytest.raises(MeasureError):
-        fit_model.hd3_dbc(sine_record(64, 11, [(1, 0.5, 0.0)]), 11)
+        fit_model.term_step(targets, {2: [0j, 0j], 3: [0j, 0j]}, basis)
 
 
-def test_hd3_of_a_silent_record_fails():
-    with pytest.raises(MeasureError):
-        fit_model.hd3_dbc([0.0] * 1024, 7)
+def test_distortion_fit_recovers_the_terms_of_a_model_record(tmp_path, monkeypatch):
+    # Short records keep the test quick; the targets come from the model itself with known terms
+    monkeypatch.setattr(fit_model, "SINE_SAMPLES", 512)
+    monkeypatch.setattr(fit_model, "SINE_SETTLE_NS", 1500.0)
+    monkeypatch.setattr(fit_model, "FIT_CYCLES", (1, 4))
+    known = {"pair_square_per_v": -0.12, "pair_cubic_per_v2": -20.0, "output_square_per_v": -0.004,
+             "output_cubic_per_v2": -0.02}
+    parameters = {**TYPICAL, "string_time_constant_ns": 33.0, "fb_load_time_constant_ns": 6.5}
+    program = fit_model.compiled_model(os.path.join(tmp_path, "known"), {**parameters, **known})
+    records = [fit_model.model_harmonics(os.path.join(tmp_path, "known"), program, cycles, 1.8)
+               for cycles in fit_model.FIT_CYCLES]
+    targets = {order: [record[order] for record in records] for order in (2, 3)}
+    terms, fitted = fit_model.fit_distortion(str(tmp_path), parameters, targets, 1.8)
+    for name, value in known.items():
+        assert terms[name] == pytest.approx(value, rel=0.01)
+    for order in (2, 3):
+        for model, target in zip(fitted[order], targets[order]):
+            assert abs(model - target) < 0.01 * abs(target)
 
 
-# Offset and cubic term from a DC sweep
+def test_distortion_deck_takes_the_fit_record_period_count():
+    text = fit_model.distortion_deck(40)
+    assert ".param cycles = 40\n" in text
+    assert ".param cycles = 13\n" not in text
+    assert "wrdata hd3.txt v(out)" in text
+
+
+def test_distortion_deck_without_its_period_count_fails(monkeypatch, tmp_path):
+    os.makedirs(os.path.join(tmp_path, "benches"))
+    with open(os.path.join(tmp_path, "benches", "hd3.sp"), "w") as handle:
+        handle.write("kulamp harmonics\n.param cycles = 12\n.end\n")
+    monkeypatch.setattr(fit_model, "ROOT", str(tmp_path))
+    with pytest.raises(fit_model.FitError):
+        fit_model.distortion_deck(40)
+
+
+# Offset from a DC sweep
 
 def sweep(gain, offset, cubic, quadratic=0.0, center=0.7):
     inputs = [0.05 + 0.01 * index for index in range(26)]
@@ -280,18 +370,14 @@ def sweep(gain, offset, cubic, quadratic=0.0, center=0.7):
 
 
 @pytest.mark.parametrize("cubic", [2e-3, -2e-3])
-def test_transfer_fit_finds_cubic_and_sign(cubic):
+def test_transfer_fit_keeps_the_bend_out_of_the_offset(cubic):
     inputs, outputs = sweep(4, 50e-6, cubic, quadratic=1e-3)
-    figures = fit_model.fit_transfer(inputs, outputs, 4, 0.7, 0.5)
-    assert figures["cubic_per_v2"] == pytest.approx(cubic, abs=1e-6)
-    assert figures["offset_v"] == pytest.approx(50e-6, abs=1e-7)
+    assert fit_model.fit_transfer(inputs, outputs, 4, 0.7, 0.5)["offset_v"] == pytest.approx(50e-6, abs=1e-7)
 
 
 def test_transfer_fit_finds_negative_offset():
     inputs, outputs = sweep(4, -120e-6, 0.0)
-    figures = fit_model.fit_transfer(inputs, outputs, 4, 0.7, 0.5)
-    assert figures["offset_v"] == pytest.approx(-120e-6, abs=1e-7)
-    assert figures["cubic_per_v2"] == pytest.approx(0.0, abs=1e-6)
+    assert fit_model.fit_transfer(inputs, outputs, 4, 0.7, 0.5)["offset_v"] == pytest.approx(-120e-6, abs=1e-7)
 
 
 def test_transfer_fit_at_the_wrong_gain_fails():
@@ -379,10 +465,10 @@ def test_model_with_an_unknown_case_fails(tmp_path):
 # Bench decks reused by the fit
 
 def test_bench_deck_includes_the_corner_after_its_title():
-    lines = fit_model.bench_deck("wake").splitlines()
-    assert lines[0] == "kulamp wake-up from power-down at gain 4"
+    lines = fit_model.bench_deck("hd3").splitlines()
+    assert lines[0] == "kulamp harmonics of a 1 Vpp output at gain 4"
     assert lines[1:3] == [".include $SIGNOFF_HEADER", ".include $SIGNOFF_NETLIST"]
-    assert "wrdata wake.txt v(out) v(en)" in lines
+    assert "wrdata hd3.txt v(out)" in lines
 
 
 def test_missing_bench_deck_fails(monkeypatch, tmp_path):
