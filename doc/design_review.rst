@@ -108,12 +108,12 @@ The limits named here are the specification's. No limit was eased for any findin
      - The kit's MIM generator stops at 30 um a side, so the string's 31.6 um capacitors would be drawn at 30 um, 1.82 pF against 2.02 pF, and LVS would fail on all eight units. The sixteen plates also cover about twice the resistor array.
      - high
      - Each unit's capacitor is two equal MIM devices in parallel, in the schematic as in the layout, and the string is drawn at the size of its capacitor field.
-     - ``lvs`` in ``signoff/kulamp_fbnet.toml`` and ``signoff/kulamp_macro.toml``, and ``string_function`` at every gain and corner.
+     - ``lvs`` in ``signoff/kulamp_fbnet.toml`` and ``signoff/kulamp_macro.toml``, both matched, and ``string_function`` at every gain and corner (at most 0.0086%, extracted string and core). Each pair of 30 by 16.56 um devices gives 2.018 pF at typical, as the 31.6 um square did.
    * - DR19
      - The bias block's and the string's netlists held ideal wire-load capacitors, which LVS refuses, and a bench of the bias or string configuration that included the core's schematic would run a core with neither wire loads nor extraction.
      - high
      - A block loses its wire loads when it is drawn. The bias and string configurations list the drawn core with its layout beside their own block.
-     - ``lvs`` in each configuration, and ``bias_wake_time`` and ``string_function`` on extracted netlists.
+     - ``lvs`` in each configuration, and ``bias_wake_time`` (652 to 783 ns) and ``string_function`` on the extracted block and core. The bias block's extraction adds 248 fF of wiring where its wire loads had 122 fF.
    * - DR20
      - The chop pin was not wired through the macro, so a drawn macro would have no chop pin in its layout or LEF, and the core's chop inverter would float.
      - medium
@@ -123,7 +123,7 @@ The limits named here are the specification's. No limit was eased for any findin
      - A cubic error added at the model's input passes at the closed-loop gain, so the model's HD3 stays at its DC value at every frequency. At 317 kHz it gave -128 dBc where the extracted core gives about -68 dBc, because the loop gain at gain 4 is only about 21 dB there.
      - medium
      - The model's nonlinearity sits inside its loop, a cubic on the error signal ahead of the integrator and a term on the output stage after it, fitted from transistor runs other than the comparison record.
-     - The ``hd3`` transistor bench at every corner, and the project row ``model_hd3_agreement`` in ``signoff/kulamp.toml``.
+     - The ``hd3`` transistor bench at every corner (stretch row ``hd3_transistors``), and the project row ``model_hd3_agreement`` in ``signoff/kulamp.toml``: the model gives -68.05 dBc against -68.32 dBc on the extracted transistors at typical, and lies within 0.3 dB at every corner.
    * - DR22
      - At gain 8 the output starts at 1.2 V from 0.15 V in, the top of its range, so a sensor channel with a 50 mV span would clip near 0.186 V in at slow_cold.
      - medium

@@ -12,48 +12,71 @@ kulamp is a duty-cycled programmable-gain amplifier hard macro in SKY130. It dri
  clk (16 MHz), rst_n, en ──▶ kulamp_seq ──▶ ready
 ```
 
-The core is drawn in Magic and signed off with its layout. Every row of the specification and of the project is met at every corner on the extracted core, the real-number model agrees with the transistors, and the sequencer passes its own bench, its reset test and the stock OpenROAD flow. `signoff run` ends in SIGNOFF PASS on both configurations in `signoff/`. `signoff/pending` holds only the chopped input stage, which is later work.
+The three analog blocks are drawn in Magic, and the macro that joins them has a LEF abstract. Every row of the specification and of the project is met at every corner with the three blocks simulated from their extracted layouts, the real-number model agrees with the transistors, and the sequencer passes its own bench, its reset test and the stock OpenROAD flow. `signoff run` ends in SIGNOFF PASS on all five configurations in `signoff/`. `signoff/pending` holds only the chopped input stage, which is later work.
 
 ## Results
 
-The figures below come from `signoff run signoff/kulamp.toml` on this tree, with the core (kulamp_ota) simulated from its extracted layout and the bias block and the feedback string from their schematics. `signoff` labels these rows "schematic" in its table because two of the three blocks are not drawn. The sign-off run takes its 30 mismatch samples at typical only, so the slow_cold and fast_hot figures of offset_sigma and gain_sigma come from `signoff sim signoff/kulamp.toml offset gain --corner typical,slow_cold,fast_hot --samples 30` on the same tree. The model rows come from the model that the `model` bench fits at each corner, and the sequencer's rows from its Icarus bench and its routed layout, which have no process corner. The limits are the specification's, except the rows marked "project", which hold budgets and cases of the design review.
+The figures below come from `signoff run` on this tree. In `signoff/kulamp.toml` all three analog blocks (kulamp_ota, kulamp_bias and kulamp_fbnet) are simulated from their extracted layouts. The rows of the drawn blocks come from their own configurations, each of which simulates its block and the core from their extractions, and the macro's wake-up comes from one extraction of the whole macro with its wiring between the blocks. The sign-off run takes its 30 mismatch samples at typical only, so the slow_cold and fast_hot figures of offset_sigma and gain_sigma come from `signoff sim signoff/kulamp.toml offset gain --corner slow_cold,fast_hot --samples 30` on the same tree. The model rows come from the model that the `model` bench fits at each corner, and the sequencer's rows from its Icarus bench and its routed layout, which have no process corner. The limits are the specification's, except the rows marked "project", which hold budgets and cases of the design review.
 
 | Row | Condition | Limit | typical | slow_cold | fast_hot |
 |---|---|---|---|---|---|
-| wake_time | gain 4, 0.15 V in, 2 pF, to 0.1% of 0.6 V | at most 1500 ns | 650.5 ns | 778.9 ns | 532.9 ns |
-| wake_time_typical (stretch) | as above, typical only | at most 700 ns | 650.5 ns | | |
-| slew_rise, slew_fall | gain 1, 5 pF, 0.2 to 0.7 V | at least 8 V/us | 11.3, 13.3 V/us | 10.0, 11.8 V/us | 12.7, 14.7 V/us |
-| phase_margin | gain 1, 5 pF | at least 55 deg | 67.6 deg | 68.9 deg | 59.9 deg |
+| wake_time | gain 4, 0.15 V in, 2 pF, to 0.1% of 0.6 V | at most 1500 ns | 658.5 ns | 786.2 ns | 542.8 ns |
+| wake_time_typical (stretch) | as above, typical only | at most 700 ns | 658.5 ns | | |
+| slew_rise, slew_fall | gain 1, 5 pF, 0.2 to 0.7 V | at least 8 V/us | 11.2, 13.3 V/us | 9.9, 11.8 V/us | 12.7, 14.7 V/us |
+| phase_margin | gain 1, 5 pF | at least 55 deg | 67.3 deg | 68.7 deg | 59.7 deg |
 | dc_gain | output loaded by the string, 0.6 V out | at least 70 dB | 103.0 dB | 105.4 dB | 94.5 dB |
-| offset_sigma | 30 mismatch samples | at most 4 mV | 2.56 mV | 2.42 mV | 2.66 mV |
-| supply_enabled | vdda and iref pins, typical only | at most 300 uA | 207.7 uA | | |
-| supply_powerdown | vdda and iref pins, fast_hot only | at most 200 nA | | | 6.5 nA |
-| function_typical, function | whole circuit with the sequencer, error when ready rises, gains 1, 2, 4, 8 | at most 0.1% | 0.0007 to 0.0057% | 0.0017 to 0.0086% | 0.0010 to 0.0043% |
+| offset_sigma | 30 mismatch samples | at most 4 mV | 2.91 mV | 2.79 mV | 2.98 mV |
+| supply_enabled | vdda and iref pins, typical only | at most 300 uA | 207.3 uA | | |
+| supply_powerdown | vdda and iref pins, fast_hot only | at most 200 nA | | | 6.6 nA |
+| function_typical, function | whole circuit with the sequencer, error when ready rises, gains 1, 2, 4, 8 | at most 0.1% | 0.0007 to 0.0056% | 0.0017 to 0.0086% | 0.0010 to 0.0043% |
 | startup | supply ramp, gain 4, 5 us after the ramp | at most 0.1% | 0.0029% | 0.0065% | 0.0043% |
-| model_agreement | model's wake-up time against the extracted transistors, typical only | at most 10% | 4.0% (624.3 against 650.5 ns) | 5.2% (738.7 against 778.9 ns, not judged) | 0.7% (536.5 against 532.9 ns, not judged) |
-| model_hd3 (stretch) | gain 4, 1 Vpp output, from the model | below -60 dBc | -128.3 dBc | -132.6 dBc | -113.5 dBc |
+| model_agreement | model's wake-up time against the extracted transistors, typical only | at most 10% | 2.4% (642.6 against 658.5 ns) | 4.0% (755.1 against 786.2 ns, not judged) | 4.2% (565.6 against 542.8 ns, not judged) |
+| model_hd3 (stretch) | gain 4, 1 Vpp output at 317 kHz, from the model | below -60 dBc | -68.1 dBc | -72.7 dBc | -64.1 dBc |
 | logic_bench, logic_reset | sequencer bench around the model, and reset test, in Icarus | 0 failures, 0 unknown outputs | 0, 0 | | |
 | logic_setup_slack, logic_hold_slack | routed sequencer, worst of the slow and fast corners with a 5% derate | at least 0 ns | 4.217 ns, 0.209 ns | | |
 | logic_route | detailed routing of the sequencer | 0 violations | 0 | | |
-| core_phase_margin | core alone as a buffer into 5 pF (`signoff/kulamp_core.toml`) | at least 55 deg | 69.1 deg | 70.7 deg | 61.0 deg |
+| core_phase_margin | core alone as a buffer into 5 pF (`signoff/kulamp_core.toml`) | at least 55 deg | 69.0 deg | 70.6 deg | 61.0 deg |
+| bias_wake_time | wake_time with the bias block and the core extracted (`signoff/kulamp_bias.toml`) | at most 1500 ns | 652.3 ns | 783.4 ns | 532.9 ns |
+| string_function | function with the string and the core extracted, gains 1, 2, 4, 8 (`signoff/kulamp_fbnet.toml`) | at most 0.1% | 0.0007 to 0.0057% | 0.0017 to 0.0086% | 0.0010 to 0.0043% |
+| macro_wake_time | wake_time on one extraction of the whole macro (`signoff/kulamp_macro.toml`) | at most 1500 ns | 657.6 ns | 785.8 ns | 541.6 ns |
 | offset_systematic (project) | no mismatch, gain 1 at 0.45 V | at most 50 uV | 3.2 uV | 9.1 uV | 8.9 uV |
-| wake_peak (project) | highest output after en rises | at most 0.9 V | 0.612 V | 0.626 V | 0.606 V |
+| wake_peak (project) | highest output after en rises | at most 0.9 V | 0.621 V | 0.639 V | 0.614 V |
 | open_loop_gain_budget (project) | at 0.6 and 1.2 V out | at least 90 dB | 103.0, 102.9 dB | 105.4, 104.5 dB | 94.5, 94.8 dB |
-| phase_margin_every_gain (project) | gains 2, 4, 8, 5 pF | at least 55 deg | 73.4 deg or more | 78.6 deg or more | 67.9 deg or more |
-| gain_sigma (project) | gain 8, ratio of out to fb, 30 samples | at most 0.2% | 0.084% | 0.084% | 0.084% |
-| gbw_floor (project) | gain 1, 5 pF | at least 10 MHz | 14.8 MHz | 18.4 MHz | 13.7 MHz |
-| model_gbw (project) | the model's fitted GBW | at least 10 MHz | 14.8 MHz | 18.4 MHz | 13.7 MHz |
-| ready_at_earliest (project) | en 3 ns before a clock edge | 1500 to 1505 ns | 1503.4 to 1503.7 ns | 1503.5 to 1503.6 ns | 1503.5 to 1503.7 ns |
+| phase_margin_every_gain (project) | gains 2, 4, 8, 5 pF | at least 55 deg | 72.2 deg or more | 77.6 deg or more | 66.6 deg or more |
+| gain_sigma (project) | gain 8, ratio of out to fb, 30 samples | at most 0.2% | 0.088% | 0.088% | 0.088% |
+| gbw_floor (project) | gain 1, 5 pF | at least 10 MHz | 14.8 MHz | 18.2 MHz | 13.6 MHz |
+| model_gbw (project) | the model's fitted GBW | at least 10 MHz | 14.8 MHz | 18.2 MHz | 13.6 MHz |
+| model_hd3_agreement (project) | model's HD3 of the 317 kHz record against the extracted transistors' (typical only) | at most 3 dB | 0.26 dB (-68.05 against -68.32 dBc) | 0.23 dB (-72.69 against -72.92 dBc, not judged) | 0.01 dB (-64.07 against -64.08 dBc, not judged) |
+| hd3_transistors (project, stretch) | the same record on the extracted transistors (`hd3` bench) | below -60 dBc | -68.3 dBc | -72.9 dBc | -64.1 dBc |
+| ready_at_earliest (project) | en 3 ns before a clock edge | 1500 to 1505 ns | 1503.5 to 1503.6 ns | 1503.4 to 1503.8 ns | 1503.5 to 1503.8 ns |
 
 The design notes hold the results at the crossings of the ranges (`make crossings`) and the core's operating points (`make opoints`).
 
-The core, drawn by `layout/kulamp_ota.tcl`, is 112.5 by 153.4 um (17262 um², the `kulamp_ota.area_um2` figure of `signoff run signoff/kulamp_core.toml`), which ends in SIGNOFF PASS with zero DRC errors, an LVS match and its two planted faults caught. The other two planted faults, Miller capacitors drawn too large (caught by model_gbw) and a sequencer count one short (caught by logic_bench), are judged in `signoff/kulamp.toml`.
-
-![Core schematic](doc/kulamp_ota_schematic.png)
-
-![Core layout](doc/kulamp_ota_layout.png)
-
 The datasheet, `doc/datasheet.rst`, is the user guide to the macro. It gives the pins, the operating conditions, the en and ready timing, the electrical characteristics at the three corners with the run behind each figure, the mismatch spread and the area. Its plots of the wake-up, the loop gain, both slew edges and the mismatch samples are drawn by `doc/plot_figures.py`, which `make plots` runs on a sign-off run folder (`build/signoff/kulamp` unless you give `RUN=folder`). It fails if the run lacks a bench, a file or a column.
+
+## Layout and integration
+
+Each analog block is drawn by one Magic script in `layout/`, and `layout/kulamp.tcl` places the three blocks and wires them into the macro. `make layout` writes every layout as GDS into `build/layout/`, with the macro's abstract beside it:
+
+| File | Contents |
+|---|---|
+| `build/layout/kulamp.gds` | the macro, with the three blocks as its subcells |
+| `build/layout/kulamp.lef` | the macro's LEF: its eight pins on metal3 and an obstruction over the rest |
+| `build/layout/kulamp_ota.gds`, `kulamp_bias.gds`, `kulamp_fbnet.gds` | each block alone, as signed off in its own configuration |
+| `build/kulamp_macro.spice` | the macro's netlist for LVS: the three leaf netlists and `spice/kulamp.spice` |
+
+| Block | Size | Area | Configuration |
+|---|---|---|---|
+| kulamp_ota | 112.5 by 153.4 um | 17262 um² | `signoff/kulamp_core.toml` |
+| kulamp_bias | 36.3 by 49.1 um | 1780 um² | `signoff/kulamp_bias.toml` |
+| kulamp_fbnet | 78.4 by 173.0 um | 13562 um² | `signoff/kulamp_fbnet.toml` |
+| kulamp (the macro) | 224.9 by 267.8 um | 60235 um² | `signoff/kulamp_macro.toml` |
+
+The areas are the `area_um2` figures of `signoff run` on each configuration, which also judges the layout's DRC in KLayout and Magic, its LVS in netgen and, for the macro, its LEF. Each configuration ends in SIGNOFF PASS. The planted faults are caught: a missing ring via in the core and a gain-8 tap wired to the wrong unit of the string fail LVS, a shortened nulling resistor fails core_phase_margin, Miller capacitors drawn too large fail model_gbw, and a sequencer count one short fails logic_bench.
+
+To use kulamp on a chip, place `kulamp.gds` as a hard macro from its LEF and connect its eight pins, which all lie on its edge on metal3. vdda and vssa are at the lower left, out is on the bottom edge, and en, inp, iref, gain1 and gain0 are on the left edge. The macro's vssa ring is its outer ring and its vdda ring the inner one, both on metal4 and metal5, so tie the supplies in at the pins or onto the rings from above. The sequencer kulamp_seq is not part of the macro. It is a separate digital block that your own flow places from `rtl/kulamp_seq.sv` (or from the routed layout of `make flow`), clocked at 16 MHz, and it meets the macro at en alone: drive the macro's en and the sequencer's en from the same net, and read ready from the sequencer.
+
+![Macro layout](doc/kulamp_layout.png)
 
 ## Set-up
 
@@ -98,14 +121,16 @@ The flow works in `build/flow/` and takes about a minute.
 
 | Block | Source | Contents |
 |---|---|---|
-| `kulamp_bias` | `xschem/kulamp_bias.sch` | iref series switch, cascoded NMOS and PMOS mirrors, the four gate lines (pbias, pcasc, nbias, ncasc), power-down clamps |
+| `kulamp_bias` | `xschem/kulamp_bias.sch`, `layout/kulamp_bias.tcl` | iref series switch, cascoded NMOS and PMOS mirrors, the four gate lines (pbias, pcasc, nbias, ncasc), power-down clamps |
 | `kulamp_ota` | `xschem/kulamp_ota.sch`, `layout/kulamp_ota.tcl` | lvt PMOS pair folded into a cascoded NMOS mirror with degenerated sinks and a level shift that holds both cascodes' drains equal, cascoded PMOS top sources, the floating class-AB pair in the output branch and a floating current source in the other, two translinear stacks, header and series switch, Miller capacitors with nulling resistors, power-down clamps |
-| `kulamp_fbnet` | `xschem/kulamp_fbnet.sch` | eight 14.9 kOhm res_high_po units with a 2 pF MIM capacitor across each, four transmission gates onto fb, a 2-to-4 decoder of gain1 and gain0 |
-| `kulamp` | `spice/kulamp.spice` | top level |
+| `kulamp_fbnet` | `xschem/kulamp_fbnet.sch`, `layout/kulamp_fbnet.tcl` | eight 14.9 kOhm res_high_po units, each with two 30 by 16.56 um MIM capacitors in parallel across it (2.02 pF), four transmission gates onto fb, a 2-to-4 decoder of gain1 and gain0 |
+| `kulamp` | `spice/kulamp.spice`, `layout/kulamp.tcl` | top level, and the macro's layout with its supply rings and LEF |
 | `kulamp_seq` | `rtl/kulamp_seq.sv` | wake-up sequencer |
 | `kulamp_model` | `model/kulamp_model.sv`, `model/fit_model.py` | real-number model of the macro, and the command bench that fits it at each corner and compares its wake-up with the transistors' |
 
-The core and the bias block are drawn by hand in xschem, and `make schematic-png` draws their pictures in `doc/`. The feedback string is regular, so its schematic is written by `xschem/kulamp_fbnet_sch.py`: edit the script, not the schematic. The sign-off run checks that the committed feedback string equals what its script writes. `make layout` draws the core with Magic into `build/layout/`, and `make layout-png` draws `doc/kulamp_ota_layout.png` from it with `layout/plot_layout.py`.
+The core and the bias block are drawn by hand in xschem, and `make schematic-png` draws their pictures in `doc/`. The feedback string is regular, so its schematic is written by `xschem/kulamp_fbnet_sch.py`: edit the script, not the schematic. The sign-off run checks that the committed feedback string equals what its script writes. `make layout` draws every block and the macro with Magic into `build/layout/`, and `make layout-png` draws the committed pictures `doc/kulamp_layout.png`, `doc/kulamp_ota_layout.png`, `doc/kulamp_bias_layout.png` and `doc/kulamp_fbnet_layout.png` from them with `layout/plot_layout.py` and KLayout's Python.
+
+![Core schematic](doc/kulamp_ota_schematic.png)
 
 The ports of the macro are these:
 
@@ -127,7 +152,7 @@ The ports of the macro are these:
 | Folder | Contents |
 |---|---|
 | `xschem/` | leaf schematics, symbols and the script that writes the feedback string |
-| `layout/` | the Magic script that draws the core, and the script that draws its picture |
+| `layout/` | one Magic script for each drawn block, the one that assembles the macro, and the script that draws their pictures |
 | `spice/` | the top level |
 | `rtl/` | the sequencer |
 | `model/` | the real-number model, its own testbench and the script that fits it |
