@@ -55,16 +55,6 @@ proc pin {instance net {end left}} {
     return [list [expr {$x + $px}] [expr {$y + $sign * ($y1 + $y2) / 2.0}]]
 }
 
-# Start from an empty folder, because load would read an old top cell
-file delete -force build/layout/kulamp
-file mkdir build/layout/kulamp
-cd build/layout/kulamp
-# Read the blocks from their GDS; the device cells that they share are read once
-gds noduplicates true
-foreach cell {kulamp_ota kulamp_bias kulamp_fbnet} { gds read ../$cell.gds }
-load kulamp
-snap internal
-
 # Own bounds of a block, from a trial placement at the origin
 proc bounds {cell} {
     place $cell trial 0 0
@@ -98,7 +88,7 @@ proc ring {x1 y1 x2 y2 width} {
     }
 }
 
-# Pin on the macro's edge: a square of m3 labelled as a port
+# Pin on the macro's edge: a piece of m3 labelled as a port
 proc edge {net x1 y1 x2 y2} {
     rect m3 $x1 $y1 $x2 $y2
     box values [u $x1] [u $y1] [u $x2] [u $y2]
@@ -111,6 +101,17 @@ proc inlet {net y} {
     via2 11.0 $y
     edge $net 0 [expr {$y - 0.2}] 1.0 [expr {$y + 0.2}]
 }
+
+# Start from an empty folder, because load would read an old top cell
+file delete -force build/layout/kulamp
+file mkdir build/layout/kulamp
+cd build/layout/kulamp
+
+# Read the blocks from their GDS; the device cells that they share are read once
+gds noduplicates true
+foreach cell {kulamp_ota kulamp_bias kulamp_fbnet} { gds read ../$cell.gds }
+load kulamp
+snap internal
 
 # Place the string on the left, flipped so that its fb row lies at the top,
 # level with the core's fb; the bias block above it, beside the core's top sources

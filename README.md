@@ -74,7 +74,7 @@ Each analog block is drawn by one Magic script in `layout/`, and `layout/kulamp.
 
 The areas are the `area_um2` figures of `signoff run` on each configuration, which also judges the layout's DRC in KLayout and Magic, its LVS in netgen and, for the macro, its LEF. Each configuration ends in SIGNOFF PASS. The planted faults are caught: a missing ring via in the core and a gain-8 tap wired to the wrong unit of the string fail LVS, a shortened nulling resistor fails core_phase_margin, Miller capacitors drawn too large fail model_gbw, and a sequencer count one short fails logic_bench.
 
-To use kulamp on a chip, place `kulamp.gds` as a hard macro from its LEF and connect its eight pins, which all lie on its edge on metal3. vdda and vssa are at the lower left, out is on the bottom edge, and en, inp, iref, gain1 and gain0 are on the left edge. The macro's vssa ring is its outer ring and its vdda ring the inner one, both on metal4 and metal5, so tie the supplies in at the pins or onto the rings from above. The sequencer kulamp_seq is not part of the macro. It is a separate digital block that your own flow places from `rtl/kulamp_seq.sv` (or from the routed layout of `make flow`), clocked at 16 MHz, and it meets the macro at en alone: drive the macro's en and the sequencer's en from the same net, and read ready from the sequencer.
+To use kulamp on a chip, place `kulamp.gds` as a hard macro from its LEF and connect its eight pins, which all lie on its edge on metal3. vdda and vssa are at the lower left, out is on the bottom edge, and en, inp, iref, gain1 and gain0 are on the left edge. Inside the pins, vssa forms the macro's outer ring and vdda its inner one, both on metal4 and metal5, and the LEF gives the rings as obstruction, so connect the supplies at their pins. The sequencer kulamp_seq is not part of the macro. It is a separate digital block that your own flow places from `rtl/kulamp_seq.sv` (or from the routed layout of `make flow`), clocked at 16 MHz, and it meets the macro at en alone: drive the macro's en and the sequencer's en from the same net, and read ready from the sequencer.
 
 ![Macro layout](doc/kulamp_layout.png)
 
