@@ -29,7 +29,7 @@ Block diagram
    * - kulamp_ota
      - The amplifier core with its Miller capacitors and nulling resistors, drawn in Magic with a common-centroid input pair.
    * - kulamp_fbnet
-     - Eight 14.9 kOhm res_high_po units from out to vssa with a 2 pF MIM capacitor across each, four transmission gates onto fb, and the 2-to-4 decoder of gain1 and gain0.
+     - Eight 14.9 kOhm res_high_po units from out to vssa, each with two MIM capacitors in parallel across it (2.02 pF), four transmission gates onto fb, and the 2-to-4 decoder of gain1 and gain0.
    * - kulamp_seq
      - The wake-up sequencer in SystemVerilog.
 
@@ -153,7 +153,7 @@ The sequencer's testbench (``tb/kulamp_seq_tb.sv``) checks this timing in Icarus
 Electrical characteristics
 --------------------------
 
-Every figure below comes from a transistor simulation at the corner named, of the whole macro unless the row says otherwise, with the sequencer running in ``d_cosim`` where the bench needs it. The Source column names the configuration of the ``signoff run`` that made the figure. In both configurations the core (kulamp_ota) is simulated from its Magic extraction, and the other blocks from their schematics with estimated wire loads. The limits are the specification's, except the rows marked "project", which hold the design's own budgets. A stretch row is a goal and gates nothing.
+Every figure below comes from a transistor simulation at the corner named, of the whole macro unless the row says otherwise, with the sequencer running in ``d_cosim`` where the bench needs it. The Source column names the configuration of the ``signoff run`` that made the figure. In ``signoff/kulamp.toml`` all three analog blocks, kulamp_bias, kulamp_ota and kulamp_fbnet, are simulated from their Magic extractions and joined by the top level of ``spice/kulamp.spice``. Each block's own configuration extracts that block with the core beside it and reads the remaining block from its schematic netlist. ``signoff/kulamp_core.toml`` holds the core alone with the bias block's netlist, ``signoff/kulamp_bias.toml`` the bias block and the core with the string's netlist, and ``signoff/kulamp_fbnet.toml`` the string and the core with the bias block's netlist. ``signoff/kulamp_macro.toml`` simulates the whole macro from one extraction of its top-level layout, so its figure includes the wiring between the blocks. The schematics carry no estimated wire loads, so every wire load in these figures comes from an extraction. The limits are the specification's, except the rows marked "project", which hold the design's own budgets. A stretch row is a goal and gates nothing.
 
 .. list-table:: Corners
    :header-rows: 1
@@ -194,64 +194,78 @@ Every figure below comes from a transistor simulation at the corner named, of th
    * - Wake-up time
      - gain 4, 0.15 V in, 2 pF, from en to the last exit from 0.6 V ± 0.1%
      - at most 1500 ns
-     - 650.5 ns
-     - 778.9 ns
-     - 532.9 ns
-     - ``signoff/kulamp.toml``, extracted core
+     - 658.5 ns
+     - 786.2 ns
+     - 542.8 ns
+     - ``signoff/kulamp.toml``, extracted blocks
    * - Wake-up time (stretch)
      - as above, typical only
      - at most 700 ns
-     - 650.5 ns
+     - 658.5 ns
      -
      -
-     - ``signoff/kulamp.toml``, extracted core
+     - ``signoff/kulamp.toml``, extracted blocks
+   * - Wake-up time of the drawn macro
+     - as the wake-up time, the whole macro from one extraction of its top-level layout, its inter-block wiring included
+     - at most 1500 ns
+     - 657.6 ns
+     - 785.8 ns
+     - 541.6 ns
+     - ``signoff/kulamp_macro.toml``, extracted macro
+   * - Wake-up time in the bias block's configuration
+     - as the wake-up time, the string from its schematic netlist
+     - at most 1500 ns
+     - 652.3 ns
+     - 783.4 ns
+     - 532.9 ns
+     - ``signoff/kulamp_bias.toml``, extracted bias block and core
    * - Output peak after en rises (project)
-     - as above
+     - gain 4, 0.15 V in, 2 pF
      - at most 0.9 V
-     - 0.612 V
-     - 0.626 V
-     - 0.606 V
-     - ``signoff/kulamp.toml``, extracted core
+     - 0.621 V
+     - 0.639 V
+     - 0.614 V
+     - ``signoff/kulamp.toml``, extracted blocks
    * - Slew rate, rising
      - gain 1, 5 pF, 0.2 to 0.7 V, 20 to 80%
      - at least 8 V/us
-     - 11.3 V/us
-     - 10.0 V/us
+     - 11.2 V/us
+     - 9.9 V/us
      - 12.7 V/us
-     - ``signoff/kulamp.toml``, extracted core
+     - ``signoff/kulamp.toml``, extracted blocks
    * - Slew rate, falling
      - gain 1, 5 pF, 0.7 to 0.2 V, 80 to 20%
      - at least 8 V/us
      - 13.3 V/us
      - 11.8 V/us
      - 14.7 V/us
-     - ``signoff/kulamp.toml``, extracted core
+     - ``signoff/kulamp.toml``, extracted blocks
    * - Phase margin
      - gain 1, 5 pF
      - at least 55 deg
-     - 67.6 deg
-     - 68.9 deg
-     - 59.9 deg
-     - ``signoff/kulamp.toml``, extracted core
+     - 67.3 deg
+     - 68.7 deg
+     - 59.7 deg
+     - ``signoff/kulamp.toml``, extracted blocks
    * - Unity-gain frequency (project)
      - gain 1, 5 pF
      - at least 10 MHz
      - 14.8 MHz
-     - 18.4 MHz
-     - 13.7 MHz
-     - ``signoff/kulamp.toml``, extracted core
+     - 18.2 MHz
+     - 13.6 MHz
+     - ``signoff/kulamp.toml``, extracted blocks
    * - Phase margin at gains 2, 4 and 8 (project)
      - 5 pF
      - at least 55 deg
-     - 73.4, 77.4, 83.0 deg
-     - 78.6, 79.4, 83.4 deg
-     - 67.9, 75.2, 82.4 deg
-     - ``signoff/kulamp.toml``, extracted core
+     - 72.2, 75.9, 82.0 deg
+     - 77.6, 78.1, 82.4 deg
+     - 66.6, 73.7, 81.3 deg
+     - ``signoff/kulamp.toml``, extracted blocks
    * - Phase margin of the core alone
-     - core as a unity-gain buffer into 5 pF, gate lines from the bias block's schematic
+     - core as a unity-gain buffer into 5 pF, gate lines from the bias block's netlist (no wire loads)
      - at least 55 deg
-     - 69.1 deg
-     - 70.7 deg
+     - 69.0 deg
+     - 70.6 deg
      - 61.0 deg
      - ``signoff/kulamp_core.toml``, extracted core
    * - Open-loop DC gain
@@ -260,93 +274,100 @@ Every figure below comes from a transistor simulation at the corner named, of th
      - 103.0 dB
      - 105.4 dB
      - 94.5 dB
-     - ``signoff/kulamp.toml``, extracted core
+     - ``signoff/kulamp.toml``, extracted blocks
    * - Open-loop DC gain at 1.2 V out (project)
      - output loaded by the string
      - at least 90 dB
      - 102.9 dB
      - 104.5 dB
      - 94.8 dB
-     - ``signoff/kulamp.toml``, extracted core
+     - ``signoff/kulamp.toml``, extracted blocks
    * - Systematic input offset (project)
      - no mismatch, gain 1 at 0.45 V, magnitude
      - at most 50 uV
      - 3.2 uV
      - 9.1 uV
      - 8.9 uV
-     - ``signoff/kulamp.toml``, extracted core
+     - ``signoff/kulamp.toml``, extracted blocks
    * - Offset sigma
      - 30 mismatch samples
      - at most 4 mV
-     - 2.56 mV
-     - 2.42 mV
-     - 2.66 mV
-     - ``signoff/kulamp.toml``, extracted core (slow_cold and fast_hot from ``signoff sim signoff/kulamp.toml offset gain --samples 30``)
+     - 2.91 mV
+     - 2.79 mV
+     - 2.98 mV
+     - ``signoff/kulamp.toml``, extracted blocks (slow_cold and fast_hot from ``signoff sim signoff/kulamp.toml offset gain --corner slow_cold,fast_hot --samples 30``)
    * - Gain error sigma (project)
      - gain 8, 0.15 V in, ratio of out to fb, 30 mismatch samples
      - at most 0.2%
-     - 0.084%
-     - 0.084%
-     - 0.084%
-     - ``signoff/kulamp.toml``, extracted core (slow_cold and fast_hot from ``signoff sim signoff/kulamp.toml offset gain --samples 30``)
+     - 0.088%
+     - 0.088%
+     - 0.088%
+     - ``signoff/kulamp.toml``, extracted blocks (slow_cold and fast_hot from ``signoff sim signoff/kulamp.toml offset gain --corner slow_cold,fast_hot --samples 30``)
    * - Supply current, enabled
      - vdda and iref pins, gain 4, 0.15 V in
      - at most 300 uA
-     - 207.7 uA
+     - 207.3 uA
      -
      -
-     - ``signoff/kulamp.toml``, extracted core
+     - ``signoff/kulamp.toml``, extracted blocks
    * - Supply current, power-down
      - vdda and iref pins, en low
      - at most 200 nA
      -
      -
-     - 6.5 nA
-     - ``signoff/kulamp.toml``, extracted core
+     - 6.6 nA
+     - ``signoff/kulamp.toml``, extracted blocks
    * - Output error when ready rises, gain 1
      - whole circuit with the sequencer, 0.6 V in, 5 pF
      - at most 0.1%
      - 0.0007%
      - 0.0017%
      - 0.0010%
-     - ``signoff/kulamp.toml``, extracted core
+     - ``signoff/kulamp.toml``, extracted blocks
    * - Output error when ready rises, gain 2
      - as above, 0.3 V in
      - at most 0.1%
      - 0.0015%
      - 0.0033%
      - 0.0020%
-     - ``signoff/kulamp.toml``, extracted core
+     - ``signoff/kulamp.toml``, extracted blocks
    * - Output error when ready rises, gain 4
      - as above, 0.15 V in
      - at most 0.1%
      - 0.0029%
      - 0.0065%
      - 0.0043%
-     - ``signoff/kulamp.toml``, extracted core
+     - ``signoff/kulamp.toml``, extracted blocks
    * - Output error when ready rises, gain 8
      - as above, 0.15 V in
      - at most 0.1%
-     - 0.0057%
+     - 0.0056%
      - 0.0086%
      - 0.0030%
-     - ``signoff/kulamp.toml``, extracted core
+     - ``signoff/kulamp.toml``, extracted blocks
+   * - Output error when ready rises in the string's configuration
+     - gains 1, 2, 4 and 8 as in the four rows above, the bias block from its schematic netlist
+     - at most 0.1%
+     - 0.0007, 0.0015, 0.0029, 0.0057%
+     - 0.0017, 0.0033, 0.0065, 0.0086%
+     - 0.0010, 0.0020, 0.0043, 0.0030%
+     - ``signoff/kulamp_fbnet.toml``, extracted string and core
    * - Delay from en to ready (project)
      - en 3 ns before a clk edge, gains 1, 2, 4 and 8
      - 1500 to 1505 ns
-     - 1503.44 to 1503.73 ns
-     - 1503.45 to 1503.64 ns
-     - 1503.52 to 1503.73 ns
-     - ``signoff/kulamp.toml``, extracted core
+     - 1503.48 to 1503.60 ns
+     - 1503.44 to 1503.79 ns
+     - 1503.50 to 1503.83 ns
+     - ``signoff/kulamp.toml``, extracted blocks
    * - Output error after a supply ramp
      - vdda ramps in 10 us with en high, gain 4, 0.15 V in, 5 us after the ramp
      - at most 0.1%
      - 0.0029%
      - 0.0065%
      - 0.0043%
-     - ``signoff/kulamp.toml``, extracted core
+     - ``signoff/kulamp.toml``, extracted blocks
 
-The plots below are drawn from the waveforms of the same run by ``doc/plot_figures.py`` (``make plots``), which also prints the figures that it marks.
+The plots below are drawn from the waveforms of the ``signoff/kulamp.toml`` run behind the table, all three blocks extracted, by ``doc/plot_figures.py`` (``make plots``), which also prints the figures that it marks.
 
 .. figure:: kulamp_wake.png
 
@@ -363,7 +384,7 @@ The plots below are drawn from the waveforms of the same run by ``doc/plot_figur
 Offset and gain error under mismatch
 ------------------------------------
 
-The sign-off run draws 30 fixed-seed mismatch samples at typical for the offset bench (gain 1 at 0.45 V) and for the gain bench (gain 8, ratio of out to fb, so that the offset cancels). At slow_cold and fast_hot, 30 samples of the same benches (``signoff sim signoff/kulamp.toml offset gain --samples 30``) give an offset sigma of 2.42 and 2.66 mV and a gain error sigma of 0.084% at both.
+The sign-off run of ``signoff/kulamp.toml`` draws 30 fixed-seed mismatch samples at typical for the offset bench (gain 1 at 0.45 V) and for the gain bench (gain 8, ratio of out to fb, so that the offset cancels), with all three blocks simulated from their extractions. At slow_cold and fast_hot, 30 samples of the same benches on the same extractions (``signoff sim signoff/kulamp.toml offset gain --corner slow_cold,fast_hot --samples 30``) give an offset sigma of 2.79 and 2.98 mV and a gain error sigma of 0.088% at both.
 
 .. list-table::
    :header-rows: 1
@@ -376,73 +397,87 @@ The sign-off run draws 30 fixed-seed mismatch samples at typical for the offset 
      - Greatest
      - Limit on sigma
    * - Input offset
-     - 0.032 mV
-     - 2.560 mV
-     - -6.795 mV
-     - 4.060 mV
+     - 0.663 mV
+     - 2.905 mV
+     - -5.070 mV
+     - 6.938 mV
      - at most 4 mV
    * - Gain error at gain 8
-     - 0.001%
-     - 0.084%
-     - -0.199%
-     - 0.131%
+     - -0.012%
+     - 0.088%
+     - -0.243%
+     - 0.139%
      - at most 0.2% (project)
 
-Sigma is the sample standard deviation of the 30 values. The part has no trim. Allow for the whole spread of the offset at the output, which is the offset times the gain.
+Sigma is the sample standard deviation of the 30 values. The part has no trim. Allow for the whole spread of the offset at the output, which is the offset times the gain. The gain error's limit bounds its sigma rather than each part, and one of the 30 samples lies at -0.243%.
 
 .. figure:: kulamp_mismatch.png
 
-   Distributions of the 30 samples of offset and gain error at typical (``signoff/kulamp.toml``, extracted core).
+   Distributions of the 30 samples of offset and gain error at typical (``signoff/kulamp.toml``, extracted blocks).
 
 Figures not met
 ---------------
 
-Every row of the specification and every row of the project is met at every corner where it is judged. The model's wake-up time is judged against the transistors at typical alone, and the section on the model gives how far it lies from them at the other two corners.
+Every row of the specification and every row of the project is met at every corner where it is judged, in ``signoff/kulamp.toml`` and in the block configurations ``signoff/kulamp_core.toml``, ``signoff/kulamp_bias.toml``, ``signoff/kulamp_fbnet.toml`` and ``signoff/kulamp_macro.toml``, and every stretch row of that run is met too. The model's wake-up time and its HD3 are judged against the transistors at typical alone, and the section on the model gives how far they lie from them at the other two corners. The stretch row on the transistors' own HD3 (hd3_transistors) was added to ``signoff/kulamp.toml`` after the run behind these figures. The model bench takes the same record on the same extractions, and the transistors' HD3 in it lies below that row's -60 dBc at every corner.
 
 Area
 ----
 
-The core is drawn and measured. The bias block and the string are not drawn yet, and their areas are estimated from the devices in their schematics. Each MOSFET counts as its diffusion outline (its fingers' gate lengths plus the 0.29 um contacted source and drain strips, times the finger width), each resistor as its body and each capacitor as its MIM plate. The drawn core is 5.3 times the same sum of its own devices (3233 um²) because of dummies, guard rings, tap strips and wiring, so the bias block, which holds small devices of the same kind, is given that factor. The string is mostly large passives that tile closely, and its sum is given 50% for spacing, resistor heads and wiring.
+Every analog block is drawn in Magic by its own script in ``layout/``, and ``layout/kulamp.tcl`` places the three blocks and wires them into the macro. The areas below are the ``area_um2`` figures of the sign-off runs named, each from the block's own layout.
 
 .. list-table::
    :header-rows: 1
-   :widths: 22 18 60
+   :widths: 22 22 56
 
    * - Block
      - Area
      - Source
    * - kulamp_ota
      - 17262 um²
-     - drawn, 112.5 by 153.4 um (``kulamp_ota.area_um2`` of ``signoff run signoff/kulamp_core.toml``)
+     - 112.5 by 153.4 um (``signoff run signoff/kulamp_core.toml``)
    * - kulamp_bias
-     - about 800 um²
-     - estimate, 43 MOSFETs of 151 um² in all, times 5.3
+     - 1780 um²
+     - 36.3 by 49.1 um (``signoff run signoff/kulamp_bias.toml``)
    * - kulamp_fbnet
-     - about 16500 um²
-     - estimate, eight MIM capacitors of 31.6 by 31.6 um (7989 um²), eight res_high_po units of 2.85 by 130 um (2964 um²) and 36 MOSFETs (20 um²), plus 50%
+     - 13562 um²
+     - 78.4 by 173.0 um (``signoff run signoff/kulamp_fbnet.toml``)
+   * - kulamp
+     - 60235 um²
+     - 224.9 by 267.8 um, the macro with its supply rings (``signoff run signoff/kulamp_macro.toml``)
    * - kulamp_seq
      - 2500 um²
-     - routed, 50 by 50 um die with 31 cells in a 39.1 by 39.4 um core (the ``flow`` bench, OpenROAD on sky130hd)
-   * - Wiring between the blocks
-     - about 3700 um²
-     - allowance of 10% of the four blocks
-   * - Macro
-     - about 40800 um²
-     - sum of the rows above
+     - routed, 50 by 50 um die with 31 cells in a 39.1 by 39.4 um core (the ``flow`` bench, OpenROAD on sky130hd), placed apart from the macro
+
+The string is as tall as its capacitor field, and its tap switches must sit level with the core's fb, so about 10000 um² below the core is left empty. The macro's LEF (``build/layout/kulamp.lef``) gives its pins on metal3 and an obstruction over its drawn area on every layer up to metal5, so no wire of the chip may cross it.
+
+.. figure:: kulamp_layout.png
+   :width: 60%
+
+   The macro: the feedback string on the left with its tap switches at the top, the bias block above it, the core on the right, and the vssa and vdda rings round them (``make layout-png``).
 
 .. figure:: kulamp_ota_layout.png
    :width: 50%
 
-   The core's layout, drawn by ``make layout-png`` from the layout that ``layout/kulamp_ota.tcl`` writes.
+   The core, drawn by ``layout/kulamp_ota.tcl``.
+
+.. figure:: kulamp_bias_layout.png
+   :width: 40%
+
+   The bias block, drawn by ``layout/kulamp_bias.tcl``. The units of each mirror are interdigitated with the units that they copy, with a dummy at each end of every row.
+
+.. figure:: kulamp_fbnet_layout.png
+   :width: 40%
+
+   The feedback string, drawn by ``layout/kulamp_fbnet.tcl``. The resistor units lie under the capacitor field, and the decoder and tap switches form one row along the edge nearest fb.
 
 Behavioural model
 -----------------
 
-``model/kulamp_model.sv`` is a real-number SystemVerilog model of the macro, with the pins inp, out, en, gain and vdda. You can use it in a system simulation in place of the transistors, and the sequencer's testbench runs around it. It holds out at vssa while en is low and for the bias wake delay after en rises. It then drives out toward gain times (inp plus the offset), with a cubic term about 0.7 V, within the output swing. The loop integrates the error at the GBW divided by the gain, each step is limited by the rising or falling slew rate, and the feedback string enters as a zero and a pole, so that a fast step passes the string's capacitive ratio before its resistive one.
+``model/kulamp_model.sv`` is a real-number SystemVerilog model of the macro, with the pins inp, out, en, gain and vdda. You can use it in a system simulation in place of the transistors, and the sequencer's testbench runs around it. It holds out at vssa while en is low and for the bias wake delay after en rises. It then drives out toward gain times (inp plus the offset), within the output swing. The error at fb first passes through the pair's transfer, a cubic term and then a square term. When the cubic term is compressive it takes the form of a tanh with the same cubic term, so that a large error saturates as the pair's tail current does instead of folding back. The loop integrates the pair's output at the GBW divided by the gain, each step is limited by the rising or falling slew rate, and the output stage then bends the integrator's output by a square and a cubic term about 0.7 V. Both nonlinearities sit inside the loop, so the loop gain divides their distortion, and less of it is corrected as the loop gain falls with frequency. The feedback string enters as a zero and a pole, so that a fast step passes the string's capacitive ratio before its resistive one.
 
-The ``model`` bench fits the parameters at each corner from short runs of the same transistor netlists that ``signoff run`` simulates (the extracted core, the bias block and the string from their schematics). It then runs the model in Icarus on the wake-up case and on a 1 Vpp sine at gain 4, and times the transistors' own wake-up.
+The ``model`` bench fits the parameters at each corner from short runs of the same transistor netlists that ``signoff run`` simulates, all three blocks from their extractions. It records the hd3 bench's case on the transistors at 98, 317 and 977 kHz, fits the four distortion terms from the 98 and 977 kHz records alone, and runs the model in Icarus on the wake-up case and on the 317 kHz record. It times the transistors' own wake-up with the wake bench.
 
-.. list-table:: Fitted parameters (``signoff run signoff/kulamp.toml``, bench ``model``)
+.. list-table:: Fitted parameters (``signoff run signoff/kulamp.toml``, bench ``model``, extracted blocks)
    :header-rows: 1
    :widths: 30 14 14 14 28
 
@@ -452,47 +487,62 @@ The ``model`` bench fits the parameters at each corner from short runs of the sa
      - fast_hot
      - Transistor run
    * - GBW at gain 1
-     - 14.85 MHz
-     - 18.38 MHz
-     - 13.71 MHz
+     - 14.76 MHz
+     - 18.21 MHz
+     - 13.63 MHz
      - loop gain at gain 1, 5 pF
    * - Slew rate, rising
-     - 11.27 V/us
-     - 9.97 V/us
-     - 12.75 V/us
+     - 11.24 V/us
+     - 9.93 V/us
+     - 12.71 V/us
      - 0.2 to 0.7 V step at gain 1, 5 pF
    * - Slew rate, falling
-     - 13.29 V/us
-     - 11.83 V/us
-     - 14.74 V/us
+     - 13.26 V/us
+     - 11.79 V/us
+     - 14.70 V/us
      - as above
    * - Bias wake delay
-     - 297.4 ns
-     - 425.1 ns
-     - 230.5 ns
+     - 298.8 ns
+     - 428.4 ns
+     - 231.8 ns
      - en to the output's last rise through 2% of 0.6 V, in a wake-up run of its own
    * - Input offset
      - -5.1 uV
      - -10.3 uV
-     - 4.3 uV
+     - 4.4 uV
      - DC sweep at gain 4
-   * - Cubic term, per V²
-     - -6.2e-6
-     - -3.7e-6
-     - -34.5e-6
-     - DC sweep at gain 4, 0.2 to 1.2 V out
+   * - Pair's square term, per V
+     - -0.162
+     - -0.183
+     - -0.115
+     - complex HD2 of the hd3 bench's records of 4 and 40 periods (98 and 977 kHz), gain 4, 1 Vpp about 0.7 V
+   * - Pair's cubic term, per V²
+     - -15.17
+     - -31.73
+     - -8.62
+     - complex HD3 of the same records
+   * - Output stage's square term, per V
+     - -2.76e-3
+     - -13.20e-3
+     - 6.30e-3
+     - complex HD2 of the same records
+   * - Output stage's cubic term, per V²
+     - -26.1e-3
+     - -19.7e-3
+     - -36.5e-3
+     - complex HD3 of the same records
    * - String time constant
-     - 33.2 ns
-     - 38.3 ns
-     - 27.4 ns
+     - 34.6 ns
+     - 40.2 ns
+     - 28.6 ns
      - 25 mV step at gain 4 with the amplifier on
    * - Load time constant at fb
-     - 6.73 ns
-     - 8.48 ns
-     - 5.15 ns
+     - 8.58 ns
+     - 10.52 ns
+     - 6.78 ns
      - as above
 
-.. list-table:: Model figures (``signoff run signoff/kulamp.toml``, bench ``model``)
+.. list-table:: Model figures (``signoff run signoff/kulamp.toml``, bench ``model``, extracted blocks)
    :header-rows: 1
    :widths: 30 22 16 16 16
 
@@ -503,23 +553,43 @@ The ``model`` bench fits the parameters at each corner from short runs of the sa
      - fast_hot
    * - Wake-up time, model
      -
-     - 624.3 ns
-     - 738.7 ns
-     - 536.5 ns
+     - 642.6 ns
+     - 755.1 ns
+     - 565.6 ns
    * - Wake-up time, extracted transistors
      -
-     - 650.5 ns
-     - 778.9 ns
-     - 532.9 ns
+     - 658.5 ns
+     - 786.2 ns
+     - 542.8 ns
    * - Model's wake-up time against the transistors'
      - within 10% at typical
+     - -2.4%
      - -4.0%
-     - -5.2%
-     - +0.7%
-   * - HD3 at gain 4, 1 Vpp output about 0.7 V (stretch)
+     - +4.2%
+   * - HD3 at gain 4, 1 Vpp output about 0.7 V, 317 kHz, model (stretch)
      - below -60 dBc
-     - -128.3 dBc
-     - -132.6 dBc
-     - -113.5 dBc
+     - -68.1 dBc
+     - -72.7 dBc
+     - -64.1 dBc
+   * - HD3 as above, extracted transistors (project, stretch)
+     - below -60 dBc
+     - -68.3 dBc
+     - -72.9 dBc
+     - -64.1 dBc
+   * - Model's HD3 against the transistors' (project)
+     - within 3 dB at typical
+     - +0.26 dB
+     - +0.23 dB
+     - +0.01 dB
+   * - HD2 as above, model
+     -
+     - -76.8 dBc
+     - -66.3 dBc
+     - -70.1 dBc
+   * - HD2 as above, extracted transistors
+     -
+     - -76.7 dBc
+     - -66.2 dBc
+     - -69.8 dBc
 
-The agreement is judged at typical alone, and the other two corners are printed for you. HD3 comes from the model alone, from a coherent record of 13 periods of a 317 kHz sine in 4096 points. The model does not slew at that frequency, so its HD3 is that of the cubic term fitted to the closed loop's DC transfer.
+Both agreements are judged at typical alone, and the other two corners are printed for you. Each harmonic comes from a coherent record of 4096 points of 10 ns after 3 us of settling, 1 Vpp at gain 4 about 0.7 V into 2 pF, taken by the hd3 bench on the transistors and by the model's own bench in Icarus. The fit compares the harmonics in size and in phase against the fundamental, and it sets the four distortion terms so that the model's HD2 and HD3 match the transistors' in the records of 4 and 40 periods (98 and 977 kHz). There the fitted model lies within 2 dB of the transistors' HD3 and within 0.4 dB of their HD2 at every corner. The 13-period record at 317 kHz, between the two, never enters the fit, and the model's HD3 there is compared with the transistors' (model_hd3_agreement, at most 3 dB at typical). The model slews at none of these frequencies, so its harmonics come from the four distortion terms divided by the loop.
