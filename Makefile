@@ -100,11 +100,13 @@ build/kulamp_model.vvp: model/kulamp_model.sv model/kulamp_model_tb.sv
 wake: all
 	signoff sim signoff/kulamp.toml wake --corner typical
 
-# Run the shortest bench of each block at the crossings of the ranges, on the schematics
+# Run the shortest bench of each block at the crossings of the ranges, on the extracted blocks;
+# the operating points probe devices by name, so they run on the schematics
 CROSSINGS := ss_cold_passives_low,ff_hot_low_supply,ff_hot_passives_high,ss_hot_low_supply
 crossings: all
-	signoff sim benches/crossings.toml wake loop openloop offset supply slew opoint \
+	signoff sim benches/crossings.toml wake loop openloop offset supply slew \
 		--corner $(CROSSINGS) --out build/crossings
+	signoff sim benches/crossings.toml opoint --schematic --corner $(CROSSINGS) --out build/crossings_opoint
 
 # Print the core's operating points at the three corners, on the schematic
 opoints: all

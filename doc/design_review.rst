@@ -23,7 +23,7 @@ The limits named here are the specification's. No limit was eased for any findin
      - At a 6 MHz GBW floor, gain 8 at slow_cold from 0.15 V needs 8.2 closed-loop time constants of 212 ns after 250 ns of bias start-up, so it settles at 2.0 us, after ready.
      - high
      - The loop GBW is held at 10 MHz or more at every corner and crossing, and the wake budget is written for each gain.
-     - ``function`` row at gain 8 at every corner. The ss, 1.62 V, 85 C crossing of ``make crossings`` gives 13.2 MHz at gain 1 on the schematic.
+     - ``function`` row at gain 8 at every corner. The ss, 1.62 V, 85 C crossing of ``make crossings`` gives 13.1 MHz at gain 1 with every block extracted.
    * - DR3
      - Taps at eight, two and one unit gave gains 1, 4 and 8, so code 01 left fb open and out ran to a rail.
      - high

@@ -90,7 +90,8 @@ The project needs these tools on the machine:
 | Icarus Verilog | the sequencer, its bench and its reset test |
 | OpenROAD flow scripts under `$FLOW_HOME`, with OpenROAD, Yosys and KLayout | the sequencer's synthesis, place and route on sky130hd, and its timing |
 | SKY130 (`sky130A`) under `$PDK_ROOT` | device models and xschem symbols |
-| Magic, netgen and KLayout | the core's layout, its DRC and LVS (run by `signoff`) |
+| Magic, netgen and KLayout | every block's layout and the macro's, their DRC and LVS (run by `signoff`), and the layout pictures (`make layout-png`, with KLayout's Python module) |
+| rsvg-convert (Debian's `librsvg2-bin`) | the schematic pictures (`make schematic-png`), which CI does not draw |
 | Python 3 with pytest | bench measurements and their tests |
 | matplotlib (`python3 -m pip install matplotlib`) | the datasheet's plots (`make plots`), which CI does not draw |
 
