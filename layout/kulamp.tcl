@@ -25,6 +25,15 @@ proc via3 {x y} {
 proc across {y x1 x2} { rect m2 $x1 [expr {$y - 0.16}] $x2 [expr {$y + 0.16}] }
 proc upward {x y1 y2} { rect m3 [expr {$x - 0.2}] $y1 [expr {$x + 0.2}] $y2 }
 
+# Join two points across to a lane, along it and across again
+proc jog {x1 y1 lane x2 y2} {
+    across $y1 $x1 $lane
+    via2 $lane $y1
+    upward $lane $y1 $y2
+    via2 $lane $y2
+    across $y2 $lane $x2
+}
+
 # Read a block's port labels in its own um
 proc labels {cell} {
     set file [open ../$cell/$cell.mag]
@@ -151,12 +160,7 @@ ring 6.0 6.0 [expr {$width - 6.0}] [expr {$height - 6.0}] 4.0
 # Gate lines from the bias block's right edge across the channel to the core
 foreach net {nbias ncasc pcasc pbias} {
     lassign [pin xbias $net right] x1 y1
-    lassign [pin xota $net] x2 y2
-    across $y1 $x1 $lane($net)
-    via2 $lane($net) $y1
-    upward $lane($net) $y1 $y2
-    via2 $lane($net) $y2
-    across $y2 $lane($net) $x2
+    jog $x1 $y1 $lane($net) {*}[pin xota $net]
 }
 
 # fb straight across, level from the string's tap switches to the pair
@@ -167,21 +171,13 @@ across $y2 $x1 $x2
 # out from the core down the first lane to the string's top and the bottom edge
 lassign [pin xfbnet out right] x1 y1
 lassign [pin xota out] x2 y2
-across $y1 $x1 $lane(out)
-via2 $lane(out) $y1
-across $y2 $lane(out) $x2
-via2 $lane(out) $y2
-upward $lane(out) 0 $y2
+jog $x1 $y1 $lane(out) $x2 $y2
+upward $lane(out) 0 $y1
 edge out [expr {$lane(out) - 0.2}] 0 [expr {$lane(out) + 0.2}] 1.0
 
 # en from the left edge along the corridor to the core, with a branch up to the bias block
 inlet en $enable
-lassign [pin xota en] x2 y2
-across $enable 11.0 $lane(en)
-via2 $lane(en) $enable
-upward $lane(en) $y2 $enable
-via2 $lane(en) $y2
-across $y2 $lane(en) $x2
+jog 11.0 $enable $lane(en) {*}[pin xota en]
 lassign [pin xbias en] x1 y1
 set branch [expr {$biasx - 4.0}]
 via2 $branch $enable
@@ -190,12 +186,7 @@ rect m3 [expr {$branch - 0.2}] [expr {$y1 - 0.2}] $x1 [expr {$y1 + 0.2}]
 
 # inp from the left edge along the corridor, then down its lane to the pair
 inlet inp $input
-lassign [pin xota inp] x2 y2
-across $input 11.0 $lane(inp)
-via2 $lane(inp) $input
-upward $lane(inp) $y2 $input
-via2 $lane(inp) $y2
-across $y2 $lane(inp) $x2
+jog 11.0 $input $lane(inp) {*}[pin xota inp]
 
 # iref, gain1 and gain0 straight in from the left edge
 foreach {instance net} {xbias iref xfbnet gain1 xfbnet gain0} {
