@@ -17,7 +17,7 @@ ren en_source en 500
 
 * Bias block's gate lines into the core, out tied back to fb through the probe
 xbias vdda vssa en iref pbias pcasc nbias ncasc kulamp_bias
-xdut vdda vssa en inp fb out pbias pcasc nbias ncasc kulamp_ota
+xdut vdda vssa en chop inp fb out pbias pcasc nbias ncasc kulamp_ota
 cload out 0 5p
 
 * Inject a voltage in series, then a current into the output's side,

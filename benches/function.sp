@@ -25,6 +25,11 @@ rgain1 gain1_source gain1 1k
 vgain0 gain0_source 0 {gain0_v}
 rgain0 gain0_source gain0 1k
 
+* Chop phase, 0 unless the row sets it
+.param chop = 0
+vchop chop_source 0 {chop * vdd}
+rchop chop_source chop 1k
+
 * Clock at 16 MHz, rising through mid-supply at 10.5 ns + k * 62.5 ns
 vclk clk_source 0 pulse(0 {vdd} 10n 1n 1n 30.25n 62.5n)
 rclk clk_source clk 1k
@@ -48,7 +53,7 @@ abridge_out [ready_d] [ready] to_analog
 cready ready 0 20f
 
 * Amplifier and ADC sampling capacitor
-xdut vdda vssa inp out en gain1 gain0 iref kulamp
+xdut vdda vssa inp out en gain1 gain0 chop iref kulamp
 cload out 0 5p
 
 .control

@@ -16,11 +16,16 @@ vgain1 gain1_source 0 {vdd}
 rgain1 gain1_source gain1 1k
 vgain0 gain0_source 0 {vdd}
 rgain0 gain0_source gain0 1k
+
+* Chop phase, 0 unless the row sets it
+.param chop = 0
+vchop chop_source 0 {chop * vdd}
+rchop chop_source chop 1k
 ven en_source 0 {vdd}
 ren en_source en 500
 
 * Amplifier and ADC sampling capacitor
-xdut vdda vssa inp out en gain1 gain0 iref kulamp
+xdut vdda vssa inp out en gain1 gain0 chop iref kulamp
 cload out 0 2p
 
 .control

@@ -21,12 +21,17 @@ vgain1 gain1_source 0 {gain1_v}
 rgain1 gain1_source gain1 1k
 vgain0 gain0_source 0 {gain0_v}
 rgain0 gain0_source gain0 1k
+
+* Chop phase, 0 unless the row sets it
+.param chop = 0
+vchop chop_source 0 {chop * vdd}
+rchop chop_source chop 1k
 ven en_source 0 {vdd}
 ren en_source en 500
 
 * Blocks as in the top level, with a probe between the string and the amplifier at fb
 xbias vdda vssa en iref pbias pcasc nbias ncasc kulamp_bias
-xota vdda vssa en inp fb_amp out pbias pcasc nbias ncasc kulamp_ota
+xota vdda vssa en chop inp fb_amp out pbias pcasc nbias ncasc kulamp_ota
 xfbnet vdda vssa out fb_string gain1 gain0 kulamp_fbnet
 cload out 0 5p
 

@@ -266,9 +266,11 @@ def measure_openloop(folder):
 
 
 def measure_offset(folder):
+    """Offset at each chop phase of one sample, and the average of the two phases."""
     params = read_params(os.path.join(folder, "offset.params"))
-    offset = params["offset_v"]
-    return {"vos_mv": offset * 1e3, "vos_abs_uv": abs(offset) * 1e6}
+    keep, swap = param(params, "offset_v"), param(params, "offset_chop1_v")
+    return {"vos_mv": keep * 1e3, "vos_abs_uv": abs(keep) * 1e6,
+            "vos_chop1_mv": swap * 1e3, "vos_chopped_uv": (keep + swap) / 2 * 1e6}
 
 
 def measure_gain(folder):

@@ -15,12 +15,17 @@ vgain1 gain1_source 0 {vdd}
 rgain1 gain1_source gain1 1k
 vgain0 gain0_source 0 0
 rgain0 gain0_source gain0 1k
+
+* Chop phase, 0 unless the row sets it
+.param chop = 0
+vchop chop_source 0 {chop * vdd}
+rchop chop_source chop 1k
 ven en_source 0 {vdd}
 ren en_source en 500
 
 * Blocks as in the top level, the string still loading out
 xbias vdda vssa en iref pbias pcasc nbias ncasc kulamp_bias
-xota vdda vssa en inp fb_amp out pbias pcasc nbias ncasc kulamp_ota
+xota vdda vssa en chop inp fb_amp out pbias pcasc nbias ncasc kulamp_ota
 xfbnet vdda vssa out fb_string gain1 gain0 kulamp_fbnet
 cload out 0 2p
 

@@ -17,12 +17,17 @@ rgain1 gain1_source gain1 1k
 vgain0 gain0_source 0 0
 rgain0 gain0_source gain0 1k
 
+* Chop phase, 0 unless the row sets it
+.param chop = 0
+vchop chop_source 0 {chop * vdd}
+rchop chop_source chop 1k
+
 * Enabled for 4 us, then powered down
 ven en_source 0 pwl(0 {vdd} 4u {vdd} 4.001u 0)
 ren en_source en 500
 
 * Amplifier and ADC sampling capacitor
-xdut vdda vssa inp out en gain1 gain0 iref kulamp
+xdut vdda vssa inp out en gain1 gain0 chop iref kulamp
 cload out 0 2p
 
 * Use Gear integration, because trapezoidal steps ring by microamps on the

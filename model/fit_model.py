@@ -90,15 +90,17 @@ viref iref_source iref 0
 """
 
 
-def pins(inp, gain1, gain0, enable):
+def pins(inp, gain1, gain0, enable, chop=0):
     return f"""
-* Input, gain pins and enable
+* Input, gain and chop pins and enable
 vinp inp_source 0 {inp}
 rinp inp_source inp 1k
 vgain1 gain1_source 0 {gain1}
 rgain1 gain1_source gain1 1k
 vgain0 gain0_source 0 {gain0}
 rgain0 gain0_source gain0 1k
+vchop chop_source 0 {chop}
+rchop chop_source chop 1k
 ven en_source 0 {enable}
 ren en_source en 500
 """
@@ -112,7 +114,7 @@ def wake_deck(title, enable_at_ns, stop_ns, output):
     return (f"kulamp model fit: {title}\n" + PREAMBLE
             + pins(WAKE_INPUT_V, "{vdd}", 0, enable_at(enable_at_ns)) + f"""
 * Amplifier and ADC sampling capacitor
-xdut vdda vssa inp out en gain1 gain0 iref kulamp
+xdut vdda vssa inp out en gain1 gain0 chop iref kulamp
 cload out 0 2p
 
 .control
@@ -137,7 +139,7 @@ STRING_INPUT = (f"pwl(0 {STRING_LOW_V} {STRING_STEP_AT_NS:g}n {STRING_LOW_V} "
 STRING_DECK = ("kulamp model fit: input step at gain 4 with the amplifier on\n" + PREAMBLE
                + pins(STRING_INPUT, "{vdd}", 0, "{vdd}") + f"""
 * Amplifier and ADC sampling capacitor
-xdut vdda vssa inp out en gain1 gain0 iref kulamp
+xdut vdda vssa inp out en gain1 gain0 chop iref kulamp
 cload out 0 2p
 
 .control
@@ -155,7 +157,7 @@ wrdata string.txt v(out) v(xdut.fb)
 SWEEP_DECK = ("kulamp model fit: closed-loop transfer at gain 4\n" + PREAMBLE
               + pins(WAKE_INPUT_V, "{vdd}", 0, "{vdd}") + f"""
 * Amplifier and ADC sampling capacitor
-xdut vdda vssa inp out en gain1 gain0 iref kulamp
+xdut vdda vssa inp out en gain1 gain0 chop iref kulamp
 cload out 0 2p
 
 .control

@@ -248,11 +248,34 @@ def test_inverted_open_loop_gain_fails(tmp_path):
 
 # Offset, supply and function
 
+def offset_case(folder, keep, swap):
+    write_params(folder, "offset.params", {"offset_v": keep, "offset_chop1_v": swap})
+
+
 def test_offset_sign_and_scale(tmp_path):
-    write_params(tmp_path, "offset.params", {"offset_v": -1.2e-3})
+    offset_case(tmp_path, -1.2e-3, 1.1e-3)
     figures = measure.measure_offset(tmp_path)
     assert figures["vos_mv"] == pytest.approx(-1.2, abs=1e-6)
     assert figures["vos_abs_uv"] == pytest.approx(1200, abs=1e-3)
+    assert figures["vos_chop1_mv"] == pytest.approx(1.1, abs=1e-6)
+    assert figures["vos_chopped_uv"] == pytest.approx(-50, abs=1e-3)
+
+
+def test_chopped_offset_keeps_the_residue_sign(tmp_path):
+    offset_case(tmp_path, 2.0e-3, -1.96e-3)
+    assert measure.measure_offset(tmp_path)["vos_chopped_uv"] == pytest.approx(20, abs=1e-3)
+
+
+def test_offset_without_the_second_phase_fails(tmp_path):
+    write_params(tmp_path, "offset.params", {"offset_v": -1.2e-3})
+    with pytest.raises(measure.MeasureError):
+        measure.measure_offset(tmp_path)
+
+
+def test_offset_with_a_garbled_phase_fails(tmp_path):
+    write_params(tmp_path, "offset.params", {"offset_v": 1e-3, "offset_chop1_v": "-1e-3V"})
+    with pytest.raises(measure.MeasureError):
+        measure.measure_offset(tmp_path)
 
 
 # Closed-loop gain

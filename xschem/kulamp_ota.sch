@@ -4,9 +4,9 @@ K {}
 V {}
 S {}
 E {}
-T {kulamp amplifier core} 2040 1400 0 0 0.5 0.5 {}
+T {kulamp amplifier core} 40 2300 0 0 0.5 0.5 {}
 T {Wire loads are not drawn, because extraction
-of the drawn core supplies them.} 2040 1480 0 0 0.25 0.25 {}
+of the drawn core supplies them.} 40 2380 0 0 0.25 0.25 {}
 T {Mirror branch} 240 -100 0 0 0.4 0.4 {}
 T {Input pair} 960 -100 0 0 0.4 0.4 {}
 T {Output branch and floating class-AB pair} 1480 -100 0 0 0.4 0.4 {}
@@ -45,7 +45,9 @@ ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 T {twin of MCO} 411 266 0 0 0.2 0.2 {}
-N 400 270 400 310 {lab=fa}
+N 400 270 400 285 {lab=cpm}
+N 400 285 340 285 {lab=cpm}
+C {lab_pin.sym} 340 285 0 0 {name=l49 sig_type=std_logic lab=cpm}
 N 400 310 400 350 {lab=fa}
 N 400 310 530 310 {lab=fa}
 N 530 310 660 310 {lab=fa}
@@ -86,8 +88,11 @@ current, so mx sits at gn} 389 636 0 1 0.2 0.2 {}
 N 440 600 500 600 {lab=ngate}
 C {lab_pin.sym} 500 600 0 1 {name=l47 sig_type=std_logic lab=ngate}
 N 400 630 400 680 {lab=mx}
-N 400 680 400 720 {lab=mx}
-C {lab_wire.sym} 400 680 0 0 {name=l48 sig_type=std_logic lab=mx}
+N 400 680 460 680 {lab=mx}
+C {lab_pin.sym} 460 680 0 1 {name=l48 sig_type=std_logic lab=mx}
+N 400 720 400 705 {lab=cnm}
+N 400 705 460 705 {lab=cnm}
+C {lab_pin.sym} 460 705 0 1 {name=l50 sig_type=std_logic lab=cnm}
 C {sky130_fd_pr/nfet3_01v8_lvt.sym} 420 750 0 1 {name=MNCM W=40 L=2 body=vssa nf=8 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -153,12 +158,12 @@ N 1240 270 1240 820 {lab=foldo}
 N 1240 820 1440 820 {lab=foldo}
 N 1440 820 1640 820 {lab=foldo}
 C {lab_wire.sym} 1440 820 0 0 {name=l12 sig_type=std_logic lab=foldo}
-C {ipin.sym} 960 920 0 0 {name=p5 lab=fb}
-N 960 920 1040 920 {lab=fb}
-N 1040 920 1040 240 {lab=fb}
-C {ipin.sym} 1120 960 0 0 {name=p6 lab=inp}
-N 1120 960 1200 960 {lab=inp}
-N 1200 960 1200 240 {lab=inp}
+N 1040 240 1040 440 {lab=gateb}
+N 1040 440 1080 440 {lab=gateb}
+C {lab_pin.sym} 1080 440 0 1 {name=l51 sig_type=std_logic lab=gateb}
+N 1200 240 1200 400 {lab=gatea}
+N 1200 400 1160 400 {lab=gatea}
+C {lab_pin.sym} 1160 400 0 0 {name=l52 sig_type=std_logic lab=gatea}
 C {lab_pin.sym} 1540 100 0 0 {name=l13 sig_type=std_logic lab=pbias}
 N 1540 100 1600 100 {lab=pbias}
 C {sky130_fd_pr/pfet3_01v8.sym} 1620 100 0 0 {name=MTO W=128 L=2 body=vdda nf=16 mult=1
@@ -178,7 +183,9 @@ ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 T {pcasc cascode, 16 x 4/0.5} 1651 266 0 0 0.2 0.2 {}
-N 1640 270 1640 310 {lab=gp}
+N 1640 270 1640 285 {lab=cpo}
+N 1640 285 1580 285 {lab=cpo}
+C {lab_pin.sym} 1580 285 0 0 {name=l53 sig_type=std_logic lab=cpo}
 N 1640 310 1640 350 {lab=gp}
 N 1640 310 1780 310 {lab=gp}
 N 1780 310 1900 310 {lab=gp}
@@ -215,7 +222,9 @@ N 1900 520 1900 670 {lab=gn}
 N 1640 670 1780 670 {lab=gn}
 N 1780 670 1900 670 {lab=gn}
 C {lab_wire.sym} 1780 670 0 0 {name=l21 sig_type=std_logic lab=gn}
-N 1640 670 1640 720 {lab=gn}
+N 1640 720 1640 705 {lab=cno}
+N 1640 705 1580 705 {lab=cno}
+C {lab_pin.sym} 1580 705 0 0 {name=l54 sig_type=std_logic lab=cno}
 C {ipin.sym} 1520 750 0 0 {name=p7 lab=ncasc}
 N 1520 750 1600 750 {lab=ncasc}
 C {sky130_fd_pr/nfet3_01v8_lvt.sym} 1620 750 0 0 {name=MNCO W=40 L=2 body=vssa nf=8 mult=1
@@ -478,3 +487,190 @@ nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 T {clamp, L=0.5 for
 leakage at 85 C} 1751 2046 0 0 0.2 0.2 {}
 N 1740 2050 1740 2160 {lab=vssa}
+T {Chop drivers} 2000 1300 0 0 0.4 0.4 {}
+T {keep is high with chop at 0,
+swap is high with chop at 1} 2000 2200 0 0 0.25 0.25 {}
+N 1500 1400 2200 1400 {lab=vdda}
+N 2200 1400 2400 1400 {lab=vdda}
+N 1740 2160 2200 2160 {lab=vssa}
+N 2200 2160 2400 2160 {lab=vssa}
+C {ipin.sym} 2000 1700 0 0 {name=p11 lab=chop}
+N 2000 1700 2100 1700 {lab=chop}
+N 2100 1700 2100 1560 {lab=chop}
+N 2100 1560 2160 1560 {lab=chop}
+N 2100 1700 2100 1840 {lab=chop}
+N 2100 1840 2160 1840 {lab=chop}
+C {sky130_fd_pr/pfet3_01v8.sym} 2180 1560 0 0 {name=MKP W=1 L=0.5 body=vdda nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {L=0.5 for leakage at 85 C} 2211 1586 0 0 0.2 0.2 {}
+N 2200 1400 2200 1530 {lab=vdda}
+N 2200 1590 2200 1700 {lab=keep}
+N 2200 1700 2200 1810 {lab=keep}
+N 2200 1700 2300 1700 {lab=keep}
+C {lab_wire.sym} 2250 1700 0 0 {name=l55 sig_type=std_logic lab=keep}
+C {sky130_fd_pr/nfet3_01v8.sym} 2180 1840 0 0 {name=MKN W=0.5 L=0.5 body=vssa nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {L=0.5 for leakage at 85 C} 2211 1866 0 0 0.2 0.2 {}
+N 2200 1870 2200 2160 {lab=vssa}
+N 2300 1700 2300 1560 {lab=keep}
+N 2300 1560 2360 1560 {lab=keep}
+N 2300 1700 2300 1840 {lab=keep}
+N 2300 1840 2360 1840 {lab=keep}
+C {sky130_fd_pr/pfet3_01v8.sym} 2380 1560 0 0 {name=MSP W=1 L=0.5 body=vdda nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {L=0.5 for leakage at 85 C} 2411 1586 0 0 0.2 0.2 {}
+N 2400 1400 2400 1530 {lab=vdda}
+N 2400 1590 2400 1700 {lab=swap}
+N 2400 1700 2400 1810 {lab=swap}
+N 2400 1700 2520 1700 {lab=swap}
+C {lab_pin.sym} 2520 1700 0 1 {name=l56 sig_type=std_logic lab=swap}
+C {sky130_fd_pr/nfet3_01v8.sym} 2380 1840 0 0 {name=MSN W=0.5 L=0.5 body=vssa nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {L=0.5 for leakage at 85 C} 2411 1866 0 0 0.2 0.2 {}
+N 2400 1870 2400 2160 {lab=vssa}
+T {Chopper swaps} 2700 1300 0 0 0.4 0.4 {}
+T {Input swap} 2700 1380 0 0 0.3 0.3 {}
+C {ipin.sym} 2760 1490 0 0 {name=p6 lab=inp}
+N 2760 1490 3020 1490 {lab=inp}
+C {ipin.sym} 2760 1450 0 0 {name=p5 lab=fb}
+N 2760 1450 3420 1450 {lab=fb}
+N 2820 1530 2820 1490 {lab=inp}
+N 3020 1530 3020 1490 {lab=inp}
+N 3220 1530 3220 1450 {lab=fb}
+N 3420 1530 3420 1450 {lab=fb}
+C {lab_pin.sym} 2740 1560 0 0 {name=l57 sig_type=std_logic lab=keep}
+N 2740 1560 2780 1560 {lab=keep}
+C {sky130_fd_pr/nfet3_01v8.sym} 2800 1560 0 0 {name=MWI1 W=40 L=0.15 body=vssa nf=4 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {40/0.15, under 300 Ohm
+at 0.7 V in, slow_cold} 2831 1586 0 0 0.2 0.2 {}
+C {lab_pin.sym} 2940 1560 0 0 {name=l58 sig_type=std_logic lab=swap}
+N 2940 1560 2980 1560 {lab=swap}
+C {sky130_fd_pr/nfet3_01v8.sym} 3000 1560 0 0 {name=MWI2 W=40 L=0.15 body=vssa nf=4 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {twin of MWI1} 3031 1586 0 0 0.2 0.2 {}
+C {lab_pin.sym} 3140 1560 0 0 {name=l59 sig_type=std_logic lab=swap}
+N 3140 1560 3180 1560 {lab=swap}
+C {sky130_fd_pr/nfet3_01v8.sym} 3200 1560 0 0 {name=MWI3 W=40 L=0.15 body=vssa nf=4 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {twin of MWI1} 3231 1586 0 0 0.2 0.2 {}
+C {lab_pin.sym} 3340 1560 0 0 {name=l60 sig_type=std_logic lab=keep}
+N 3340 1560 3380 1560 {lab=keep}
+C {sky130_fd_pr/nfet3_01v8.sym} 3400 1560 0 0 {name=MWI4 W=40 L=0.15 body=vssa nf=4 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {twin of MWI1} 3431 1586 0 0 0.2 0.2 {}
+N 2820 1590 2820 1630 {lab=gatea}
+N 3220 1590 3220 1630 {lab=gatea}
+N 2820 1630 3480 1630 {lab=gatea}
+C {lab_pin.sym} 3480 1630 0 1 {name=l61 sig_type=std_logic lab=gatea}
+N 3020 1590 3020 1670 {lab=gateb}
+N 3420 1590 3420 1670 {lab=gateb}
+N 3020 1670 3480 1670 {lab=gateb}
+C {lab_pin.sym} 3480 1670 0 1 {name=l62 sig_type=std_logic lab=gateb}
+T {PMOS stack swap} 3700 1380 0 0 0.3 0.3 {}
+C {lab_pin.sym} 3760 1490 0 0 {name=l63 sig_type=std_logic lab=cpo}
+N 3760 1490 4020 1490 {lab=cpo}
+C {lab_pin.sym} 3760 1450 0 0 {name=l64 sig_type=std_logic lab=cpm}
+N 3760 1450 4420 1450 {lab=cpm}
+N 3820 1530 3820 1490 {lab=cpo}
+N 4020 1530 4020 1490 {lab=cpo}
+N 4220 1530 4220 1450 {lab=cpm}
+N 4420 1530 4420 1450 {lab=cpm}
+C {lab_pin.sym} 3740 1560 0 0 {name=l65 sig_type=std_logic lab=swap}
+N 3740 1560 3780 1560 {lab=swap}
+C {sky130_fd_pr/pfet3_01v8.sym} 3800 1560 0 0 {name=MWP1 W=24 L=0.35 body=vdda nf=2 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {24/0.35, L=0.35 so that an off
+switch cannot lift fa at 85 C} 3831 1586 0 0 0.2 0.2 {}
+C {lab_pin.sym} 3940 1560 0 0 {name=l66 sig_type=std_logic lab=keep}
+N 3940 1560 3980 1560 {lab=keep}
+C {sky130_fd_pr/pfet3_01v8.sym} 4000 1560 0 0 {name=MWP2 W=24 L=0.35 body=vdda nf=2 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {twin of MWP1} 4031 1586 0 0 0.2 0.2 {}
+C {lab_pin.sym} 4140 1560 0 0 {name=l67 sig_type=std_logic lab=keep}
+N 4140 1560 4180 1560 {lab=keep}
+C {sky130_fd_pr/pfet3_01v8.sym} 4200 1560 0 0 {name=MWP3 W=24 L=0.35 body=vdda nf=2 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {twin of MWP1} 4231 1586 0 0 0.2 0.2 {}
+C {lab_pin.sym} 4340 1560 0 0 {name=l68 sig_type=std_logic lab=swap}
+N 4340 1560 4380 1560 {lab=swap}
+C {sky130_fd_pr/pfet3_01v8.sym} 4400 1560 0 0 {name=MWP4 W=24 L=0.35 body=vdda nf=2 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {twin of MWP1} 4431 1586 0 0 0.2 0.2 {}
+N 3820 1590 3820 1630 {lab=gp}
+N 4220 1590 4220 1630 {lab=gp}
+N 3820 1630 4480 1630 {lab=gp}
+C {lab_pin.sym} 4480 1630 0 1 {name=l69 sig_type=std_logic lab=gp}
+N 4020 1590 4020 1670 {lab=fa}
+N 4420 1590 4420 1670 {lab=fa}
+N 4020 1670 4480 1670 {lab=fa}
+C {lab_pin.sym} 4480 1670 0 1 {name=l70 sig_type=std_logic lab=fa}
+T {NMOS stack swap} 2700 1780 0 0 0.3 0.3 {}
+C {lab_pin.sym} 2760 1890 0 0 {name=l71 sig_type=std_logic lab=cno}
+N 2760 1890 3020 1890 {lab=cno}
+C {lab_pin.sym} 2760 1850 0 0 {name=l72 sig_type=std_logic lab=cnm}
+N 2760 1850 3420 1850 {lab=cnm}
+N 2820 1930 2820 1890 {lab=cno}
+N 3020 1930 3020 1890 {lab=cno}
+N 3220 1930 3220 1850 {lab=cnm}
+N 3420 1930 3420 1850 {lab=cnm}
+C {lab_pin.sym} 2740 1960 0 0 {name=l73 sig_type=std_logic lab=keep}
+N 2740 1960 2780 1960 {lab=keep}
+C {sky130_fd_pr/nfet3_01v8.sym} 2800 1960 0 0 {name=MWN1 W=5 L=0.15 body=vssa nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {5/0.15, 5 mV at 26 uA} 2831 1986 0 0 0.2 0.2 {}
+C {lab_pin.sym} 2940 1960 0 0 {name=l74 sig_type=std_logic lab=swap}
+N 2940 1960 2980 1960 {lab=swap}
+C {sky130_fd_pr/nfet3_01v8.sym} 3000 1960 0 0 {name=MWN2 W=5 L=0.15 body=vssa nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {twin of MWN1} 3031 1986 0 0 0.2 0.2 {}
+C {lab_pin.sym} 3140 1960 0 0 {name=l75 sig_type=std_logic lab=swap}
+N 3140 1960 3180 1960 {lab=swap}
+C {sky130_fd_pr/nfet3_01v8.sym} 3200 1960 0 0 {name=MWN3 W=5 L=0.15 body=vssa nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {twin of MWN1} 3231 1986 0 0 0.2 0.2 {}
+C {lab_pin.sym} 3340 1960 0 0 {name=l76 sig_type=std_logic lab=keep}
+N 3340 1960 3380 1960 {lab=keep}
+C {sky130_fd_pr/nfet3_01v8.sym} 3400 1960 0 0 {name=MWN4 W=5 L=0.15 body=vssa nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {twin of MWN1} 3431 1986 0 0 0.2 0.2 {}
+N 2820 1990 2820 2030 {lab=gn}
+N 3220 1990 3220 2030 {lab=gn}
+N 2820 2030 3480 2030 {lab=gn}
+C {lab_pin.sym} 3480 2030 0 1 {name=l77 sig_type=std_logic lab=gn}
+N 3020 1990 3020 2070 {lab=mx}
+N 3420 1990 3420 2070 {lab=mx}
+N 3020 2070 3480 2070 {lab=mx}
+C {lab_pin.sym} 3480 2070 0 1 {name=l78 sig_type=std_logic lab=mx}

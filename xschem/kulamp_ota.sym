@@ -19,6 +19,9 @@ T {vssa} 25 120 0 0 0.15 0.15 {}
 B 5 -102.5 77.5 -97.5 82.5 {name=en dir=in}
 L 4 -100 80 -60 80 {}
 T {en} -55 74 0 0 0.15 0.15 {}
+B 5 -102.5 17.5 -97.5 22.5 {name=chop dir=in}
+L 4 -100 20 -60 20 {}
+T {chop} -55 14 0 0 0.15 0.15 {}
 B 5 -102.5 -42.5 -97.5 -37.5 {name=inp dir=in}
 L 4 -100 -40 -60 -40 {}
 T {inp} -55 -46 0 0 0.15 0.15 {}
