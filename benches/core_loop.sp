@@ -15,6 +15,11 @@ rinp inp_source inp 1k
 ven en_source 0 {vdd}
 ren en_source en 500
 
+* Chop phase, 0 unless the row sets it
+.param chop = 0
+vchop chop_source 0 {chop * vdd}
+rchop chop_source chop 1k
+
 * Bias block's gate lines into the core, out tied back to fb through the probe
 xbias vdda vssa en iref pbias pcasc nbias ncasc kulamp_bias
 xdut vdda vssa en chop inp fb out pbias pcasc nbias ncasc kulamp_ota
