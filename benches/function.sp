@@ -2,10 +2,11 @@ kulamp whole circuit with its wake-up sequencer
 .include $ROOT/spice/kulamp.spice
 .include $ROOT/benches/reference.spice
 
-* Gain pins and input from the row's gain
+* Gain pins from the row's gain, and the input from the row or else from the gain
+.param inp = 0
 .param gain1_v = {gain >= 4 ? vdd : 0}
 .param gain0_v = {(gain == 2 || gain == 8) ? vdd : 0}
-.param inp_v = {max(0.15, 0.6 / gain)}
+.param inp_v = {inp > 0 ? inp : max(0.15, 0.6 / gain)}
 .csparam gain = {gain}
 .csparam inp_v = {inp_v}
 .csparam vdd = {vdd}
