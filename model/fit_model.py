@@ -55,7 +55,8 @@ FIT_ROUNDS = 3
 FIT_TOLERANCE = 0.01
 
 # In the HSPICE compatibility mode of the sign-off runs, ngspice falls back to gmin stepping
-# at every DC point (about 0.5 s each), so the transfer is swept in 10 mV steps over the fitted span only
+# at every DC point (about 0.5 s each), so the transfer is swept in 10 mV steps over the fitted span only,
+# once at each chop phase
 SWEEP_START_V = 0.05
 SWEEP_STOP_V = 0.3
 SWEEP_STEP_V = 0.01
@@ -64,9 +65,10 @@ SWING_INPUTS_V = (0.0, 0.45)
 MODEL_SOURCES = ("model/kulamp_model.sv", "model/kulamp_model_tb.sv")
 MODEL_STEP_NS = 0.1
 
-PARAMETERS = ("gbw_hz", "slew_rise_v_per_us", "slew_fall_v_per_us", "wake_delay_ns", "offset_v",
-              "pair_square_per_v", "pair_cubic_per_v2", "output_square_per_v", "output_cubic_per_v2", "output_center_v",
-              "swing_low_v", "swing_high_v", "string_time_constant_ns", "fb_load_time_constant_ns", "step_ns")
+PARAMETERS = ("gbw_hz", "slew_rise_v_per_us", "slew_fall_v_per_us", "wake_delay_ns", "offset_chopped_v",
+              "offset_residue_v", "pair_square_per_v", "pair_cubic_per_v2", "output_square_per_v",
+              "output_cubic_per_v2", "output_center_v", "swing_low_v", "swing_high_v", "string_time_constant_ns",
+              "fb_load_time_constant_ns", "step_ns")
 
 
 class FitError(Exception):
@@ -154,7 +156,7 @@ wrdata string.txt v(out) v(xdut.fb)
 .end
 """)
 
-SWEEP_DECK = ("kulamp model fit: closed-loop transfer at gain 4\n" + PREAMBLE
+SWEEP_DECK = ("kulamp model fit: closed-loop transfer at gain 4 at both chop phases\n" + PREAMBLE
               + pins(WAKE_INPUT_V, "{vdd}", 0, "{vdd}") + f"""
 * Amplifier and ADC sampling capacitor
 xdut vdda vssa inp out en gain1 gain0 chop iref kulamp
@@ -165,10 +167,17 @@ set num_threads=1
 dc vinp {SWEEP_START_V} {SWEEP_STOP_V} {SWEEP_STEP_V}
 set wr_singlescale
 set wr_vecnames
-wrdata sweep.txt v(inp) v(out)
+wrdata sweep_chop0.txt v(inp) v(out)
 dc vinp {SWING_INPUTS_V[0]} {SWING_INPUTS_V[1]} {SWING_INPUTS_V[1] - SWING_INPUTS_V[0]}
 wrdata swing.txt v(inp) v(out)
+
+* Sweep again with the chopper swapped
+alter vchop dc = $&vdd
+dc vinp {SWEEP_START_V} {SWEEP_STOP_V} {SWEEP_STEP_V}
+wrdata sweep_chop1.txt v(inp) v(out)
 .endc
+
+.csparam vdd={{vdd}}
 
 .end
 """)
@@ -352,6 +361,27 @@ def fit_transfer(inputs, outputs, gain, center_v, amplitude_v):
     return {"offset_v": constant / gain}
 
 
+def read_sweep(path):
+    """Input and output columns of one DC sweep, which must hold every point of the sweep."""
+    table = measure.read_table(path)
+    inputs, outputs = measure.column(table, "v(inp)"), measure.column(table, "v(out)")
+    expected = int(round((SWEEP_STOP_V - SWEEP_START_V) / SWEEP_STEP_V)) + 1
+    if len(inputs) != expected:
+        raise FitError(f"{path} holds {len(inputs)} points, not {expected}")
+    return inputs, outputs
+
+
+def fit_chopped_offset(folder, gain, center_v, amplitude_v):
+    """Chopped part and residue of the offset from the DC sweeps at chop 0 and chop 1.
+
+    The chopped part is added at chop 0 and subtracted at chop 1, while the residue keeps its sign,
+    so the chopped part is half the difference of the two offsets and the residue half their sum.
+    """
+    offsets = [fit_transfer(*read_sweep(os.path.join(folder, f"sweep_chop{phase}.txt")), gain, center_v,
+                            amplitude_v)["offset_v"] for phase in (0, 1)]
+    return {"offset_chopped_v": (offsets[0] - offsets[1]) / 2, "offset_residue_v": (offsets[0] + offsets[1]) / 2}
+
+
 def distortion_deck(cycles):
     """The hd3 bench with a record of another whole number of periods."""
     text = bench_deck("hd3")
@@ -505,14 +535,11 @@ def fit(folder, header, netlist, supply_v):
     slew_rise = slew["rise_v_per_us"] * 1e6
     slew_fall = slew["fall_v_per_us"] * 1e6
 
-    # Fit offset and swing from the DC transfer at gain 4
-    run_ngspice(folder, "fit_sweep", deck(SWEEP_DECK), ["sweep.txt", "swing.txt"])
-    table = measure.read_table(os.path.join(folder, "sweep.txt"))
-    inputs, outputs = measure.column(table, "v(inp)"), measure.column(table, "v(out)")
-    expected = int(round((SWEEP_STOP_V - SWEEP_START_V) / SWEEP_STEP_V)) + 1
-    if len(inputs) != expected:
-        raise FitError(f"the DC sweep holds {len(inputs)} points, not {expected}")
-    transfer = fit_transfer(inputs, outputs, WAKE_GAIN, SINE_CENTER_V, SINE_AMPLITUDE_V)
+    # Fit both parts of the offset, and the swing, from the DC transfer at gain 4
+    run_ngspice(folder, "fit_sweep", deck(SWEEP_DECK), ["sweep_chop0.txt", "swing.txt", "sweep_chop1.txt"])
+    offset = fit_chopped_offset(folder, WAKE_GAIN, SINE_CENTER_V, SINE_AMPLITUDE_V)
+    print(f"fit_model: offset {offset['offset_chopped_v'] * 1e6:.3g} uV chopped, "
+          f"{offset['offset_residue_v'] * 1e6:.3g} uV residue", file=sys.stderr, flush=True)
     table = measure.read_table(os.path.join(folder, "swing.txt"))
     swing = measure.column(table, "v(out)")
     if len(swing) != len(SWING_INPUTS_V):
@@ -540,7 +567,7 @@ def fit(folder, header, netlist, supply_v):
         "slew_rise_v_per_us": slew_rise * 1e-6,
         "slew_fall_v_per_us": slew_fall * 1e-6,
         "wake_delay_ns": delay_s * 1e9,
-        "offset_v": transfer["offset_v"],
+        **offset,
         "pair_square_per_v": 0.0,
         "pair_cubic_per_v2": 0.0,
         "output_square_per_v": 0.0,
@@ -596,7 +623,8 @@ def fit(folder, header, netlist, supply_v):
         "slew_rise_v_per_us": slew_rise * 1e-6,
         "slew_fall_v_per_us": slew_fall * 1e-6,
         "wake_delay_ns": delay_s * 1e9,
-        "offset_uv": transfer["offset_v"] * 1e6,
+        "offset_chopped_uv": offset["offset_chopped_v"] * 1e6,
+        "offset_residue_uv": offset["offset_residue_v"] * 1e6,
         **terms,
         "swing_high_v": parameters["swing_high_v"],
         **string,

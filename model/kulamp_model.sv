@@ -7,7 +7,8 @@ module kulamp_model #(
     parameter real slew_rise_v_per_us = 11.24,
     parameter real slew_fall_v_per_us = 13.26,
     parameter real wake_delay_ns = 298.8,            // from en rising to the release of the output
-    parameter real offset_v = -5.1e-6,               // input-referred, at gain 4
+    parameter real offset_chopped_v = 0.0,           // input-referred at gain 4, negated at chop 1
+    parameter real offset_residue_v = 0.06e-6,       // input-referred at gain 4, the same at either chop
     parameter real pair_square_per_v = -0.162,       // pair's transfer, times its output squared
     parameter real pair_cubic_per_v2 = -15.17,       // pair's transfer, times the error at fb cubed
     parameter real output_square_per_v = -2.76e-3,   // output stage, times (stage - output_center_v) squared
@@ -24,6 +25,7 @@ module kulamp_model #(
     input  real        inp,
     input  logic       en,
     input  logic [1:0] gain,                      // 00 gives 1, 01 gives 2, 10 gives 4, 11 gives 8
+    input  logic       chop,
     output real        out
 );
 
@@ -48,8 +50,12 @@ module kulamp_model #(
     real pole_ns;
     real string_lag_v;
     real feedback_v;
+    real offset_v;
     logic powered;
     logic released;
+
+    // Setting changes while enabled, for benches to count
+    int setting_warnings = 0;
 
     initial begin
         out = 0.0;
@@ -61,11 +67,20 @@ module kulamp_model #(
     // Restart the bias wake delay on every rising edge of en
     always @(posedge en) enable_time_ns = $realtime;
 
+    // Flag a change of gain or chop while enabled
+    always @(gain or chop) begin
+        if (en === 1'b1) begin
+            setting_warnings = setting_warnings + 1;
+            $display("warning: %m: gain or chop changed while en was high (gain %b, chop %b at %0.3f ns)",
+                     gain, chop, $realtime);
+        end
+    end
+
     always begin
         #(step_ns);
 
-        // Decode the power state and the gain
-        powered = (en === 1'b1) && !$isunknown(gain) && (vdda >= vdda_min_v);
+        // Decode the power state, the gain and the chop phase
+        powered = (en === 1'b1) && !$isunknown(gain) && !$isunknown(chop) && (vdda >= vdda_min_v);
         released = powered && ($realtime - enable_time_ns >= wake_delay_ns);
         closed_gain = powered ? (1 << gain) : 1.0;
 
@@ -86,6 +101,9 @@ module kulamp_model #(
             // Divide out through the string: its capacitors pass zero_ns / pole_ns of a step at once,
             // and its resistors the rest with the time constant pole_ns
             feedback_v = (zero_ns / pole_ns * out + (1.0 - zero_ns / pole_ns) * string_lag_v) / closed_gain;
+
+            // Flip the first stage's offset with chop, and keep the residue's sign
+            offset_v = (chop ? -offset_chopped_v : offset_chopped_v) + offset_residue_v;
 
             // Pass the error at fb through the pair's transfer. A compressive cubic alone would fold back
             // beyond its peak and hold the output at a rail, so it saturates as the pair's tail current does.

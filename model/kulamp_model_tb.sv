@@ -11,10 +11,12 @@ module kulamp_model_tb;
     real out;
     logic en = 1'b0;
     logic [1:0] gain = 2'b10;
+    logic chop = 1'b0;
 
     string run_case = "wake";
     string samples_file = "model.txt";
     integer gain_code = 2;
+    integer chop_code = 0;
     real sample_ns = 0.5;
     real enable_at_ns = 1000.0;
     real stop_ns = 4000.0;
@@ -34,9 +36,9 @@ module kulamp_model_tb;
 `ifdef KULAMP_MODEL_FIT
     kulamp_model #(
 `include "kulamp_model_fit.svh"
-    ) dut (.vdda(vdda), .inp(inp), .en(en), .gain(gain), .out(out));
+    ) dut (.vdda(vdda), .inp(inp), .en(en), .gain(gain), .chop(chop), .out(out));
 `else
-    kulamp_model dut (.vdda(vdda), .inp(inp), .en(en), .gain(gain), .out(out));
+    kulamp_model dut (.vdda(vdda), .inp(inp), .en(en), .gain(gain), .chop(chop), .out(out));
 `endif
 
     // Drive the input of the sine case in 0.1 ns steps
@@ -61,6 +63,7 @@ module kulamp_model_tb;
         if (run_case == "slew") gain_code = 0;
         void'($value$plusargs("samples_file=%s", samples_file));
         void'($value$plusargs("gain_code=%d", gain_code));
+        void'($value$plusargs("chop=%d", chop_code));
         void'($value$plusargs("sample_ns=%f", sample_ns));
         void'($value$plusargs("enable_at_ns=%f", enable_at_ns));
         void'($value$plusargs("stop_ns=%f", stop_ns));
@@ -75,6 +78,7 @@ module kulamp_model_tb;
         void'($value$plusargs("cycles=%d", cycles));
         void'($value$plusargs("vdda=%f", vdda));
         gain = gain_code;
+        chop = chop_code;
         sine_hz = cycles / (samples * sample_ns * 1.0e-9);
 
         handle = $fopen(samples_file, "w");
@@ -85,7 +89,8 @@ module kulamp_model_tb;
 
         if (run_case == "wake") begin
             // Wake from power-down with the input held, as the wake bench does
-            $display("kulamp_model_tb: wake case at gain %0d, en rises at %0.1f ns", 1 << gain, enable_at_ns);
+            $display("kulamp_model_tb: wake case at gain %0d, chop %0d, en rises at %0.1f ns", 1 << gain, chop,
+                     enable_at_ns);
             $fdisplay(handle, "time v(out) v(en)");
             fork
                 begin
@@ -96,7 +101,8 @@ module kulamp_model_tb;
             join
         end else if (run_case == "slew") begin
             // Step the input up and back down, as the slew bench does
-            $display("kulamp_model_tb: slew case at gain %0d, %0.2f to %0.2f V", 1 << gain, low_v, high_v);
+            $display("kulamp_model_tb: slew case at gain %0d, chop %0d, %0.2f to %0.2f V", 1 << gain, chop, low_v,
+                     high_v);
             $fdisplay(handle, "time v(out) v(en)");
             en = 1'b1;
             inp = low_v;
@@ -111,8 +117,8 @@ module kulamp_model_tb;
             join
         end else if (run_case == "sine") begin
             // Settle on the sine, then record whole cycles of the output
-            $display("kulamp_model_tb: sine case at gain %0d, %0d cycles in %0d samples of %0.3f ns",
-                     1 << gain, cycles, samples, sample_ns);
+            $display("kulamp_model_tb: sine case at gain %0d, chop %0d, %0d cycles in %0d samples of %0.3f ns",
+                     1 << gain, chop, cycles, samples, sample_ns);
             en = 1'b1;
             #(settle_ns);
             $fdisplay(handle, "time v(out)");

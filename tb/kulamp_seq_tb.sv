@@ -18,6 +18,7 @@ module kulamp_seq_tb;
     logic en = 1'b0;
     logic ready;
     logic [1:0] gain = 2'b00;
+    logic chop = 1'b0;
     real vdda = 1.8;
     real inp = 0.6;
     real out;
@@ -34,6 +35,7 @@ module kulamp_seq_tb;
         .inp(inp),
         .en(en),
         .gain(gain),
+        .chop(chop),
         .out(out)
     );
 
@@ -43,6 +45,8 @@ module kulamp_seq_tb;
     int failures = 0;
     int case_failures = 0;
     int ready_rises = 0;
+    int expected_warnings = 0;
+    logic chop_phase = 1'b0;
 
     task automatic fail(input string message);
         failures++;
@@ -87,20 +91,21 @@ module kulamp_seq_tb;
         end
     end
 
-    // Start a case from power-down with a gain and an input
+    // Start a case from power-down with a gain and an input, at the present chop phase
     task automatic start_case(input string name, input int gain_code, input real input_v);
-        $display("case %s: gain %0d, inp %0.3f V", name, 1 << gain_code, input_v);
+        $display("case %s at chop %0d: gain %0d, inp %0.3f V", name, chop_phase, 1 << gain_code, input_v);
         case_failures = 0;
         en = 1'b0;
         rst_n = 1'b1;
         gain = gain_code[1:0];
+        chop = chop_phase;
         inp = input_v;
         repeat (3) @(posedge clk);
     endtask
 
     task automatic end_case(input string name);
-        if (case_failures == 0) $display("case %s: passed", name);
-        else $display("case %s: FAILED with %0d errors", name, case_failures);
+        if (case_failures == 0) $display("case %s at chop %0d: passed", name, chop_phase);
+        else $display("case %s at chop %0d: FAILED with %0d errors", name, chop_phase, case_failures);
         en = 1'b0;
         #(period_ns);
     endtask
@@ -232,8 +237,23 @@ module kulamp_seq_tb;
         rst_n = 1'b1;
     endtask
 
+    // Change chop or gain while en is high, and expect one warning from the model for each change
+    task automatic change_while_enabled(input string pin);
+        int warnings_before;
+        warnings_before = amplifier.setting_warnings;
+        if (pin == "chop") chop = ~chop;
+        else gain = gain + 2'b01;
+        expected_warnings++;
+        #(gate_delay_ns);
+        if (amplifier.setting_warnings != warnings_before + 1) begin
+            fail($sformatf("the model gave %0d warnings for a change of %s while en is high, expected 1",
+                           amplifier.setting_warnings - warnings_before, pin));
+        end
+    endtask
+
     realtime release_ns;
     int rises_before;
+    int warnings_before;
 
     initial begin
         // Watchdog, counted in simulated time
@@ -250,78 +270,110 @@ module kulamp_seq_tb;
         repeat (4) @(posedge clk);
         #5 rst_n = 1'b1;
         checking = 1'b1;
-        rises_before = ready_rises;
 
-        // Clean enable 3 ns before an edge, gain 4
-        start_case("enable_before_edge", 2, 0.15);
-        enable_at(-3.0, release_ns);
-        expect_ready(release_ns);
-        end_case("enable_before_edge");
+        // Run every case at chop 0, then at chop 1, setting chop only while en is low
+        for (int phase = 0; phase < 2; phase++) begin
+            chop_phase = phase[0];
+            rises_before = ready_rises;
 
-        // Clean enable 1 ns after an edge, gain 1
-        start_case("enable_after_edge", 0, 0.6);
-        enable_at(1.0, release_ns);
-        expect_ready(release_ns);
-        end_case("enable_after_edge");
+            // Clean enable 3 ns before an edge, gain 4
+            start_case("enable_before_edge", 2, 0.15);
+            enable_at(-3.0, release_ns);
+            expect_ready(release_ns);
+            end_case("enable_before_edge");
 
-        // Short en-low glitch between two edges, gain 8
-        start_case("en_glitch", 3, 0.15);
-        enable_at(10.0, release_ns);
-        repeat (10) @(posedge clk);
-        #20 en = 1'b0;
-        #25 en = 1'b1;
-        release_ns = $realtime;
-        expect_ready(release_ns);
-        end_case("en_glitch");
+            // Clean enable 1 ns after an edge, gain 1
+            start_case("enable_after_edge", 0, 0.6);
+            enable_at(1.0, release_ns);
+            expect_ready(release_ns);
+            end_case("enable_after_edge");
 
-        // en low for three periods mid-count, gain 2
-        start_case("en_low_mid_count", 1, 0.3);
-        enable_at(20.0, release_ns);
-        repeat (12) @(posedge clk);
-        #30 en = 1'b0;
-        #(3.0 * period_ns);
-        if (ready !== 1'b0) fail("ready high while en is low");
-        en = 1'b1;
-        release_ns = $realtime;
-        expect_ready(release_ns);
-        end_case("en_low_mid_count");
+            // Short en-low glitch between two edges, gain 8
+            start_case("en_glitch", 3, 0.15);
+            enable_at(10.0, release_ns);
+            repeat (10) @(posedge clk);
+            #20 en = 1'b0;
+            #25 en = 1'b1;
+            release_ns = $realtime;
+            expect_ready(release_ns);
+            end_case("en_glitch");
 
-        // rst_n low for two and a half periods mid-count, gain 2
-        start_case("reset_mid_count", 1, 0.35);
-        enable_at(40.0, release_ns);
-        repeat (12) @(posedge clk);
-        #15 rst_n = 1'b0;
-        #(2.5 * period_ns);
-        if (ready !== 1'b0) fail("ready high while rst_n is low");
-        rst_n = 1'b1;
-        release_ns = $realtime;
-        expect_ready(release_ns);
-        end_case("reset_mid_count");
+            // en low for three periods mid-count, gain 2
+            start_case("en_low_mid_count", 1, 0.3);
+            enable_at(20.0, release_ns);
+            repeat (12) @(posedge clk);
+            #30 en = 1'b0;
+            #(3.0 * period_ns);
+            if (ready !== 1'b0) fail("ready high while en is low");
+            en = 1'b1;
+            release_ns = $realtime;
+            expect_ready(release_ns);
+            end_case("en_low_mid_count");
 
-        // ready falls with en, gain 4
-        start_case("ready_falls_with_en", 2, 0.2);
-        enable_at(-10.0, release_ns);
-        expect_ready(release_ns);
-        check_clear(1'b0);
-        end_case("ready_falls_with_en");
+            // rst_n low for two and a half periods mid-count, gain 2
+            start_case("reset_mid_count", 1, 0.35);
+            enable_at(40.0, release_ns);
+            repeat (12) @(posedge clk);
+            #15 rst_n = 1'b0;
+            #(2.5 * period_ns);
+            if (ready !== 1'b0) fail("ready high while rst_n is low");
+            rst_n = 1'b1;
+            release_ns = $realtime;
+            expect_ready(release_ns);
+            end_case("reset_mid_count");
 
-        // ready falls with rst_n, gain 8
-        start_case("ready_falls_with_reset", 3, 0.15);
-        enable_at(-20.0, release_ns);
-        expect_ready(release_ns);
-        check_clear(1'b1);
-        end_case("ready_falls_with_reset");
+            // ready falls with en, gain 4
+            start_case("ready_falls_with_en", 2, 0.2);
+            enable_at(-10.0, release_ns);
+            expect_ready(release_ns);
+            check_clear(1'b0);
+            end_case("ready_falls_with_en");
 
-        // Expect one rise of ready, and one model check, in each directed case
-        if (ready_rises - rises_before != 7) begin
-            failures++;
-            $display("error: ready rose %0d times in the directed cases, expected 7", ready_rises - rises_before);
+            // ready falls with rst_n, gain 8
+            start_case("ready_falls_with_reset", 3, 0.15);
+            enable_at(-20.0, release_ns);
+            expect_ready(release_ns);
+            check_clear(1'b1);
+            end_case("ready_falls_with_reset");
+
+            // Expect one rise of ready, and one model check, in each directed case
+            if (ready_rises - rises_before != 7) begin
+                failures++;
+                $display("error: ready rose %0d times in the directed cases at chop %0d, expected 7",
+                         ready_rises - rises_before, chop_phase);
+            end
+
+            // Random en and rst_n timings from a fixed seed
+            start_case("random_timing", 1, 0.5);
+            random_timing();
+            end_case("random_timing");
         end
 
-        // Random en and rst_n timings from a fixed seed
-        start_case("random_timing", 1, 0.5);
-        random_timing();
-        end_case("random_timing");
+        // Change chop and gain while en is high, first checking that changes while en is low pass quietly
+        start_case("change_while_enabled", 2, 0.15);
+        warnings_before = amplifier.setting_warnings;
+        chop = ~chop;
+        #(period_ns);
+        gain = 2'b01;
+        #(period_ns);
+        if (amplifier.setting_warnings != warnings_before) fail("the model warned of a change while en was low");
+        gain = 2'b10;
+        chop = chop_phase;
+        enable_at(-3.0, release_ns);
+        expect_ready(release_ns);
+        $display("  changing chop and gain while en is high, so the model must warn 3 times");
+        change_while_enabled("chop");
+        #(period_ns);
+        change_while_enabled("gain");
+        #(period_ns);
+        change_while_enabled("chop");
+        end_case("change_while_enabled");
+
+        // Expect no warning from the model beyond those the bench provoked
+        if (amplifier.setting_warnings != expected_warnings) begin
+            failures++;
+            $display("error: the model warned %0d times, expected %0d", amplifier.setting_warnings, expected_warnings);
+        end
 
         $display("failures = %0d", failures);
         $finish;

@@ -16,7 +16,8 @@ TYPICAL = {
     "slew_rise_v_per_us": 11.3,
     "slew_fall_v_per_us": 13.2,
     "wake_delay_ns": 300.0,
-    "offset_v": 0.0,
+    "offset_chopped_v": 0.0,
+    "offset_residue_v": 0.0,
     "pair_square_per_v": 0.0,
     "pair_cubic_per_v2": 0.0,
     "output_square_per_v": 0.0,
@@ -38,8 +39,9 @@ def run_case(folder, case, settings, **parameters):
     return fit_model.run_model(folder, program, case, f"{case}.txt", settings)
 
 
-def model_wake(folder, gain_code=2, vdda=1.8, **parameters):
-    return run_case(folder, "wake", {"gain_code": gain_code, "vdda": vdda, "stop_ns": 4000}, **parameters)
+def model_wake(folder, gain_code=2, vdda=1.8, chop=0, **parameters):
+    return run_case(folder, "wake", {"gain_code": gain_code, "chop": chop, "vdda": vdda, "stop_ns": 4000},
+                    **parameters)
 
 
 def model_wake_ns(folder, **parameters):
@@ -76,8 +78,14 @@ def test_output_held_at_vssa_until_the_delay_passes(tmp_path):
 
 @pytest.mark.parametrize("gain_code, gain", [(0, 1), (1, 2), (2, 4), (3, 8)])
 def test_gain_pins_select_gain(tmp_path, gain_code, gain):
-    table = model_wake(tmp_path, gain_code=gain_code, offset_v=100e-6)
+    table = model_wake(tmp_path, gain_code=gain_code, offset_residue_v=100e-6)
     assert table["v(out)"][-1] == pytest.approx(gain * (0.15 + 100e-6), abs=1e-6)
+
+
+@pytest.mark.parametrize("chop, offset", [(0, 130e-6), (1, -70e-6)])
+def test_chop_flips_the_chopped_offset_only(tmp_path, chop, offset):
+    table = model_wake(tmp_path, chop=chop, offset_chopped_v=100e-6, offset_residue_v=30e-6)
+    assert table["v(out)"][-1] == pytest.approx(4 * (0.15 + offset), abs=1e-6)
 
 
 def test_low_supply_keeps_the_model_powered_down(tmp_path):
@@ -390,6 +398,74 @@ def test_transfer_fit_of_a_short_sweep_fails():
     inputs, outputs = sweep(4, 0.0, 0.0)
     with pytest.raises(MeasureError):
         fit_model.fit_transfer(inputs[5:15], outputs[5:15], 4, 0.7, 0.5)
+
+
+# Chopped offset and residue from the sweeps at both chop phases
+
+def write_sweep(folder, phase, offset, cubic=0.0, lines=None):
+    """A sweep file as the fit deck's wrdata writes it, with the input in its own column after the scale."""
+    inputs, outputs = sweep(4, offset, cubic, quadratic=1e-3)
+    if lines is None:
+        lines = [f"{inp:.6e} {inp:.6e} {out:.12e}" for inp, out in zip(inputs, outputs)]
+    with open(os.path.join(folder, f"sweep_chop{phase}.txt"), "w") as handle:
+        handle.write("v-sweep v(inp) v(out)\n" + "\n".join(lines) + "\n")
+
+
+def chopped_offset(folder, keep, swap):
+    write_sweep(folder, 0, keep, cubic=2e-3)
+    write_sweep(folder, 1, swap, cubic=-1e-3)
+    return fit_model.fit_chopped_offset(str(folder), 4, 0.7, 0.5)
+
+
+@pytest.mark.parametrize("keep, swap, chopped, residue", [
+    (70e-6, -30e-6, 50e-6, 20e-6),
+    (-30e-6, 70e-6, -50e-6, 20e-6),
+    (30e-6, 70e-6, -20e-6, 50e-6),
+    (-70e-6, -30e-6, -20e-6, -50e-6),
+])
+def test_chopped_offset_and_residue(tmp_path, keep, swap, chopped, residue):
+    figures = chopped_offset(tmp_path, keep, swap)
+    assert figures["offset_chopped_v"] == pytest.approx(chopped, abs=1e-7)
+    assert figures["offset_residue_v"] == pytest.approx(residue, abs=1e-7)
+
+
+def test_chopped_offset_without_the_chop_1_sweep_fails(tmp_path):
+    write_sweep(tmp_path, 0, 50e-6)
+    with pytest.raises(MeasureError):
+        fit_model.fit_chopped_offset(str(tmp_path), 4, 0.7, 0.5)
+
+
+def test_chopped_offset_without_the_chop_0_sweep_fails(tmp_path):
+    write_sweep(tmp_path, 1, 50e-6)
+    with pytest.raises(MeasureError):
+        fit_model.fit_chopped_offset(str(tmp_path), 4, 0.7, 0.5)
+
+
+def test_chopped_offset_with_a_garbled_point_fails(tmp_path):
+    write_sweep(tmp_path, 0, 50e-6)
+    inputs, outputs = sweep(4, -50e-6, 0.0)
+    lines = [f"{inp:.6e} {inp:.6e} {out:.12e}" for inp, out in zip(inputs, outputs)]
+    lines[12] = f"{inputs[12]:.6e} {inputs[12]:.6e} 0.7V"
+    write_sweep(tmp_path, 1, 0.0, lines=lines)
+    with pytest.raises(MeasureError):
+        fit_model.fit_chopped_offset(str(tmp_path), 4, 0.7, 0.5)
+
+
+def test_chopped_offset_with_a_missing_point_fails(tmp_path):
+    write_sweep(tmp_path, 0, 50e-6)
+    inputs, outputs = sweep(4, -50e-6, 0.0)
+    lines = [f"{inp:.6e} {inp:.6e} {out:.12e}" for inp, out in zip(inputs, outputs)]
+    write_sweep(tmp_path, 1, 0.0, lines=lines[:-1])
+    with pytest.raises(fit_model.FitError):
+        fit_model.fit_chopped_offset(str(tmp_path), 4, 0.7, 0.5)
+
+
+def test_chopped_offset_without_an_output_column_fails(tmp_path):
+    write_sweep(tmp_path, 0, 50e-6)
+    with open(os.path.join(tmp_path, "sweep_chop1.txt"), "w") as handle:
+        handle.write("v-sweep v(inp)\n" + "".join(f"{inp:.6e} {inp:.6e}\n" for inp in sweep(4, 0.0, 0.0)[0]))
+    with pytest.raises(MeasureError):
+        fit_model.fit_chopped_offset(str(tmp_path), 4, 0.7, 0.5)
 
 
 # Bias wake delay from a transistor wake-up
