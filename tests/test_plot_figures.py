@@ -171,7 +171,7 @@ def test_slew_window_past_the_run_fails():
 def offset_samples(run, offsets_v):
     for number, offset in offsets_v.items():
         write_params(os.path.join(run, "spec", "offset", f"typical_sample_{number}"), "offset.params",
-                     {"offset_v": offset})
+                     {"offset_v": offset, "offset_chop1_v": -offset})
 
 
 def test_samples_in_numeric_order(tmp_path):
