@@ -15,7 +15,7 @@ SCHEMATIC_PNGS := doc/kulamp_bias_schematic.png doc/kulamp_ota_schematic.png
 LAYOUTS := $(BLOCKS:%=build/layout/%.gds) build/layout/kulamp.gds
 LAYOUT_PNGS := $(BLOCKS:%=doc/%_layout.png) doc/kulamp_layout.png
 
-.PHONY: all netlists schematics schematic-png layout layout-png plots sequencer model tb flow wake crossings opoints test check-measure signoff pending clean
+.PHONY: all netlists schematics schematic-png layout layout-png plots sequencer model tb flow wake crossings opoints noise noise-devices test check-measure signoff pending clean
 
 all: netlists schematics layout sequencer model
 
@@ -114,6 +114,31 @@ opoints: all
 	@for corner in typical slow_cold fast_hot; do \
 		echo "Operating point at $$corner"; column -t build/opoints/spec/opoint/$$corner/opoint.txt; \
 	done
+
+# Print the noise, supply and common-mode estimates at the three corners, on the extracted blocks
+# unless NOISE_FLAGS=--schematic
+NOISE_FLAGS ?=
+noise: all
+	signoff sim signoff/kulamp.toml noise psrr cmrr --corner typical,slow_cold,fast_hot \
+		-j 2 $(NOISE_FLAGS) --out build/noise
+	@for bench in noise psrr cmrr; do \
+		runs=build/noise/spec/$$bench; logs="$$runs/typical/post.log $$runs/slow_cold/post.log $$runs/fast_hot/post.log"; \
+		for log in $$logs; do test -s $$log || { echo "no figures in $$log"; exit 1; }; done; \
+		paste $$logs | awk -v bench=$$bench ' \
+			BEGIN { printf "%-20s %12s %12s %12s\n", bench, "typical", "slow_cold", "fast_hot" } \
+			$$1 != $$4 || $$1 != $$7 { print "figures differ between corners: " $$0; exit 1 } \
+			{ printf "%-20s %12s %12s %12s\n", $$1, $$3, $$6, $$9 }' || exit 1; \
+	done
+
+# Rank the devices by their share of the output noise, on the schematics, where devices keep their names
+noise-devices: all
+	signoff sim signoff/kulamp.toml noise --schematic --corner typical,slow_cold --at devices=1 \
+		-j 2 --out build/noise_devices
+	@for corner in typical slow_cold; do for gain in 4 8; do \
+		table=$$(ls build/noise_devices/spec/noise/$${corner}_devices_*/noise_devices_g$$gain.txt) || exit 1; \
+		echo "Largest noise sources at gain $$gain, $$corner, 10 Hz to 100 MHz"; \
+		head -11 $$table | column -t; \
+	done; done
 
 check-measure:
 	$(PYTHON) -m pytest -q tests

@@ -13,14 +13,14 @@ class MeasureError(Exception):
 
 # Read ngspice output
 
-def read_table(path):
+def read_table(path, least_rows=2):
     """Columns of a wrdata file written with wr_singlescale and wr_vecnames."""
     try:
         with open(path) as handle:
             lines = [line.split() for line in handle if line.strip()]
     except OSError as error:
         raise MeasureError(f"cannot read {path}: {error.strerror}") from error
-    if len(lines) < 3:
+    if len(lines) < least_rows + 1:
         raise MeasureError(f"{path} holds no waveform")
     names = lines[0]
     columns = {name: [] for name in names}
@@ -210,6 +210,44 @@ def unwrap(degrees):
     return result
 
 
+def log_spot(frequencies, values, at):
+    """Value at one frequency, interpolated on log-log axes between the two nearest points."""
+    if not frequencies[0] <= at <= frequencies[-1]:
+        raise MeasureError(f"{at:g} Hz lies outside the sweep ({frequencies[0]:g} to {frequencies[-1]:g} Hz)")
+    for index in range(1, len(frequencies)):
+        if frequencies[index] >= at:
+            low, high = frequencies[index - 1], frequencies[index]
+            share = math.log(at / low) / math.log(high / low)
+            return math.exp(math.log(values[index - 1]) + share * math.log(values[index] / values[index - 1]))
+    return values[-1]
+
+
+def integrated_rms(frequencies, densities, start, stop):
+    """Root of the integral of a density squared from start to stop, by trapezoids in linear frequency."""
+    if not frequencies[0] <= start < stop <= frequencies[-1] * (1 + 1e-9):
+        raise MeasureError(f"{start:g} to {stop:g} Hz lies outside the sweep ({frequencies[0]:g} to {frequencies[-1]:g} Hz)")
+    stop = min(stop, frequencies[-1])
+    points = [(start, log_spot(frequencies, densities, start))]
+    points += [(f, d) for f, d in zip(frequencies, densities) if start < f < stop]
+    points.append((stop, log_spot(frequencies, densities, stop)))
+    power = sum((f1 - f0) * (d0 * d0 + d1 * d1) / 2 for (f0, d0), (f1, d1) in zip(points, points[1:]))
+    return math.sqrt(power)
+
+
+def sweep(table, *names):
+    """Frequency column and positive columns of an AC or noise sweep."""
+    frequencies = column(table, "frequency")
+    if frequencies[0] <= 0 or any(later <= earlier for earlier, later in zip(frequencies, frequencies[1:])):
+        raise MeasureError("the sweep's frequencies do not rise from above 0 Hz")
+    columns = []
+    for name in names:
+        values = column(table, name)
+        if min(values) <= 0:
+            raise MeasureError(f"{name} is not positive at every frequency")
+        columns.append(values)
+    return frequencies, columns
+
+
 # Benches
 
 def measure_wake(folder):
@@ -379,6 +417,130 @@ def measure_hd3(folder):
     return {"hd3_dbc": decibels(harmonics[3]), "hd2_dbc": decibels(harmonics[2])}
 
 
+# Noise, supply and common-mode rejection (datasheet estimates)
+
+NOISE_GAINS = (4, 8)
+NOISE_SPOTS = {"10": 10.0, "1k": 1e3, "100k": 1e5}
+NOISE_BANDS = {"10m": 10e6, "100m": 100e6}
+
+
+def noise_figures(folder, gain, params):
+    """Input-referred spot densities and integrated output noise at one gain."""
+    table = read_table(os.path.join(folder, f"noise_g{gain}.txt"))
+    frequencies, (output, inputs) = sweep(table, "onoise_spectrum", "inoise_spectrum")
+    start, stop = param(params, "start_hz"), param(params, "stop_hz")
+    if abs(frequencies[0] / start - 1) > 1e-6 or abs(frequencies[-1] / stop - 1) > 1e-6:
+        raise MeasureError(f"the gain-{gain} sweep runs {frequencies[0]:g} to {frequencies[-1]:g} Hz, "
+                           f"not {start:g} to {stop:g} Hz")
+
+    # Check that the input-referred spectrum is referred through the nominal gain
+    nominal = param(params, f"gain_g{gain}")
+    ratio = log_spot(frequencies, output, 1e3) / log_spot(frequencies, inputs, 1e3)
+    if abs(ratio / nominal - 1) > 0.05:
+        raise MeasureError(f"output over input noise is {ratio:.4g} at 1 kHz, not gain {nominal:g}")
+
+    # Check the integration against ngspice's own total over the whole sweep
+    total = param(params, f"onoise_total_g{gain}")
+    whole = integrated_rms(frequencies, output, start, stop)
+    if abs(whole / total - 1) > 0.01:
+        raise MeasureError(f"output noise integrates to {whole:.4g} V at gain {gain}, "
+                           f"but ngspice's total is {total:.4g} V")
+
+    figures = {}
+    for label, at in NOISE_SPOTS.items():
+        figures[f"input_{label}_nv_g{gain}"] = log_spot(frequencies, inputs, at) * 1e9
+    for label, top in NOISE_BANDS.items():
+        figures[f"output_{label}_uv_g{gain}"] = integrated_rms(frequencies, output, start, top) * 1e6
+    return figures
+
+
+def noise_parts(path):
+    """Each device's integrated output noise and its flicker part, from a noise2 summary written by wrdata."""
+    table = read_table(path, least_rows=1)
+
+    # Accept the plot's scale written twice, because wrdata puts it first as well as in its place
+    totals = {}
+    for name, values in table.items():
+        if len(set(values)) != 1:
+            raise MeasureError(f"{path} holds more than one summary")
+        if name.startswith("onoise_total"):
+            totals[name] = values[0]
+    total = totals.pop("onoise_total", None)
+    if total is None or total <= 0:
+        raise MeasureError(f"{path} has no positive onoise_total")
+
+    # A part extends its device's name by one word (.id, .1overf, _thermal)
+    devices, flicker = {}, {}
+    for name, value in totals.items():
+        if value < 0:
+            raise MeasureError(f"{name} is negative ({value:g} V)")
+        owner, _, kind = name.replace("_", ".").rpartition(".")
+        owner = name[:len(owner)]
+        if owner in totals:
+            if kind == "1overf":
+                flicker[owner] = value
+        else:
+            devices[name] = value
+    if not devices:
+        raise MeasureError(f"{path} names no device")
+
+    # Check that the devices' powers add up to the total
+    summed = math.sqrt(sum(value * value for value in devices.values()))
+    if abs(summed / total - 1) > 0.01:
+        raise MeasureError(f"the devices in {path} add up to {summed:.4g} V, not the total {total:.4g} V")
+    return total, {name: (value, flicker.get(name, 0.0)) for name, value in devices.items()}
+
+
+def write_noise_devices(path, total, devices):
+    """Table of the devices by their share of the output noise power, largest first."""
+    with open(path, "w") as handle:
+        handle.write("device output_uv share_pct flicker_pct\n")
+        for name, (value, flicker) in sorted(devices.items(), key=lambda item: -item[1][0]):
+            label = name[len("onoise_total"):].lstrip("._")
+            share = 100 * (value / total) ** 2
+            flicker_share = 100 * (flicker / value) ** 2 if value else 0.0
+            handle.write(f"{label} {value * 1e6:.4g} {share:.4g} {flicker_share:.4g}\n")
+
+
+def measure_noise(folder):
+    params = read_params(os.path.join(folder, "noise.params"))
+    figures = {}
+    for gain in NOISE_GAINS:
+        figures.update(noise_figures(folder, gain, params))
+
+    # Rank the devices when the run asked for the per-device summary
+    if param(params, "devices") > 0:
+        for gain in NOISE_GAINS:
+            total, devices = noise_parts(os.path.join(folder, f"noise_summary_g{gain}.txt"))
+            write_noise_devices(os.path.join(folder, f"noise_devices_g{gain}.txt"), total, devices)
+    return figures
+
+
+def measure_psrr(folder):
+    """Input-referred rejection of vdda: the gain from the input over the gain from vdda, both to out."""
+    table = read_table(os.path.join(folder, "psrr.txt"))
+    frequencies, (signal, supply) = sweep(table, "signal_gain", "supply_gain")
+    figures = {}
+    for label, at in (("1k", 1e3), ("100k", 1e5)):
+        ratio = log_spot(frequencies, signal, at) / log_spot(frequencies, supply, at)
+        figures[f"psrr_{label}_db"] = 20 * math.log10(ratio)
+    return figures
+
+
+def measure_cmrr(folder):
+    """Common-mode rejection from the change in offset between two inputs of one sample."""
+    params = read_params(os.path.join(folder, "cmrr.params"))
+    low, high = param(params, "input_low_v"), param(params, "input_high_v")
+    offset_low, offset_high = param(params, "offset_low_v"), param(params, "offset_high_v")
+    if high <= low:
+        raise MeasureError(f"the inputs {low:g} V and {high:g} V do not rise")
+    shift = offset_high - offset_low
+    if shift == 0:
+        raise MeasureError("the offset does not move with the input, so the rejection is unbounded")
+    return {"cmrr_db": 20 * math.log10((high - low) / abs(shift)),
+            "vos_low_uv": offset_low * 1e6, "vos_high_uv": offset_high * 1e6, "vos_shift_uv": shift * 1e6}
+
+
 BENCHES = {
     "wake": measure_wake,
     "slew": measure_slew,
@@ -392,6 +554,9 @@ BENCHES = {
     "function": measure_function,
     "startup": measure_startup,
     "hd3": measure_hd3,
+    "noise": measure_noise,
+    "psrr": measure_psrr,
+    "cmrr": measure_cmrr,
 }
 
 

@@ -3,6 +3,7 @@
 import cmath
 import math
 import os
+import shutil
 import sys
 
 import pytest
@@ -572,3 +573,328 @@ def test_command_line_reports_failure(tmp_path, monkeypatch, capsys):
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     assert measure.main(["measure.py", "wake"]) == 1
     assert "cannot read" in capsys.readouterr().err
+
+
+# Noise spectra and their integrals
+
+NOISE_GRID = [10 * 10 ** (index / 40) for index in range(7 * 40 + 1)]
+
+
+def noise_densities(frequencies, gain, white, corner, pole):
+    """Input density white * sqrt(1 + corner / f), and the output through the gain and one pole."""
+    inputs = [white * math.sqrt(1 + corner / f) for f in frequencies]
+    outputs = [gain * density / math.hypot(1, f / pole) for f, density in zip(frequencies, inputs)]
+    return inputs, outputs
+
+
+def noise_rms(gain, white, corner, pole, start, stop):
+    """Closed form of the output noise from start to stop, in V rms."""
+    def primitive(f):
+        return pole * math.atan(f / pole) + corner * (math.log(f) - 0.5 * math.log(1 + (f / pole) ** 2))
+    return gain * white * math.sqrt(primitive(stop) - primitive(start))
+
+
+NOISE_CASES = {4: (20e-9, 50e3, 3e6), 8: (12e-9, 200e3, 1.5e6)}
+
+
+def write_noise(folder, cases=None, grid=None, params=None):
+    cases = cases or NOISE_CASES
+    grid = grid or NOISE_GRID
+    values = {"start_hz": 10, "stop_hz": 100e6, "devices": 0}
+    for gain, (white, corner, pole) in cases.items():
+        inputs, outputs = noise_densities(grid, gain, white, corner, pole)
+        write_table(folder, f"noise_g{gain}.txt",
+                    {"frequency": grid, "onoise_spectrum": outputs, "inoise_spectrum": inputs})
+        values[f"gain_g{gain}"] = gain
+        values[f"onoise_total_g{gain}"] = noise_rms(gain, white, corner, pole, 10, 100e6)
+    values.update(params or {})
+    write_params(folder, "noise.params", values)
+
+
+def test_noise_spot_densities_and_integrals(tmp_path):
+    write_noise(tmp_path)
+    figures = measure.measure_noise(tmp_path)
+    for gain, (white, corner, pole) in NOISE_CASES.items():
+        for label, at in (("10", 10), ("1k", 1e3), ("100k", 1e5)):
+            expected = white * math.sqrt(1 + corner / at) * 1e9
+            assert figures[f"input_{label}_nv_g{gain}"] == pytest.approx(expected, rel=1e-6)
+        for label, stop in (("10m", 10e6), ("100m", 100e6)):
+            expected = noise_rms(gain, white, corner, pole, 10, stop) * 1e6
+            assert figures[f"output_{label}_uv_g{gain}"] == pytest.approx(expected, rel=0.005)
+
+
+def test_noise_bands_stop_at_their_own_edge(tmp_path):
+    write_noise(tmp_path)
+    figures = measure.measure_noise(tmp_path)
+    white, corner, pole = NOISE_CASES[4]
+    narrow, wide = figures["output_10m_uv_g4"], figures["output_100m_uv_g4"]
+    assert narrow == pytest.approx(noise_rms(4, white, corner, pole, 10, 10e6) * 1e6, rel=0.005)
+    assert wide / narrow == pytest.approx(noise_rms(4, white, corner, pole, 10, 100e6)
+                                          / noise_rms(4, white, corner, pole, 10, 10e6), rel=0.005)
+
+
+def test_noise_of_a_circuit_run_in_ngspice(tmp_path):
+    # The case's deck runs the noise bench's control lines on 10k ahead of an ideal gain of 4 or 8
+    # and 10k into 2 pF after it, whose noise follows from 4kTR alone
+    folder = tmp_path / "case"
+    shutil.copytree(os.path.join(CASES, "noise_ngspice"), folder)
+    figures = measure.measure_noise(folder)
+    four_kt = 4 * 1.38064852e-23 * 300.15
+    pole = 1 / (2 * math.pi * 10e3 * 2e-12)
+    for gain in (4, 8):
+        expected = math.sqrt(four_kt * (10e3 + 10e3 / gain ** 2))
+        for label in ("10", "1k", "100k"):
+            assert figures[f"input_{label}_nv_g{gain}"] == pytest.approx(expected * 1e9, rel=1e-3)
+        for label, stop in (("10m", 10e6), ("100m", 100e6)):
+            power = four_kt * (gain ** 2 * 10e3 + 10e3) * pole * (math.atan(stop / pole) - math.atan(10 / pole))
+            assert figures[f"output_{label}_uv_g{gain}"] == pytest.approx(math.sqrt(power) * 1e6, rel=0.005)
+
+    # Check the shares of the two resistors, their gain-weighted 4kTR against the sum
+    for gain in (4, 8):
+        rows = {line.split()[0]: line.split()[1:] for line in open(folder / f"noise_devices_g{gain}.txt")}
+        assert list(rows)[1:] == ["rseries", "rout"]
+        assert float(rows["rseries"][1]) == pytest.approx(100 * gain ** 2 / (gain ** 2 + 1), rel=1e-3)
+        assert float(rows["rout"][1]) == pytest.approx(100 / (gain ** 2 + 1), rel=1e-3)
+        assert float(rows["rout"][2]) == 0
+
+
+def test_noise_with_its_gains_swapped_fails(tmp_path):
+    write_noise(tmp_path, params={"gain_g4": 8, "gain_g8": 4})
+    with pytest.raises(measure.MeasureError):
+        measure.measure_noise(tmp_path)
+
+
+def test_noise_that_disagrees_with_the_ngspice_total_fails(tmp_path):
+    white, corner, pole = NOISE_CASES[8]
+    write_noise(tmp_path, params={"onoise_total_g8": 2 * noise_rms(8, white, corner, pole, 10, 100e6)})
+    with pytest.raises(measure.MeasureError):
+        measure.measure_noise(tmp_path)
+
+
+def test_noise_sweep_short_of_100_mhz_fails(tmp_path):
+    write_noise(tmp_path, grid=NOISE_GRID[:-40])
+    with pytest.raises(measure.MeasureError):
+        measure.measure_noise(tmp_path)
+
+
+def test_noise_without_the_gain_8_run_fails(tmp_path):
+    write_noise(tmp_path)
+    os.remove(os.path.join(tmp_path, "noise_g8.txt"))
+    with pytest.raises(measure.MeasureError):
+        measure.measure_noise(tmp_path)
+
+
+def test_noise_with_a_negative_density_fails(tmp_path):
+    write_noise(tmp_path)
+    table = measure.read_table(os.path.join(tmp_path, "noise_g4.txt"))
+    table["onoise_spectrum"][100] = -table["onoise_spectrum"][100]
+    write_table(tmp_path, "noise_g4.txt", table)
+    with pytest.raises(measure.MeasureError):
+        measure.measure_noise(tmp_path)
+
+
+def test_noise_with_a_garbled_line_fails(tmp_path):
+    write_noise(tmp_path)
+    with open(os.path.join(tmp_path, "noise_g8.txt"), "a") as handle:
+        handle.write("1.1e+08 nan 1e-08\n")
+    with pytest.raises(measure.MeasureError):
+        measure.measure_noise(tmp_path)
+
+
+def test_noise_asked_for_devices_without_a_summary_fails(tmp_path):
+    write_noise(tmp_path, params={"devices": 1})
+    with pytest.raises(measure.MeasureError):
+        measure.measure_noise(tmp_path)
+
+
+def test_log_spot_between_points_follows_a_power_law():
+    frequencies = [100.0, 1e4]
+    values = [1e-6, 1e-7]
+    assert measure.log_spot(frequencies, values, 1e3) == pytest.approx(math.sqrt(1e-13), rel=1e-9)
+
+
+# Per-device noise summary
+
+MOS_DEVICE = "m.xdut.xota.xmsm.msky130_fd_pr__nfet_01v8"
+RESISTOR_DEVICE = "r.xdut.xota.xrsm.x0.rbody"
+
+
+def summary_columns(name, thermal, flicker):
+    """A device's total and parts as ngspice names them: MOS parts after a dot, resistor parts after an underscore."""
+    if name.startswith("m."):
+        total, parts = f"onoise_total.{name}", {".id": thermal, ".1overf": flicker, ".rd": 0.0}
+    else:
+        total, parts = f"onoise_total_{name}", {"_thermal": thermal, "_1overf": flicker}
+    columns = [(total, math.hypot(thermal, flicker))]
+    columns += [(total + suffix, value) for suffix, value in parts.items()]
+    return columns
+
+
+def write_summary(folder, devices, total=None, changes=None):
+    """A noise2 summary as wrdata writes it, the plot's scale (its last vector) first and in its place."""
+    columns = []
+    for name, (thermal, flicker) in devices.items():
+        columns += summary_columns(name, thermal, flicker)
+    summed = math.sqrt(sum(thermal ** 2 + flicker ** 2 for thermal, flicker in devices.values()))
+    columns = [("inoise_total", summed / 4), ("onoise_total", summed if total is None else total)] + columns
+    columns = [(name, (changes or {}).get(name, value)) for name, value in columns]
+    columns = [columns[-1]] + columns
+    with open(os.path.join(folder, "noise_summary_g4.txt"), "w") as handle:
+        handle.write(" ".join(name for name, _ in columns) + "\n")
+        handle.write(" ".join(f"{value:.10e}" for _, value in columns) + "\n")
+    return os.path.join(folder, "noise_summary_g4.txt")
+
+
+def device_rows(path):
+    with open(path) as handle:
+        rows = [line.split() for line in handle]
+    assert rows[0] == ["device", "output_uv", "share_pct", "flicker_pct"]
+    return [(row[0], float(row[1]), float(row[2]), float(row[3])) for row in rows[1:]]
+
+
+@pytest.mark.parametrize("mos, resistor", [((30e-6, 40e-6), (20e-6, 0.0)), ((12e-6, 9e-6), (60e-6, 0.0))])
+def test_noise_devices_ranked_by_share(tmp_path, mos, resistor):
+    path = write_summary(tmp_path, {MOS_DEVICE: mos, RESISTOR_DEVICE: resistor, "rgain1": (1e-6, 0.0)})
+    total, devices = measure.noise_parts(path)
+    measure.write_noise_devices(os.path.join(tmp_path, "table.txt"), total, devices)
+    rows = device_rows(os.path.join(tmp_path, "table.txt"))
+    power = {MOS_DEVICE: mos[0] ** 2 + mos[1] ** 2, RESISTOR_DEVICE: resistor[0] ** 2, "rgain1": 1e-12}
+    ranked = sorted(power, key=lambda name: -power[name])
+    assert [row[0] for row in rows] == ranked
+    shares = {row[0]: row[2] for row in rows}
+    flickers = {row[0]: row[3] for row in rows}
+    for name in power:
+        assert shares[name] == pytest.approx(100 * power[name] / sum(power.values()), rel=1e-3)
+    assert flickers[MOS_DEVICE] == pytest.approx(100 * mos[1] ** 2 / power[MOS_DEVICE], rel=1e-3)
+    assert flickers[RESISTOR_DEVICE] == 0
+    assert {row[0]: row[1] for row in rows}[RESISTOR_DEVICE] == pytest.approx(resistor[0] * 1e6, rel=1e-3)
+
+
+def test_noise_devices_short_of_the_total_fail(tmp_path):
+    path = write_summary(tmp_path, {MOS_DEVICE: (30e-6, 40e-6), RESISTOR_DEVICE: (20e-6, 0.0)}, total=60e-6)
+    with pytest.raises(measure.MeasureError):
+        measure.noise_parts(path)
+
+
+def test_noise_device_with_negative_noise_fails(tmp_path):
+    path = write_summary(tmp_path, {MOS_DEVICE: (30e-6, 40e-6), RESISTOR_DEVICE: (20e-6, 0.0)},
+                         changes={f"onoise_total.{MOS_DEVICE}.id": -30e-6})
+    with pytest.raises(measure.MeasureError, match="negative"):
+        measure.noise_parts(path)
+
+
+def test_noise_summary_of_two_sweep_points_fails(tmp_path):
+    path = write_summary(tmp_path, {MOS_DEVICE: (30e-6, 40e-6)})
+    lines = open(path).read().splitlines()
+    with open(path, "w") as handle:
+        handle.write("\n".join([lines[0], lines[1], lines[1].replace("e-05", "e-06")]) + "\n")
+    with pytest.raises(measure.MeasureError):
+        measure.noise_parts(path)
+
+
+def test_noise_summary_without_its_total_fails(tmp_path):
+    path = write_summary(tmp_path, {MOS_DEVICE: (30e-6, 40e-6)})
+    text = open(path).read().replace(" onoise_total ", " onoise_sum ")
+    with open(path, "w") as handle:
+        handle.write(text)
+    with pytest.raises(measure.MeasureError):
+        measure.noise_parts(path)
+
+
+def test_noise_devices_written_for_each_gain(tmp_path):
+    write_noise(tmp_path, params={"devices": 1})
+    write_summary(tmp_path, {MOS_DEVICE: (30e-6, 40e-6), RESISTOR_DEVICE: (20e-6, 0.0)})
+    shutil.copy(os.path.join(tmp_path, "noise_summary_g4.txt"), os.path.join(tmp_path, "noise_summary_g8.txt"))
+    measure.measure_noise(tmp_path)
+    for gain in (4, 8):
+        assert device_rows(os.path.join(tmp_path, f"noise_devices_g{gain}.txt"))[0][0] == MOS_DEVICE
+
+
+# Supply and common-mode rejection
+
+def write_psrr(folder, signal_pole=5e6, supply_zero=1e3, supply_floor=1e-5, grid=None):
+    """Gain 1 with one pole from the input, and from vdda a floor that rises at 20 dB a decade past a zero."""
+    grid = grid or [10 * 10 ** (index / 7) for index in range(6 * 7 + 1)]
+    signal = [1 / math.hypot(1, f / signal_pole) for f in grid]
+    supply = [supply_floor * math.hypot(1, f / supply_zero) for f in grid]
+    write_table(folder, "psrr.txt", {"frequency": grid, "signal_gain": signal, "supply_gain": supply})
+    return lambda f: 20 * math.log10(math.hypot(1, f / supply_zero) * supply_floor * math.hypot(1, f / signal_pole))
+
+
+def test_psrr_at_both_frequencies(tmp_path):
+    expected = write_psrr(tmp_path)
+    figures = measure.measure_psrr(tmp_path)
+    assert figures["psrr_1k_db"] == pytest.approx(-expected(1e3), abs=0.05)
+    assert figures["psrr_100k_db"] == pytest.approx(-expected(1e5), abs=0.05)
+    assert figures["psrr_1k_db"] == pytest.approx(100 - 20 * math.log10(math.sqrt(2)), abs=0.05)
+
+
+def test_psrr_follows_the_supply_zero(tmp_path):
+    expected = write_psrr(tmp_path, supply_zero=20e3, supply_floor=1e-4)
+    figures = measure.measure_psrr(tmp_path)
+    assert figures["psrr_1k_db"] == pytest.approx(-expected(1e3), abs=0.05)
+    assert figures["psrr_100k_db"] == pytest.approx(-expected(1e5), abs=0.05)
+    assert figures["psrr_1k_db"] > figures["psrr_100k_db"] + 10
+
+
+def test_psrr_without_the_supply_run_fails(tmp_path):
+    grid = [10.0, 1e3, 1e5, 1e7]
+    write_table(tmp_path, "psrr.txt", {"frequency": grid, "signal_gain": [1.0] * 4})
+    with pytest.raises(measure.MeasureError):
+        measure.measure_psrr(tmp_path)
+
+
+def test_psrr_short_of_100_khz_fails(tmp_path):
+    write_psrr(tmp_path, grid=[10 * 10 ** (index / 7) for index in range(3 * 7 + 1)])
+    with pytest.raises(measure.MeasureError):
+        measure.measure_psrr(tmp_path)
+
+
+def test_psrr_with_a_dead_supply_path_fails(tmp_path):
+    write_psrr(tmp_path, supply_floor=0.0)
+    with pytest.raises(measure.MeasureError):
+        measure.measure_psrr(tmp_path)
+
+
+def cmrr_case(folder, offset_low, offset_high, low=0.15, high=0.7):
+    write_params(folder, "cmrr.params", {"input_low_v": low, "offset_low_v": offset_low,
+                                         "input_high_v": high, "offset_high_v": offset_high})
+
+
+@pytest.mark.parametrize("offset_low, offset_high", [(4.4e-6, 0.2e-6), (0.2e-6, 4.4e-6)])
+def test_cmrr_from_the_offset_shift(tmp_path, offset_low, offset_high):
+    cmrr_case(tmp_path, offset_low, offset_high)
+    figures = measure.measure_cmrr(tmp_path)
+    assert figures["cmrr_db"] == pytest.approx(20 * math.log10(0.55 / 4.2e-6), abs=1e-6)
+    assert figures["vos_low_uv"] == pytest.approx(offset_low * 1e6, abs=1e-9)
+    assert figures["vos_high_uv"] == pytest.approx(offset_high * 1e6, abs=1e-9)
+    assert figures["vos_shift_uv"] == pytest.approx((offset_high - offset_low) * 1e6, abs=1e-9)
+
+
+def test_cmrr_scales_with_the_input_step(tmp_path):
+    cmrr_case(tmp_path, 0.0, 5.5e-6, low=0.15, high=0.7)
+    assert measure.measure_cmrr(tmp_path)["cmrr_db"] == pytest.approx(100, abs=1e-6)
+
+
+def test_cmrr_without_the_high_input_fails(tmp_path):
+    write_params(tmp_path, "cmrr.params", {"input_low_v": 0.15, "offset_low_v": 4.4e-6, "input_high_v": 0.7})
+    with pytest.raises(measure.MeasureError):
+        measure.measure_cmrr(tmp_path)
+
+
+def test_cmrr_with_a_garbled_offset_fails(tmp_path):
+    cmrr_case(tmp_path, 4.4e-6, "0.2uV")
+    with pytest.raises(measure.MeasureError):
+        measure.measure_cmrr(tmp_path)
+
+
+def test_cmrr_with_no_offset_shift_fails(tmp_path):
+    cmrr_case(tmp_path, 4.4e-6, 4.4e-6)
+    with pytest.raises(measure.MeasureError):
+        measure.measure_cmrr(tmp_path)
+
+
+def test_cmrr_with_inputs_in_the_wrong_order_fails(tmp_path):
+    cmrr_case(tmp_path, 4.4e-6, 0.2e-6, low=0.7, high=0.15)
+    with pytest.raises(measure.MeasureError):
+        measure.measure_cmrr(tmp_path)

@@ -1,0 +1,55 @@
+noise measurement known circuit
+* A 10k resistor ahead of an ideal amplifier of gain 4 (8 with gain0 high), then 10k into 2 pF,
+* under the control lines of the noise bench with the per-device summary on
+
+.param vdd = 1.8
+.param devices = 1
+.csparam devices = {devices}
+.csparam vdd = {vdd}
+
+vinp inp_source 0 dc 0.15 ac 1
+rinp inp_source inp 1k noisy=0
+rseries inp amp_in 10k
+vgain0 gain0 0 0
+bamp drive 0 v = v(amp_in) * (4 + 4 * v(gain0) / 1.8)
+rout drive out 10k
+cload out 0 2p
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+set numdgt=10
+echo "start_hz = 10" > noise.params
+echo "stop_hz = 100e6" >> noise.params
+echo "devices = $&devices" >> noise.params
+
+foreach gain 4 8
+  * Select gain 8 on the second pass
+  if $gain = 8
+    alter vgain0 dc = $&vdd
+  end
+
+  * Sweep 10 Hz to 100 MHz. Each noise run adds two plots, so clear them
+  * first to keep the spectrum in noise1 and the totals in noise2.
+  destroy all
+  noise v(out) vinp dec 40 10 100Meg
+
+  * Save both spectra, and ngspice's own total as a check of the integration
+  setplot noise1
+  wrdata noise_g{$gain}.txt onoise_spectrum inoise_spectrum
+  setplot noise2
+  echo "gain_g$gain = $gain" >> noise.params
+  echo "onoise_total_g$gain = $&onoise_total" >> noise.params
+
+  * Repeat with one summary over the sweep, which keeps no spectrum, for the per-device totals
+  if $&devices > 0
+    destroy all
+    noise v(out) vinp dec 40 10 100Meg 1000
+    setplot noise2
+    wrdata noise_summary_g{$gain}.txt all
+  end
+end
+.endc
+
+.end
