@@ -121,6 +121,10 @@ def offset_mv(folder):
     return measure.measure_offset(folder)["vos_mv"]
 
 
+def chopped_offset_uv(folder):
+    return measure.measure_offset(folder)["vos_chopped_uv"]
+
+
 def gain_error_pct(folder):
     return measure.measure_gain(folder)["gain_error_pct"]
 
@@ -164,6 +168,7 @@ def read_run(run):
         data["slew"][corner] = read_case(slew_edges, bench_folder(run, "slew", corner))
     print("reading the typical mismatch samples of offset and gain")
     data["offset"] = sample_values(sample_folders(run, "offset"), offset_mv)
+    data["chopped"] = sample_values(sample_folders(run, "offset"), chopped_offset_uv)
     data["gain"] = sample_values(sample_folders(run, "gain"), gain_error_pct)
     return data
 
@@ -255,13 +260,14 @@ def draw_slew(edges, path):
     save(plt, figure, path)
 
 
-def draw_mismatch(offsets, gains, path):
+def draw_mismatch(offsets, chopped, gains, path):
     plt = pyplot()
     from matplotlib.ticker import MaxNLocator
 
-    figure, panels = plt.subplots(1, 2, figsize=(8, 3.6))
-    cases = ((panels[0], offsets, "input offset (mV)", "mV", "Offset, gain 1 at 0.45 V"),
-             (panels[1], gains, "gain error (%)", "%", "Gain error at gain 8"))
+    figure, panels = plt.subplots(1, 3, figsize=(12, 3.6))
+    cases = ((panels[0], offsets, "input offset (mV)", "mV", "Offset at chop 0, gain 1 at 0.45 V"),
+             (panels[1], chopped, "input offset (uV)", "uV", "Average of chop 0 and chop 1"),
+             (panels[2], gains, "gain error (%)", "%", "Gain error at gain 8"))
     for panel, values, label, unit, title in cases:
         figures = summary(values)
         panel.hist(values, bins=10, color="#1f77b4", edgecolor="white")
@@ -281,7 +287,7 @@ def report(data):
         print(f"{corner}: settle {wake['settle_ns']:.1f} ns, peak {wake['peak_v']:.3f} V, "
               f"phase margin {loop['pm_deg']:.1f} deg at {loop['ugf_mhz']:.2f} MHz, "
               f"slew {slew['rise']['rate_v_per_us']:.2f} and {slew['fall']['rate_v_per_us']:.2f} V/us")
-    for name, unit in (("offset", "mV"), ("gain", "%")):
+    for name, unit in (("offset", "mV"), ("chopped", "uV"), ("gain", "%")):
         figures = summary(data[name])
         print(f"{name} over {figures['count']} samples: mean {figures['mean']:.4g} {unit}, "
               f"sigma {figures['sigma']:.4g} {unit}, from {figures['least']:.4g} to {figures['greatest']:.4g} {unit}")
@@ -301,7 +307,7 @@ def main(argv):
         draw_wake(data["wake"], os.path.join(output, "kulamp_wake.png"))
         draw_loop(data["loop"], os.path.join(output, "kulamp_loop.png"))
         draw_slew(data["slew"], os.path.join(output, "kulamp_slew.png"))
-        draw_mismatch(data["offset"], data["gain"], os.path.join(output, "kulamp_mismatch.png"))
+        draw_mismatch(data["offset"], data["chopped"], data["gain"], os.path.join(output, "kulamp_mismatch.png"))
     except (PlotError, measure.MeasureError) as error:
         print(f"plot_figures: {error}", file=sys.stderr)
         return 1

@@ -183,6 +183,21 @@ def test_samples_in_numeric_order(tmp_path):
     assert values == pytest.approx([number * 0.1 for number in range(1, 13)])
 
 
+def test_chopped_offset_of_a_sample(tmp_path):
+    folder = os.path.join(tmp_path, "spec", "offset", "typical_sample_1")
+    write_params(folder, "offset.params", {"offset_v": 2.5e-3, "offset_chop1_v": -2.46e-3})
+    assert plot_figures.chopped_offset_uv(folder) == pytest.approx(20, abs=1e-6)
+    write_params(folder, "offset.params", {"offset_v": -2.46e-3, "offset_chop1_v": 2.5e-3})
+    assert plot_figures.chopped_offset_uv(folder) == pytest.approx(20, abs=1e-6)
+
+
+def test_sample_without_its_second_phase_fails(tmp_path):
+    folder = os.path.join(tmp_path, "spec", "offset", "typical_sample_1")
+    write_params(folder, "offset.params", {"offset_v": 2.5e-3})
+    with pytest.raises(PlotError, match="offset_chop1_v"):
+        plot_figures.sample_values([folder], plot_figures.chopped_offset_uv)
+
+
 def test_gain_error_of_a_sample(tmp_path):
     folder = os.path.join(tmp_path, "spec", "gain", "typical_sample_1")
     write_params(folder, "gain.params", {"gain": 8, "out_v": 1.2012, "fb_v": 0.15})
