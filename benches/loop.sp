@@ -1,11 +1,12 @@
 kulamp loop gain at the row's gain
 .include $ROOT/benches/reference.spice
 
-* Gain pins and input from the row's gain, gain 1 unless the row sets it
+* Gain pins from the row's gain, gain 1 unless the row sets it, and the input from the row or else from the gain
 .param gain = 1
+.param inp = 0
 .param gain1_v = {gain >= 4 ? vdd : 0}
 .param gain0_v = {(gain == 2 || gain == 8) ? vdd : 0}
-.param inp_v = {max(0.15, 0.45 / gain)}
+.param inp_v = {inp > 0 ? inp : max(0.15, 0.45 / gain)}
 
 * Supplies and reference
 vdda vdda 0 {vdd}

@@ -17,9 +17,13 @@ rgain1 gain1_source gain1 1k
 vgain0 gain0_source 0 0
 rgain0 gain0_source gain0 1k
 
-* Chop phase, 0 unless the row sets it
+* Chop phase, 0 unless the row sets it. A row's chop_setup_ns moves chop from the
+* other phase to this one that long before en rises, and 0 holds it throughout.
 .param chop = 0
-vchop chop_source 0 {chop * vdd}
+.param chop_setup_ns = 0
+.param chop_first = {chop_setup_ns > 0 ? 1 - chop : chop}
+.param chop_step_at = {1u - chop_setup_ns * 1n}
+vchop chop_source 0 pwl(0 {chop_first * vdd} {chop_step_at - 1n} {chop_first * vdd} {chop_step_at} {chop * vdd})
 rchop chop_source chop 1k
 
 * Enable rises after 1 us of power-down

@@ -9,6 +9,7 @@ module kulamp_model #(
     parameter real wake_delay_ns = 298.8,            // from en rising to the release of the output
     parameter real offset_chopped_v = 0.0,           // input-referred at gain 4, negated at chop 1
     parameter real offset_residue_v = 0.06e-6,       // input-referred at gain 4, the same at either chop
+    parameter real setup_ns = 100.0,                 // least time from a change of gain or chop to en rising
     parameter real pair_square_per_v = -0.162,       // pair's transfer, times its output squared
     parameter real pair_cubic_per_v2 = -15.17,       // pair's transfer, times the error at fb cubed
     parameter real output_square_per_v = -2.76e-3,   // output stage, times (stage - output_center_v) squared
@@ -54,8 +55,9 @@ module kulamp_model #(
     logic powered;
     logic released;
 
-    // Setting changes while enabled, for benches to count
+    // Setting changes while enabled or too close to en, for benches to count
     int setting_warnings = 0;
+    real setting_time_ns = -1.0e9;
 
     initial begin
         out = 0.0;
@@ -64,11 +66,19 @@ module kulamp_model #(
         enable_time_ns = 0.0;
     end
 
-    // Restart the bias wake delay on every rising edge of en
-    always @(posedge en) enable_time_ns = $realtime;
+    // Restart the bias wake delay on every rising edge of en, and flag a setting made too late
+    always @(posedge en) begin
+        enable_time_ns = $realtime;
+        if ($realtime - setting_time_ns < setup_ns) begin
+            setting_warnings = setting_warnings + 1;
+            $display("warning: %m: en rose %0.3f ns after gain or chop changed, less than %0.1f ns (at %0.3f ns)",
+                     $realtime - setting_time_ns, setup_ns, $realtime);
+        end
+    end
 
     // Flag a change of gain or chop while enabled
     always @(gain or chop) begin
+        setting_time_ns = $realtime;
         if (en === 1'b1) begin
             setting_warnings = setting_warnings + 1;
             $display("warning: %m: gain or chop changed while en was high (gain %b, chop %b at %0.3f ns)",

@@ -46,6 +46,12 @@ module kulamp_seq_tb;
     int case_failures = 0;
     int ready_rises = 0;
     int expected_warnings = 0;
+
+    // Reference of the set-up rule: en rising within 100 ns of a change of gain or chop draws a warning
+    localparam real setting_setup_ns = 100.0;
+    realtime setting_ns = -1.0e9;
+    always @(gain or chop) setting_ns = $realtime;
+    always @(posedge en) if ($realtime - setting_ns < setting_setup_ns) expected_warnings++;
     logic chop_phase = 1'b0;
 
     task automatic fail(input string message);
@@ -359,6 +365,7 @@ module kulamp_seq_tb;
         if (amplifier.setting_warnings != warnings_before) fail("the model warned of a change while en was low");
         gain = 2'b10;
         chop = chop_phase;
+        #(2 * period_ns);
         enable_at(-3.0, release_ns);
         expect_ready(release_ns);
         $display("  changing chop and gain while en is high, so the model must warn 3 times");
@@ -368,6 +375,22 @@ module kulamp_seq_tb;
         #(period_ns);
         change_while_enabled("chop");
         end_case("change_while_enabled");
+
+        // Raise en 50 ns after a change of chop, inside the set-up time, and expect one warning
+        start_case("late_setting", 2, 0.15);
+        $display("  raising en 50 ns after chop changes, so the model must warn once");
+        warnings_before = amplifier.setting_warnings;
+        chop = ~chop;
+        #50.0;
+        en = 1'b1;
+        #(gate_delay_ns);
+        if (amplifier.setting_warnings != warnings_before + 1) begin
+            fail($sformatf("the model gave %0d warnings for en rising 50 ns after chop changed, expected 1",
+                           amplifier.setting_warnings - warnings_before));
+        end
+        chop = chop_phase;
+        en = 1'b0;
+        end_case("late_setting");
 
         // Expect no warning from the model beyond those the bench provoked
         if (amplifier.setting_warnings != expected_warnings) begin
