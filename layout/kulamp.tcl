@@ -123,33 +123,32 @@ load kulamp
 snap internal
 
 # Place the string on the left, flipped so that its fb row lies at the top,
-# level with the core's fb; the bias block above it, beside the core's top sources
+# the bias block above it, and the core right of both with its top level with the bias block's
 set ring 12.0
 set channel 10.0
 lassign [bounds kulamp_fbnet] x1 y1 x2 y2
 place kulamp_fbnet xfbnet [expr {$ring - $x1}] [expr {$ring + 2.0 + $y2}] v
 lassign $bounds(xfbnet) - - fbright fbtop
-lassign [pin xfbnet fb right] - fby
-
-lassign [bounds kulamp_ota] x1
-lassign $label(kulamp_ota,fb) - y1 - y2
-place kulamp_ota xota [expr {$fbright + $channel - $x1}] [expr {$fby - ($y1 + $y2) / 2.0}]
-lassign $bounds(xota) corex - coreright coretop
 
 lassign [bounds kulamp_bias] x1 y1 x2 y2
 place kulamp_bias xbias [expr {$fbright - $x2}] [expr {$fbtop + 6.0 - $y1}]
 lassign $bounds(xbias) biasx - - biastop
 
+lassign [bounds kulamp_ota] x1 y1 x2 y2
+place kulamp_ota xota [expr {$fbright + $channel - $x1}] [expr {$biastop - $y2}]
+lassign $bounds(xota) corex - coreright coretop
+
 # Channel columns between the left blocks and the core, one net each
 set column 0
-foreach net {out en nbias ncasc pcasc pbias vdda inp vssa} {
-    set lane($net) [expr {$fbright + 1.0 + $column}]
+foreach net {out en nbias ncasc pcasc pbias vdda chop inp fb vssa} {
+    set lane($net) [expr {$fbright + 1.0 + 0.8 * $column}]
     incr column
 }
 
 # Corridor between the string and the bias block for the inputs from the left edge
 set enable [expr {$fbtop + 2.0}]
 set input [expr {$fbtop + 3.5}]
+set chop [expr {$fbtop + 5.0}]
 
 # Macro outline and rings: vssa outside, vdda inside
 set width [expr {$coreright + $ring}]
@@ -163,10 +162,9 @@ foreach net {nbias ncasc pcasc pbias} {
     jog $x1 $y1 $lane($net) {*}[pin xota $net]
 }
 
-# fb straight across, level from the string's tap switches to the pair
+# fb from the string's tap switches down its lane to the input swap
 lassign [pin xfbnet fb right] x1 y1
-lassign [pin xota fb] x2 y2
-across $y2 $x1 $x2
+jog $x1 $y1 $lane(fb) {*}[pin xota fb]
 
 # out from the core down the first lane to the string's top and the bottom edge
 lassign [pin xfbnet out right] x1 y1
@@ -187,6 +185,10 @@ rect m3 [expr {$branch - 0.2}] [expr {$y1 - 0.2}] $x1 [expr {$y1 + 0.2}]
 # inp from the left edge along the corridor, then down its lane to the pair
 inlet inp $input
 jog 11.0 $input $lane(inp) {*}[pin xota inp]
+
+# chop from the left edge along the corridor, then down its lane to the drivers
+inlet chop $chop
+jog 11.0 $chop $lane(chop) {*}[pin xota chop]
 
 # iref, gain1 and gain0 straight in from the left edge
 foreach {instance net} {xbias iref xfbnet gain1 xfbnet gain0} {

@@ -4,7 +4,8 @@
 proc u {value} { return [expr {round($value * 200.0)}] }
 
 proc rect {layer x1 y1 x2 y2} {
-    box values [u $x1] [u $y1] [u $x2] [u $y2]
+    box values [u [expr {min($x1, $x2)}]] [u [expr {min($y1, $y2)}]] \
+        [u [expr {max($x1, $x2)}]] [u [expr {max($y1, $y2)}]]
     paint $layer
 }
 
@@ -25,23 +26,31 @@ proc via3 {x y} {
     rect via3 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
 }
 
-# Nets of a row's gates, or of its source and drain strips
-proc nets {name which} {
+# Tell whether a device is flipped, with its gate contacts on top
+proc flipped {spec} {
+    set parameters [lindex $spec 2]
+    return [expr {[dict exists $parameters topc] && [dict get $parameters topc]}]
+}
+
+# List the nets that a row sends down to the channel below it, or up to the one above
+proc nets {name way} {
     set result {}
     foreach spec $::spec($name) {
         if {[lindex $spec 0] eq "gap"} { continue }
-        set found [expr {$which eq "gate" ? [lrange $spec 3 3] : [lrange $spec 4 5]}]
-        foreach net $found {
+        set down [lrange $spec 3 3]
+        set up [lrange $spec 4 5]
+        if {[flipped $spec]} { lassign [list $down $up] up down }
+        foreach net [expr {$way eq "down" ? $down : $up}] {
             if {$net ni $result} { lappend result $net }
         }
     }
     return $result
 }
 
-# Set a channel of m2 tracks: strip nets low, shared nets, gate nets high
+# Set a channel of m2 tracks: nets from below low, shared nets, nets from above high
 proc channel {name y below above} {
-    set strips [expr {$below eq "" ? {} : [nets $below strips]}]
-    set gates [expr {$above eq "" ? {} : [nets $above gate]}]
+    set strips [expr {$below eq "" ? {} : [nets $below up]}]
+    set gates [expr {$above eq "" ? {} : [nets $above down]}]
     set order {}
     foreach net $strips { if {$net ni $gates} { lappend order $net } }
     foreach net $strips { if {$net in $gates} { lappend order $net } }
@@ -91,7 +100,7 @@ proc land {channel net x} {
     return $y
 }
 
-# Wire a row's gates down and its strips up to the channels
+# Wire a row's gates down and its strips up to the channels, or the reverse for flipped devices
 proc wire {name} {
     foreach spec $::spec($name) {
         if {[lindex $spec 0] eq "gap"} { continue }
@@ -108,13 +117,20 @@ proc wire {name} {
         set nf [dict get $parameters nf]
         set pitch [expr {[dict get $parameters l] + 0.29}]
         set half [expr {max($nf * $pitch / 2.0 - 0.145, 0.145)}]
-        rect m1 [expr {$cx - $half}] [expr {$y1 - 0.25}] [expr {$cx + $half}] [expr {$y1 + 0.27}]
-        set y [land $::below($name) $gate $cx]
-        rect m1 [expr {$cx - 0.13}] $y [expr {$cx + 0.13}] [expr {$y1 - 0.25}]
+        if {[flipped $spec]} {
+            lassign [list [expr {$y2 + 0.25}] [expr {$y2 - 0.27}] $::above($name) $::below($name)] \
+                outer inner gatechannel stripchannel
+        } else {
+            lassign [list [expr {$y1 - 0.25}] [expr {$y1 + 0.27}] $::below($name) $::above($name)] \
+                outer inner gatechannel stripchannel
+        }
+        rect m1 [expr {$cx - $half}] $outer [expr {$cx + $half}] $inner
+        set y [land $gatechannel $gate $cx]
+        rect m1 [expr {$cx - 0.13}] $y [expr {$cx + 0.13}] $outer
         set cy [expr {($y1 + $y2) / 2.0}]
         for {set k 0} {$k <= $nf} {incr k} {
             set x [expr {$cx + ($k - $nf / 2.0) * $pitch}]
-            set y [land $::above($name) [expr {$k % 2 ? $odd : $even}] $x]
+            set y [land $stripchannel [expr {$k % 2 ? $odd : $even}] $x]
             rect m1 [expr {$x - 0.115}] $cy [expr {$x + 0.115}] $y
         }
     }
@@ -159,8 +175,9 @@ proc strips {x1 x2} {
     }
 }
 
-# Device parameters: finger width, length, fingers; gates at the bottom only
+# Device parameters (finger width, length, fingers), gates at the bottom or, flipped, on top
 proc fet {w l nf} { return [list w $w l $l nf $nf guard 0 topc 0 botc 1] }
+proc flip {w l nf} { return [list w $w l $l nf $nf guard 0 topc 1 botc 0] }
 set nfet sky130_fd_pr__nfet_01v8
 set nlvt sky130_fd_pr__nfet_01v8_lvt
 set pfet sky130_fd_pr__pfet_01v8
@@ -185,24 +202,45 @@ set spec(sinks) [list \
 foreach {unit side} {1 o 1 m 2 o 2 m 3 m 3 o 4 m 4 o} {
     lappend spec(sinks) [list MS${side}$unit $nfet [fet 7.5 1 2] mg s$side fold$side]
 }
-lappend spec(sinks) [list DS2 $nfet [fet 7.5 1 1] vssa vssa vssa]
+lappend spec(sinks) [list DS2 $nfet [fet 7.5 1 1] vssa vssa vssa] \
+    [list MNS2 $nlvt [fet 5 0.5 1] ngate nmid ngate] \
+    [list MNS1 $nlvt [fet 3 2 1] nmid vssa nmid] \
+    [list MKN $nfet [fet 0.5 0.5 1] chop vssa keep] \
+    [list MSN $nfet [fet 0.5 0.5 1] keep vssa swap]
 
 set spec(cascodes) [list [list DN1 $nlvt [fet 10 2 1] vssa vssa vssa]]
-foreach {unit side net} {1 O gn 1 M mx 2 M mx 2 O gn} {
-    lappend spec(cascodes) [list MNC$side$unit $nlvt [fet 10 2 2] ncasc fold[string tolower $side] $net]
+foreach {unit side} {1 o 1 m 2 m 2 o} {
+    lappend spec(cascodes) [list MNC[string toupper $side]$unit $nlvt [fet 10 2 2] ncasc fold$side cn$side]
 }
-lappend spec(cascodes) [list DN2 $nlvt [fet 10 2 1] vssa vssa vssa] \
+lappend spec(cascodes) [list DN2 $nlvt [fet 10 2 1] vssa vssa vssa]
+
+# NMOS stack swap next to the cascodes' drains, packed closer than the row's gap to keep its width
+foreach {unit gate from to} {1 keep cno gn 2 swap cno mx 3 swap cnm gn 4 keep cnm mx} {
+    if {$unit > 1} { lappend spec(cascodes) {gap -0.45} }
+    lappend spec(cascodes) [list MWN$unit $nfet [fet 5 0.15 1] $gate $from $to]
+}
+lappend spec(cascodes) \
     [list MON $nlvt [fet 10 2 12] gn vssa out] \
     [list MFN $nlvt [fet 5 0.5 5] ngate gn gp] \
     [list MFN2 $nlvt [fet 5 0.5 5] ngate mg fa] \
-    [list MX $nlvt [fet 5 0.5 9] ngate mx mg] \
-    [list MNS2 $nlvt [fet 5 0.5 1] ngate nmid ngate] \
-    [list MNS1 $nlvt [fet 3 2 1] nmid vssa nmid]
+    [list MX $nlvt [fet 5 0.5 9] ngate mx mg]
 
-set spec(floating) [list \
+# Input swap under the pair, in a bay of the p-tap ring, then the floating devices' own wells.
+# The kit's generator staggers the gate contacts of short multi-finger devices onto both ends,
+# where they would meet the strips, so each switch is drawn as single fingers that mirror about
+# the group's middle.
+set spec(floating) {}
+foreach {unit gate from to} {1 keep inp gatea 2 swap inp gateb 3 swap fb gatea 4 keep fb gateb} {
+    set inputswap($unit) [list $gate $from $to]
+}
+foreach {unit finger} {1 a 2 a 3 a 4 a 4 b 3 b 2 b 1 b 1 c 2 c 3 c 4 c 4 d 3 d 2 d 1 d} {
+    if {[llength $spec(floating)]} { lappend spec(floating) {gap -0.5} }
+    lappend spec(floating) [list MWI$unit$finger $nfet [fet 10 0.15 1] {*}$inputswap($unit)]
+}
+lappend spec(floating) {gap 5.0} \
     [list MFP $plvt [fet 8 1 9] pgate gp fpd] {gap 5.0} \
     [list MFP2 $plvt [fet 8 1 18] pgate fa mg] {gap 5.0} \
-    [list MPS2 $plvt [fet 8 1 2] pgate pmid pgate]]
+    [list MPS2 $plvt [fet 8 1 2] pgate pmid pgate]
 
 # Input pair: ABBA over BAAB with dummies at both ends of each row
 proc pair {order} {
@@ -210,9 +248,9 @@ proc pair {order} {
     foreach side [split $order ""] {
         set unit [incr ::units($side)]
         if {$side eq "A"} {
-            lappend result [list MINP$unit $::plvt [fet 6.25 2 2] inp tail foldo]
+            lappend result [list MINP$unit $::plvt [fet 6.25 2 2] gatea tail foldo]
         } else {
-            lappend result [list MFB$unit $::plvt [fet 6.25 2 2] fb tail foldm]
+            lappend result [list MFB$unit $::plvt [fet 6.25 2 2] gateb tail foldm]
         }
     }
     lappend result [list DP[incr ::dummies] $::plvt [fet 6.25 2 1] vdda vdda vdda]
@@ -227,18 +265,28 @@ set spec(switches) [list \
     [list MPSH $pfet [fet 2.5 0.35 1] enb vdda pss] \
     [list MNSS $pfet [fet 4 1 1] pbias vdda nsc] \
     [list MNSC $pfet [fet 4 0.5 1] pcasc nsc ngate] \
-    [list MCGP $pfet [fet 1 0.5 1] en vdda gp] \
     [list MCPG $pfet [fet 1 0.5 1] en vdda pgate] \
+    [list MCGP $pfet [fet 1 0.5 1] en vdda gp] \
     [list MHD $pfet [fet 5 0.35 20] enb vdda ps] \
     [list MT $pfet [fet 8 2 12] pbias vdda tail] \
     [list DC1 $pfet [fet 8 0.5 1] vdda vdda vdda] \
-    [list MCO1 $pfet [fet 8 0.5 4] pcasc topo gp] \
-    [list MCM1 $pfet [fet 8 0.5 4] pcasc topm fa] \
-    [list MCM2 $pfet [fet 8 0.5 4] pcasc topm fa] \
-    [list MCO2 $pfet [fet 8 0.5 4] pcasc topo gp] \
+    [list MCO1 $pfet [fet 8 0.5 4] pcasc topo cpo] \
+    [list MCM1 $pfet [fet 8 0.5 4] pcasc topm cpm] \
+    [list MCM2 $pfet [fet 8 0.5 4] pcasc topm cpm] \
+    [list MCO2 $pfet [fet 8 0.5 4] pcasc topo cpo] \
     [list DC2 $pfet [fet 8 0.5 1] vdda vdda vdda]]
 
-set spec(sources) [list [list DT1 $pfet [fet 16 2 1] vdda vdda vdda]]
+# PMOS stack swap and its driver ahead of the top sources. The swap is flipped, so that its strips
+# come down to the channel that the cascodes' drains reach. No strip from below may reach a net
+# that the swap shares under it, so MCGP sits right of the swap.
+set spec(sources) {}
+foreach {unit gate from to} {1 swap cpo gp 2 keep cpo fa 3 keep cpm gp 4 swap cpm fa} {
+    lappend spec(sources) [list MWP$unit $pfet [flip 12 0.35 2] $gate $from $to]
+}
+lappend spec(sources) \
+    [list MKP $pfet [fet 1 0.5 1] chop vdda keep] \
+    [list MSP $pfet [fet 1 0.5 1] keep vdda swap] \
+    [list DT1 $pfet [fet 16 2 1] vdda vdda vdda]
 foreach {unit side} {1 O 1 M 2 O 2 M 3 M 3 O 4 M 4 O} {
     lappend spec(sources) [list MT$side$unit $pfet [fet 16 2 2] pbias vdda top[string tolower $side]]
 }
@@ -311,6 +359,10 @@ foreach {device net} {MFP gp MFP2 fa MPS2 pmid} {
     land w1 $net [expr {$x1 - 1.35}]
 }
 
+# Bay of the p-tap ring round the input swap, which shares the ring's top side and so its vssa tie
+lassign $place(MWI1d) - - x2
+ring p 0.5 [expr {$ntop - 0.5}] [expr {$x2 + 1.6}] $wtop
+
 # Miller capacitors beside the output devices, CCN below CCP
 set capx [expr {$ringright + 3.0}]
 foreach {cap y} {CCN 5.0 CCP 27.4} {
@@ -368,7 +420,7 @@ foreach key [array names reach] {
 }
 
 # Label the ports on their first track
-foreach net {vdda vssa en inp fb out pbias pcasc nbias ncasc} {
+foreach net {vdda vssa en chop inp fb out pbias pcasc nbias ncasc} {
     set key [lindex $channels($net) 0],$net
     set x [tcl::mathfunc::min {*}$reach($key)]
     box values [u $x] [u [expr {$track($key) - 0.16}]] [u [expr {$x + 0.3}]] [u [expr {$track($key) + 0.16}]]
