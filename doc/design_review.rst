@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work began, by reviewers who had only the requirements and the plan, and again after the first cut (DR8 to DR17), when the 5T first stage was replaced by a folded one. DR18 to DR22 come from the review of the drawn macro, the chopped input and the model's distortion. Each finding below is a case that fails under the plan as first written, the change that was made, and the bench or run that shows the fix. Where that bench or run does not exist yet, the last column says so, and the item stands in ``signoff/pending``.
+The plan was reviewed before design work began, by reviewers who had only the requirements and the plan, and again after the first cut (DR8 to DR17), when the 5T first stage was replaced by a folded one. DR18 to DR22 come from the review of the drawn macro, the chopped input and the model's distortion, and DR23 to DR26 from the review of the integration plan and the low-noise first stage. DR27 was found while the chopped core was designed, and it changed the plan's swaps. DR28 to DR32 come from an independent review of that change, run by a separate agent that had the requirements, the plan and the change's netlists and no part in its design, and each was checked here with the project's own benches before the design was changed. Each finding below is a case that fails under the plan as first written, the change that was made, and the bench or run that shows the fix. Where that bench or run does not exist yet, the last column says so, and the item stands in ``signoff/pending``.
 
 The limits named here are the specification's. No limit was eased for any finding.
 
@@ -129,3 +129,53 @@ The limits named here are the specification's. No limit was eased for any findin
      - medium
      - The sensor mode is budgeted at gain 4 with 0.15 to 0.3 V in, and the datasheet tells you to shift a sensor into that range.
      - Not built yet. It comes with the chopped input stage, which stands in ``signoff/pending``, and will be covered by ``function_chopped`` and the chopped offset row.
+   * - DR23
+     - The first noise budgets could not be met without losing the phase margin, because every lever on the fold sinks' flicker moves the mirror pole at mg.
+     - high
+     - Budgets of 350 uV rms at typical and 450 uV at every corner, and the mirror pole printed and held at 3 times the crossover.
+     - Not built yet. It comes with the low-noise first stage, which stands in ``signoff/pending``. The ``noise`` bench of ``signoff/kulamp.toml`` (``make noise``) already prints the figures that those rows will judge.
+   * - DR24
+     - Raising Cc and the tail moves the nulling zero and slows the bias wake, which is 428 ns at slow_cold against its 250 ns budget.
+     - medium
+     - The nulling resistor scales with 1/k, and the pbias pull-down with the gates that it charges.
+     - Not built yet. It comes with the low-noise first stage, which stands in ``signoff/pending``.
+   * - DR25
+     - The stock PDN cannot power the sequencer's abstract, whose supplies are on met5 under a full obstruction.
+     - medium
+     - The integration script places the sequencer's standard cells in the floorplan's rows.
+     - Not built yet. It comes with the integration bench, which stands in ``signoff/pending``.
+   * - DR26
+     - Lower-resistance string units at the present width break the gain-8 matching under the kit's own coefficient.
+     - medium
+     - 6.5 kOhm units drawn in res_high_po_5p73.
+     - Not built yet. It comes with the low-noise first stage, which stands in ``signoff/pending``.
+   * - DR27
+     - The plan's four swaps left the two NMOS and the two PMOS cascodes outside the chopper. A cascode's threshold moves its own source, and the output conductance of the sink or top source below it turns that into current, so the average of the two phases kept 25.8 uV per mV of NMOS cascode shift and 21.9 uV per mV of PMOS cascode shift. Thirty samples gave 48.9 uV sigma for the average at typical on the schematic, against the 20 uV budget.
+     - high
+     - The sink and top swaps moved from the cascodes' sources to their drains (the NMOS and PMOS stack swaps between gn and mx and between gp and fa), so each cascode changes sides with its sink or top source. The pair's drains stay on their own stacks and the fold swap went.
+     - ``chopped_offset_sigma`` (30 samples at typical, at most 50 uV) in ``signoff/kulamp.toml``, and recorded 30-sample runs at slow_cold and fast_hot in the datasheet.
+   * - DR28
+     - At ss, 1.62 V, -40 C with resistors and capacitors low, gain 1 at 0.7 V in, the string's gain-1 switch (an NMOS of 3 um, its PMOS off) is about 4.6 kOhm, and with the input switches' capacitance at fb the loop's phase margin is 48.9 deg (54.8 deg with the input switches replaced by wires). The loop bench had run only at 0.45 V.
+     - medium
+     - The string's gain-1 NMOS is 20 um wide, and the loop bench takes the row's input.
+     - ``phase_margin_top_input`` (gain 1, 0.7 V in, both chop phases) at every corner, and the crossings' loop runs at 0.45 and 0.7 V in.
+   * - DR29
+     - With chop moved from 0 to 1 10 ns before en rises, the PMOS stack swap's four switches conduct together for a few nanoseconds, gp shares its charge with fa, and the wake-up peaks at 1.07 V at fast_hot (0.85 V at 25 ns).
+     - medium
+     - chop and the gain pins must be set at least 100 ns before en rises. The model warns of a later change, and the sequencer's testbench checks the warning.
+     - ``wake_peak_chop_setup`` and ``wake_time_chop_setup`` (chop moved 100 ns before en, at every corner), and the case ``late_setting`` of the sequencer's testbench.
+   * - DR30
+     - The residue of the chopped average grows at hot, fast corners: about 11 and 12 uV sigma at fast_hot and at ff, 1.62 V, 85 C, which the typical-only row cannot see.
+     - low
+     - None needed within the 20 uV budget.
+     - Recorded 30-sample runs of the offset bench at slow_cold and fast_hot in the datasheet.
+   * - DR31
+     - The NMOS stack switches take 6 to 11 mV from the cascodes' drains, which costs 1 to 1.6 dB of open-loop gain at hot corners, to about 90.9 dB at 1.2 V out at ff, 1.62 V, 85 C against the 90 dB budget.
+     - low
+     - None. The figure is held by rows at the three corners.
+     - ``dc_gain_chopped`` and ``dc_gain_chopped_high`` at every corner, and the crossings' openloop runs in both phases.
+   * - DR32
+     - When en rises, pgate falls from 1.8 to 0.13 V in 40 ns and drags fa and mg to -0.73 and -0.65 V through MFP2's gate capacitance. fa is MFP2's own n-well, whose diode to the substrate is not in the transistor models.
+     - medium
+     - None. The excursion was there before the chopper, in both phases, and lasts a few nanoseconds.
+     - A scratch run of the wake bench with the kit's deep n-well diode model on fa (500 um²) and on gp (250 um²) gave the same wake-up time and peak at typical and fast_hot as without them.
