@@ -126,6 +126,15 @@ set codes {1 {gain1_n gain0_n} 2 {gain1_n gain0} 4 {gain1 gain0_n} 8 {gain1 gain
 set inverterx {gain1 3.0 gain0 5.0}
 set slicex {1 8.0 2 15.0 4 22.0 8 29.0}
 
+# Lay MSN1 on its side left of the switch columns, its 5 um fingers along x. The
+# generator stretches a 0.15 um finger's pitch to 0.185 + 0.295, and it alternates
+# the gate contacts between the two ends, so no strip can leave past an end.
+set wideleft 61.8
+set widepitch 0.48
+for {set k 0} {$k <= 4} {incr k} {
+    set strip($k) [expr {$nbottom + 0.145 + $widepitch * $k}]
+}
+
 # Place the NMOS line with gates on top and the PMOS line with gates below, each device by its
 # diffusion's bottom edge. The generator's poly ends 0.13 um past the diffusion, and a PMOS's
 # n-well 0.5 um below it.
@@ -153,9 +162,19 @@ dict for {gain x} $slicex {
     pmos MSELP$gain [expr {$x + 4.0}] 0.42 0.25
 }
 dict for {gain x} $switchx {
-    nmos MSN$gain $x [expr {$gain == 1 ? 3 : 1}] 0.15
+    if {$gain != 1} {
+        nmos MSN$gain $x 1 0.15
+    }
     pmos MSP$gain $x 2 0.15
 }
+
+# Place MSN1 turned clockwise, its poly's west end on wideleft and its diffusion on nbottom
+box values [u $wideleft] [u $nbottom] [u $wideleft] [u $nbottom]
+magic::gencell sky130::$nfet MSN1 w 5 l 0.15 nf 4 guard 0 topc 1 botc 0
+select cell MSN1
+clockwise 90
+move to [u $wideleft]i [u $nbottom]i
+select clear
 
 # Extend a logic device's strip to its ring or to its landing
 proc nstrip {x side to} {
@@ -236,8 +255,8 @@ dict for {gain x} $slicex {
 
 # Wire each transmission gate, its tap riser on the left and its fb riser on the right
 dict for {gain x} $switchx {
-    set w [expr {$gain == 1 ? 3 : 1}]
-    foreach y [list $nland $pland] {
+    set lands [expr {$gain == 1 ? [list $pland] : [list $nland $pland]}]
+    foreach y $lands {
         via1 [expr {$x - 0.22}] $y
         via1 [expr {$x + 0.22}] $y
         via2 [expr {$x - 0.55}] $y
@@ -246,11 +265,15 @@ dict for {gain x} $switchx {
         rect m2 [expr {$x + 0.09}] [expr {$y - 0.16}] [expr {$x + 0.75}] [expr {$y + 0.16}]
     }
     foreach xs [list [expr {$x - 0.22}] [expr {$x + 0.22}]] {
-        rect m1 [expr {$xs - 0.115}] $nland [expr {$xs + 0.115}] $nbottom
+        if {$gain != 1} {
+            rect m1 [expr {$xs - 0.115}] $nland [expr {$xs + 0.115}] $nbottom
+        }
         rect m1 [expr {$xs - 0.115}] [expr {$pbottom + 2.0}] [expr {$xs + 0.115}] $pland
     }
-    rect m1 [expr {$x - 0.13}] [expr {$nbottom + $w + 0.16}] [expr {$x + 0.13}] $track(sel$gain)
-    via1 $x $track(sel$gain)
+    if {$gain != 1} {
+        rect m1 [expr {$x - 0.13}] [expr {$nbottom + 1.16}] [expr {$x + 0.13}] $track(sel$gain)
+        via1 $x $track(sel$gain)
+    }
     rect m1 [expr {$x - 0.13}] $track(sel${gain}_n) [expr {$x + 0.13}] [expr {$pbottom - 0.205}]
     via1 $x $track(sel${gain}_n)
     set fbx [expr {$x + 0.55}]
@@ -263,8 +286,31 @@ dict for {gain x} $switchx {
     set railend($node) [expr {$tapx + 0.2}]
 }
 
+# Strap MSN1's outer strips to the gain-1 tap riser and its inner strips to fb
+set tapstrap [expr {$wideleft + 4.6}]
+set fbstrap [expr {$wideleft + 3.8}]
+foreach k {0 2 4} {
+    via1 $tapstrap $strip($k)
+}
+foreach k {1 3} {
+    via1 $fbstrap $strip($k)
+}
+rect m2 [expr {$tapstrap - 0.13}] [expr {$nland - 0.16}] [expr {$tapstrap + 0.13}] [expr {$strip(4) + 0.16}]
+rect m2 [expr {$fbstrap - 0.13}] [expr {$fbbar - 0.16}] [expr {$fbstrap + 0.13}] [expr {$strip(3) + 0.16}]
+set tapx [expr {[dict get $switchx 1] - 0.55}]
+rect m2 [expr {$tapstrap - 0.13}] [expr {$nland - 0.16}] [expr {$tapx + 0.2}] [expr {$nland + 0.16}]
+via2 $tapx $nland
+
+# Join MSN1's gate contacts at each end and raise them to the sel1 track. Each bar
+# keeps 0.16 um from the strips' ends, the generator's own spacing.
+foreach {x1 x2 y} [list $wideleft [expr {$wideleft + 0.28}] [expr {$nbottom + 0.72}] \
+                       [expr {$wideleft + 5.6}] [expr {$wideleft + 5.86}] [expr {$nbottom + 0.24}]] {
+    rect m1 $x1 $y $x2 [expr {$track(sel1) + 0.16}]
+    via1 [expr {($x1 + $x2) / 2.0}] $track(sel1)
+}
+
 # Run fb to the east edge
-rect m2 [expr {[dict get $switchx 1] + 0.35}] [expr {$fbbar - 0.16}] $right [expr {$fbbar + 0.16}]
+rect m2 [expr {$fbstrap - 0.13}] [expr {$fbbar - 0.16}] $right [expr {$fbbar + 0.16}]
 
 # Draw the gate tracks
 set spans [dict create gain1 {0 31.2} gain0 {0 29.2} gain1_n {3.07 17.2} gain0_n {5.07 22.2}]

@@ -41,9 +41,9 @@ def net_name(x, y, net):
                  % (x, y, next(label_numbers), net))
 
 
-def device(model, name, x, y, width, length):
-    lines.append("C {sky130_fd_pr/%s.sym} %g %g 0 0 {name=%s W=%g L=%g nf=1 mult=1\n%s model=%s spiceprefix=X}"
-                 % (model, x, y, name, width, length, AREA, model))
+def device(model, name, x, y, width, length, fingers=1):
+    lines.append("C {sky130_fd_pr/%s.sym} %g %g 0 0 {name=%s W=%g L=%g nf=%d mult=1\n%s model=%s spiceprefix=X}"
+                 % (model, x, y, name, width, length, fingers, AREA, model))
 
 
 def fet(model, name, x, y, width, drain, gate, source, body, note, length=0.15):
@@ -123,16 +123,16 @@ port("out", string_x, top - 40)
 
 # Place one transmission gate beside each tap, all onto the fb line
 text("Tap switches", 360, -560, 0.3)
-switches = [("1", 0, 3, "MSN1 W=3 helps near fb = 0.7 V, ss"),
-            ("2", 4, 1, "W=1 and 2: Ron small against the string"),
-            ("4", 6, 1, "as gain 2"),
-            ("8", 7, 1, "as gain 2")]
+switches = [("1", 0, 20, 4, "MSN1 20/0.15 in 4 fingers, alone near fb = 0.7 V at ss"),
+            ("2", 4, 1, 1, "W=1 and 2: Ron small against the string"),
+            ("4", 6, 1, 1, "as gain 2"),
+            ("8", 7, 1, 1, "as gain 2")]
 nmos_x, pmos_x, fb_x = 360, 580, 700
-for number, (gain, index, width, note) in enumerate(switches):
+for number, (gain, index, width, fingers, note) in enumerate(switches):
     y = top + 120 * index
     wire(twin_x, y, nmos_x + 20, y)
     wire(nmos_x + 20, y, pmos_x + 20, y)
-    device(NFET, "MSN" + gain, nmos_x, y + 30, width, 0.15)
+    device(NFET, "MSN" + gain, nmos_x, y + 30, width, 0.15, fingers)
     device(PFET, "MSP" + gain, pmos_x, y + 30, 2, 0.15)
     label(nmos_x - 20, y + 30, "sel" + gain, False)
     label(nmos_x + 20, y + 30, "vssa", True)
