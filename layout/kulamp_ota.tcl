@@ -26,28 +26,50 @@ proc via3 {x y} {
     rect via3 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
 }
 
+# Gate contact below a gate of 0.15 um whose poly ends at y, beside the gate at x
+proc gatecontact {gate x y} {
+    set yc [expr {$y - 0.145}]
+    rect poly [expr {min($gate - 0.075, $x - 0.165)}] [expr {$yc - 0.165}] \
+        [expr {max($gate + 0.075, $x + 0.165)}] [expr {$yc + 0.165}]
+    rect li [expr {$x - 0.165}] [expr {$yc - 0.085}] [expr {$x + 0.165}] [expr {$yc + 0.085}]
+    rect pc [expr {$x - 0.085}] [expr {$yc - 0.085}] [expr {$x + 0.085}] [expr {$yc + 0.085}]
+    rect mcon [expr {$x - 0.085}] [expr {$yc - 0.085}] [expr {$x + 0.085}] [expr {$yc + 0.085}]
+    rect m1 [expr {$x - 0.115}] [expr {$yc - 0.145}] [expr {$x + 0.115}] [expr {$yc + 0.145}]
+    return $yc
+}
+
 # Tell whether a device is flipped, with its gate contacts on top
 proc flipped {spec} {
     set parameters [lindex $spec 2]
     return [expr {[dict exists $parameters topc] && [dict get $parameters topc]}]
 }
 
-# List the nets that a row sends down to the channel below it, or up to the one above
+# List the nets that a row sends down to the channel below it, or up to the one above.
+# Strips that leave downwards take the lowest track for the first such net and the highest,
+# nearest the row, for the others, so that fb's strips stay short.
 proc nets {name way} {
     set result {}
+    set low {}
     foreach spec $::spec($name) {
         if {[lindex $spec 0] eq "gap"} { continue }
         set down [lrange $spec 3 3]
-        set up [lrange $spec 4 5]
+        set up {}
+        foreach net [lrange $spec 4 5] {
+            if {$net in $::downward} { lappend low $net } else { lappend up $net }
+        }
         if {[flipped $spec]} { lassign [list $down $up] up down }
         foreach net [expr {$way eq "down" ? $down : $up}] {
             if {$net ni $result} { lappend result $net }
         }
     }
-    return $result
+    if {$way eq "up"} { return $result }
+    set low [lmap net $::downward { expr {$net in $low ? $net : [continue]} }]
+    return [concat [lrange $low 0 0] $result [lrange $low 1 end]]
 }
 
-# Set a channel of m2 tracks: nets from below low, shared nets, nets from above high
+# Set a channel of m2 tracks: nets from below low, shared nets, nets from above high.
+# Each amplifier input gets a spare track on either side, because every fF on the
+# feedback side (fb and the gate it drives) slows the wake-up's last settling.
 proc channel {name y below above} {
     set strips [expr {$below eq "" ? {} : [nets $below up]}]
     set gates [expr {$above eq "" ? {} : [nets $above down]}]
@@ -56,11 +78,16 @@ proc channel {name y below above} {
     foreach net $strips { if {$net in $gates} { lappend order $net } }
     foreach net $gates { if {$net ni $order} { lappend order $net } }
     set y [expr {$y + 0.25}]
+    set clear 1
     foreach net $order {
+        set quiet [expr {$net in $::quiet}]
+        if {$quiet && !$clear} { set y [expr {$y + $::spare}] }
         set ::track($name,$net) $y
         set ::reach($name,$net) {}
         lappend ::channels($net) $name
         set y [expr {$y + 0.5}]
+        if {$quiet} { set y [expr {$y + $::spare}] }
+        set clear $quiet
     }
     if {$below ne ""} { set ::above($below) $name }
     if {$above ne ""} { set ::below($above) $name }
@@ -124,13 +151,27 @@ proc wire {name} {
             lassign [list [expr {$y1 - 0.25}] [expr {$y1 + 0.27}] $::below($name) $::above($name)] \
                 outer inner gatechannel stripchannel
         }
-        rect m1 [expr {$cx - $half}] $outer [expr {$cx + $half}] $inner
-        set y [land $gatechannel $gate $cx]
-        rect m1 [expr {$cx - 0.13}] $y [expr {$cx + 0.13}] $outer
+        if {[dict get $parameters topc] || [dict get $parameters botc]} {
+            rect m1 [expr {$cx - $half}] $outer [expr {$cx + $half}] $inner
+            set y [land $gatechannel $gate $cx]
+            rect m1 [expr {$cx - 0.13}] $y [expr {$cx + 0.13}] $outer
+        } else {
+            # Contact the gate under its upward strip, clear of the downward one
+            set x [expr {$cx + ($even in $::downward ? 0.5 : -0.5) * $pitch}]
+            set yc [gatecontact $cx $x $y1]
+            set y [land $gatechannel $gate $x]
+            rect m1 [expr {$x - 0.13}] $y [expr {$x + 0.13}] $yc
+        }
         set cy [expr {($y1 + $y2) / 2.0}]
         for {set k 0} {$k <= $nf} {incr k} {
             set x [expr {$cx + ($k - $nf / 2.0) * $pitch}]
-            set y [land $stripchannel [expr {$k % 2 ? $odd : $even}] $x]
+            set net [expr {$k % 2 ? $odd : $even}]
+            if {$net in $::downward} {
+                set y [land $gatechannel $net $x]
+                rect m1 [expr {$x - 0.115}] $y [expr {$x + 0.115}] [expr {$y1 + 0.5}]
+                continue
+            }
+            set y [land $stripchannel $net $x]
             rect m1 [expr {$x - 0.115}] $cy [expr {$x + 0.115}] $y
         }
     }
@@ -183,6 +224,11 @@ set nlvt sky130_fd_pr__nfet_01v8_lvt
 set pfet sky130_fd_pr__pfet_01v8
 set plvt sky130_fd_pr__pfet_01v8_lvt
 
+# Amplifier inputs, their spacing from other wires, and those that leave the input swap downwards
+set quiet {inp gatea gateb fb}
+set spare 0.5
+set downward {inp fb}
+
 # Rows: {name generator parameters gate even-strips odd-strips}
 set spec(resistors) [list \
     [list RSO sky130_fd_pr__res_high_po_2p85 {l 12 guard 0} vssa so] \
@@ -233,9 +279,28 @@ set spec(floating) {}
 foreach {unit gate from to} {1 keep inp gatea 2 swap inp gateb 3 swap fb gatea 4 keep fb gateb} {
     set inputswap($unit) [list $gate $from $to]
 }
+
+# Turn the fingers so that neighbours share a strip, and abut them on it, because the junctions
+# on fb and the gates load the feedback node as much as the wires do. Switches 2 and 3 share no
+# strip, so gatea faces gateb across a gap.
+# Input strips leave downwards and gate strips upwards, each with m1 over only the 60% of the
+# finger at its own end, which saves 1 fF a finger across an off switch. The bare li adds about
+# 4 Ohm to each side of a switch. Abutted fingers leave no room for the kit's gate contacts, so
+# the script draws its own under each upward strip.
+set previous 0
 foreach {unit finger} {1 a 2 a 3 a 4 a 4 b 3 b 2 b 1 b 1 c 2 c 3 c 4 c 4 d 3 d 2 d 1 d} {
-    if {[llength $spec(floating)]} { lappend spec(floating) {gap -0.5} }
-    lappend spec(floating) [list MWI$unit$finger $nfet [fet 10 0.15 1] {*}$inputswap($unit)]
+    lassign $inputswap($unit) gate from to
+    set sides [expr {$unit % 2 ? [list $to $from] : [list $from $to]}]
+    if {$finger in {b d}} { set sides [lreverse $sides] }
+    if {$previous * $unit == 6} {
+        lappend spec(floating) [list gap [expr {$spare - 0.5}]]
+    } elseif {$previous} {
+        lappend spec(floating) {gap -1.29}
+    }
+    set metal [expr {[lindex $sides 0] in $downward ? {viasrc -60 viadrn +60} : {viasrc +60 viadrn -60}}]
+    lappend spec(floating) [list MWI$unit$finger $nfet \
+        [list w 10 l 0.15 nf 1 guard 0 topc 0 botc 0 {*}$metal] $gate {*}$sides]
+    set previous $unit
 }
 lappend spec(floating) {gap 5.0} \
     [list MFP $plvt [fet 8 1 9] pgate gp fpd] {gap 5.0} \
@@ -401,13 +466,17 @@ foreach net [lsort [array names channels]] {
     } elseif {[llength $ys] < 2} {
         continue
     }
+
+    # Keep a free slot either side of an input's trunk
+    set apart [expr {$net in $quiet}]
+    if {$apart} { set x [expr {$x + 0.9}] }
     rect m3 [expr {$x - 0.2}] [expr {[tcl::mathfunc::min {*}$ys] - 0.2}] \
         [expr {$x + 0.2}] [expr {[tcl::mathfunc::max {*}$ys] + 0.2}]
     foreach channel $channels($net) {
         via2 $x $track($channel,$net)
         lappend reach($channel,$net) $x
     }
-    set x [expr {$x + 0.9}]
+    set x [expr {$x + ($apart ? 1.8 : 0.9)}]
 }
 
 # Paint each track across what it reaches
