@@ -104,8 +104,11 @@ wake: all
 # the operating points probe devices by name, so they run on the schematics
 CROSSINGS := ss_cold_passives_low,ff_hot_low_supply,ff_hot_passives_high,ss_hot_low_supply
 crossings: all
-	signoff sim benches/crossings.toml wake loop openloop offset supply slew \
-		--corner $(CROSSINGS) --out build/crossings
+	signoff sim benches/crossings.toml wake loop openloop supply slew \
+		--corner $(CROSSINGS) --at chop=0,1 --out build/crossings
+	signoff sim benches/crossings.toml loop --corner $(CROSSINGS) --at inp=0.7 --at chop=0,1 \
+		--out build/crossings_top_input
+	signoff sim benches/crossings.toml offset --corner $(CROSSINGS) --out build/crossings_offset
 	signoff sim benches/crossings.toml opoint --schematic --corner $(CROSSINGS) --out build/crossings_opoint
 
 # Print the core's operating points at the three corners, on the schematic

@@ -3,23 +3,23 @@
 `timescale 1ns / 1ps
 
 module kulamp_model #(
-    parameter real gbw_hz = 14.76e6,                 // loop unity-gain frequency at gain 1
-    parameter real slew_rise_v_per_us = 11.24,
-    parameter real slew_fall_v_per_us = 13.26,
-    parameter real wake_delay_ns = 298.8,            // from en rising to the release of the output
+    parameter real gbw_hz = 14.52e6,                 // loop unity-gain frequency at gain 1
+    parameter real slew_rise_v_per_us = 11.21,
+    parameter real slew_fall_v_per_us = 13.21,
+    parameter real wake_delay_ns = 303.1,            // from en rising to the release of the output
     parameter real offset_chopped_v = 0.0,           // input-referred at gain 4, negated at chop 1
-    parameter real offset_residue_v = 0.06e-6,       // input-referred at gain 4, the same at either chop
+    parameter real offset_residue_v = -3.64e-6,      // input-referred at gain 4, the same at either chop
     parameter real setup_ns = 100.0,                 // least time from a change of gain or chop to en rising
-    parameter real pair_square_per_v = -0.162,       // pair's transfer, times its output squared
-    parameter real pair_cubic_per_v2 = -15.17,       // pair's transfer, times the error at fb cubed
-    parameter real output_square_per_v = -2.76e-3,   // output stage, times (stage - output_center_v) squared
-    parameter real output_cubic_per_v2 = -26.1e-3,   // output stage, times (stage - output_center_v) cubed
+    parameter real pair_square_per_v = -0.101,       // pair's transfer, times its output squared
+    parameter real pair_cubic_per_v2 = -13.20,       // pair's transfer, times the error at fb cubed
+    parameter real output_square_per_v = -4.67e-3,   // output stage, times (stage - output_center_v) squared
+    parameter real output_cubic_per_v2 = -25.3e-3,   // output stage, times (stage - output_center_v) cubed
     parameter real output_center_v = 0.7,
-    parameter real swing_low_v = 0.62e-3,
+    parameter real swing_low_v = 0.60e-3,
     parameter real swing_high_v = 1.797,             // highest output, and never above vdda
     parameter real vdda_min_v = 1.6,                 // below this the macro stays powered down
-    parameter real string_time_constant_ns = 34.56,  // one string unit's resistance times its capacitor
-    parameter real fb_load_time_constant_ns = 8.581, // one unit's resistance times the capacitance at fb
+    parameter real string_time_constant_ns = 33.77,  // one string unit's resistance times its capacitor
+    parameter real fb_load_time_constant_ns = 11.20, // one unit's resistance times the capacitance at fb
     parameter real step_ns = 0.1                     // fixed integration step
 ) (
     input  real        vdda,
