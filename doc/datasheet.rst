@@ -3,7 +3,7 @@ kulamp datasheet
 
 kulamp is a programmable-gain amplifier hard macro in SKY130 that drives the sampling capacitor of a microcontroller's ADC. You keep it powered down between conversions and enable it shortly before each one. It wakes to an output within 0.1% of its final value in at most 1.5 us at every corner, and a small sequencer raises a ready flag once that time has passed.
 
-The core is a two-stage amplifier. Its first stage is an lvt PMOS pair folded into a cascoded NMOS mirror, and its push-pull output stage is biased by a floating class-AB loop in the Monticelli form. The loop sets a quiescent output current near 100 uA, while the output can source and sink far more than that during a transient, and this is what makes the wake-up fast. A string of eight equal res_high_po units sets gains of 1, 2, 4 and 8 from two static pins. A bias block mirrors a 10 uA reference current into the core. In power-down it holds every gate line off, and the whole macro then draws a few nanoamps.
+The core is a two-stage amplifier. Its first stage is an lvt PMOS pair folded into a cascoded NMOS mirror, and its push-pull output stage is biased by a floating class-AB loop in the Monticelli form. The loop sets a quiescent output current near 100 uA, while the output can source and sink far more than that during a transient, and this is what makes the wake-up fast. A string of eight equal res_high_po units sets gains of 1, 2, 4 and 8 from two static pins, and a third static pin, chop, exchanges the two halves of the first stage, so that a sensor channel can average away the offset of two conversions. A bias block mirrors a 10 uA reference current into the core. In power-down it holds every gate line off, and the whole macro then draws a few nanoamps.
 
 Block diagram
 -------------
@@ -27,7 +27,7 @@ Block diagram
    * - kulamp_bias
      - Cascoded NMOS and PMOS mirrors that turn iref into the four gate lines of the core (pbias, pcasc, nbias and ncasc), a series switch that opens the iref branch, and clamps that pull every line off in power-down.
    * - kulamp_ota
-     - The amplifier core with its Miller capacitors and nulling resistors, drawn in Magic with a common-centroid input pair.
+     - The amplifier core with its Miller capacitors and nulling resistors, its three chopper swaps and their drivers, drawn in Magic with a common-centroid input pair.
    * - kulamp_fbnet
      - Eight 14.9 kOhm res_high_po units from out to vssa, each with two MIM capacitors in parallel across it (2.02 pF), four transmission gates onto fb, and the 2-to-4 decoder of gain1 and gain0.
    * - kulamp_seq
@@ -63,6 +63,9 @@ Pins
    * - gain1, gain0
      - input
      - static gain select, where 00, 01, 10 and 11 select gains 1, 2, 4 and 8
+   * - chop
+     - input
+     - static chop phase, 0 or 1, for the two conversions of a sensor channel
    * - iref
      - input
      - 10 uA reference current, sunk while en is high and not at all in power-down
@@ -129,7 +132,7 @@ The reference must be a current source that can rest at its compliance limit, be
 Enable and ready timing
 -----------------------
 
-Set gain1 and gain0 before you raise en, and hold them while en is high. The gain pins are static, and no run covers a change of gain while the amplifier is enabled.
+Set gain1, gain0 and chop at least 100 ns before you raise en, and hold them while en is high. These pins are static, and no run covers a change while the amplifier is enabled. A change of chop closer to en leaves charge on the core's gate nodes, and the wake-up can then overshoot: at fast_hot the output peaks at 1.02 V with chop moved from 0 to 1 10 ns before en, 0.76 V with 25 ns and 0.63 V with 100 ns (``signoff sim signoff/kulamp.toml wake --corner fast_hot --at chop=1 --at chop_setup_ns=10,25,100``, extracted blocks). The model warns when en rises within 100 ns of a change.
 
 When en rises, its release passes a two-flop synchroniser in kulamp_seq. ready rises on the 24th rising clk edge after the first edge that samples en high. At 16 MHz that is 1.500 to 1.5625 us after en rises, depending on where en falls within the clock period, so ready never comes before the specified wake-up time. You can sample out as soon as ready is high.
 
@@ -148,7 +151,7 @@ ready is low whenever en or rst_n is low. Either one clears the synchroniser, th
    * - en low for any time while counting
      - the count restarts from the next rise of en
 
-The sequencer's testbench (``tb/kulamp_seq_tb.sv``) checks this timing in Icarus around the model: en 3 ns before and 1 ns after a clock edge, a 25 ns en-low glitch between two edges, en and rst_n low in mid-count, ready falling within 0.2 ns of en and of rst_n, and 400 random en and rst_n events from a fixed seed. At every rise of ready it also checks that the model's output lies within 0.1% of its target. The bench reports no failure, and the reset test no unknown output with the clock running or stopped. The sequencer routed on sky130hd has 4.217 ns of setup slack and 0.209 ns of hold slack, the worst of the slow and fast corners with a 5% derate, and no routing violation (bench ``flow`` of ``signoff run signoff/kulamp.toml``).
+The sequencer's testbench (``tb/kulamp_seq_tb.sv``) checks this timing in Icarus around the model: en 3 ns before and 1 ns after a clock edge, a 25 ns en-low glitch between two edges, en and rst_n low in mid-count, ready falling within 0.2 ns of en and of rst_n, and 400 random en and rst_n events from a fixed seed, all at chop 0 and again at chop 1. At every rise of ready it also checks that the model's output lies within 0.1% of its target, and it counts the model's warnings of a setting changed while en is high or less than 100 ns before en rises. The bench reports no failure, and the reset test no unknown output with the clock running or stopped. The sequencer routed on sky130hd has 4.217 ns of setup slack and 0.209 ns of hold slack, the worst of the slow and fast corners with a 5% derate, and no routing violation (bench ``flow`` of ``signoff run signoff/kulamp.toml``).
 
 Electrical characteristics
 --------------------------
@@ -194,37 +197,58 @@ Every figure below comes from a transistor simulation at the corner named, of th
    * - Wake-up time
      - gain 4, 0.15 V in, 2 pF, from en to the last exit from 0.6 V ± 0.1%
      - at most 1500 ns
-     - 658.5 ns
-     - 786.2 ns
-     - 542.8 ns
+     - 664.5 ns
+     - 908.1 ns
+     - 553.5 ns
      - ``signoff/kulamp.toml``, extracted blocks
    * - Wake-up time (stretch)
      - as above, typical only
      - at most 700 ns
-     - 658.5 ns
+     - 664.5 ns
      -
      -
+     - ``signoff/kulamp.toml``, extracted blocks
+   * - Wake-up time at chop 1 (project)
+     - as the wake-up time, chop at 1
+     - at most 1500 ns
+     - 664.0 ns
+     - 910.1 ns
+     - 553.0 ns
+     - ``signoff/kulamp.toml``, extracted blocks
+   * - Wake-up time after a late chop change (project)
+     - as the wake-up time, chop moved from 0 to 1 100 ns before en
+     - at most 1500 ns
+     - 745.0 ns
+     - 875.8 ns
+     - 559.4 ns
      - ``signoff/kulamp.toml``, extracted blocks
    * - Wake-up time of the drawn macro
      - as the wake-up time, the whole macro from one extraction of its top-level layout, its inter-block wiring included
      - at most 1500 ns
-     - 657.6 ns
-     - 785.8 ns
-     - 541.6 ns
+     - 736.8 ns
+     - 910.4 ns
+     - 550.9 ns
      - ``signoff/kulamp_macro.toml``, extracted macro
    * - Wake-up time in the bias block's configuration
      - as the wake-up time, the string from its schematic netlist
      - at most 1500 ns
-     - 652.3 ns
-     - 783.4 ns
-     - 532.9 ns
+     - 662.7 ns
+     - 773.5 ns
+     - 551.8 ns
      - ``signoff/kulamp_bias.toml``, extracted bias block and core
    * - Output peak after en rises (project)
      - gain 4, 0.15 V in, 2 pF
      - at most 0.9 V
-     - 0.621 V
-     - 0.639 V
-     - 0.614 V
+     - 0.638 V
+     - 0.664 V
+     - 0.626 V
+     - ``signoff/kulamp.toml``, extracted blocks
+   * - Output peak after a late chop change (project)
+     - as above, chop moved from 0 to 1 100 ns before en
+     - at most 0.9 V
+     - 0.644 V
+     - 0.663 V
+     - 0.628 V
      - ``signoff/kulamp.toml``, extracted blocks
    * - Slew rate, rising
      - gain 1, 5 pF, 0.2 to 0.7 V, 20 to 80%
@@ -236,73 +260,94 @@ Every figure below comes from a transistor simulation at the corner named, of th
    * - Slew rate, falling
      - gain 1, 5 pF, 0.7 to 0.2 V, 80 to 20%
      - at least 8 V/us
-     - 13.3 V/us
+     - 13.2 V/us
      - 11.8 V/us
-     - 14.7 V/us
+     - 14.6 V/us
      - ``signoff/kulamp.toml``, extracted blocks
    * - Phase margin
-     - gain 1, 5 pF
+     - gain 1, 5 pF, 0.45 V in
      - at least 55 deg
-     - 67.3 deg
+     - 65.9 deg
+     - 68.0 deg
+     - 57.9 deg
+     - ``signoff/kulamp.toml``, extracted blocks
+   * - Phase margin at 0.7 V in (project)
+     - gain 1, 5 pF, chop at 0 and at 1, the worse
+     - at least 55 deg
+     - 66.8 deg
      - 68.7 deg
-     - 59.7 deg
+     - 58.5 deg
      - ``signoff/kulamp.toml``, extracted blocks
    * - Unity-gain frequency (project)
      - gain 1, 5 pF
      - at least 10 MHz
-     - 14.8 MHz
-     - 18.2 MHz
-     - 13.6 MHz
+     - 14.5 MHz
+     - 17.9 MHz
+     - 13.4 MHz
      - ``signoff/kulamp.toml``, extracted blocks
    * - Phase margin at gains 2, 4 and 8 (project)
      - 5 pF
      - at least 55 deg
-     - 72.2, 75.9, 82.0 deg
-     - 77.6, 78.1, 82.4 deg
-     - 66.6, 73.7, 81.3 deg
+     - 68.8, 73.2, 80.7 deg
+     - 74.4, 75.5, 81.0 deg
+     - 63.1, 70.9, 80.0 deg
+     - ``signoff/kulamp.toml``, extracted blocks
+   * - Phase margin at chop 1 (project)
+     - gains 1, 2, 4 and 8, 5 pF
+     - at least 55 deg
+     - 65.8, 68.6, 73.1, 80.6 deg
+     - 67.8, 74.2, 75.3, 81.0 deg
+     - 57.8, 62.9, 70.8, 80.0 deg
      - ``signoff/kulamp.toml``, extracted blocks
    * - Phase margin of the core alone
      - core as a unity-gain buffer into 5 pF, gate lines from the bias block's netlist (no wire loads)
      - at least 55 deg
-     - 69.0 deg
-     - 70.6 deg
-     - 61.0 deg
+     - 67.3 deg
+     - 69.2 deg
+     - 58.9 deg
      - ``signoff/kulamp_core.toml``, extracted core
    * - Open-loop DC gain
-     - output loaded by the string, 0.6 V out
+     - output loaded by the string, 0.6 V out, the same at chop 0 and 1
      - at least 70 dB (project 90 dB)
-     - 103.0 dB
-     - 105.4 dB
-     - 94.5 dB
+     - 104.6 dB
+     - 116.9 dB
+     - 93.5 dB
      - ``signoff/kulamp.toml``, extracted blocks
    * - Open-loop DC gain at 1.2 V out (project)
-     - output loaded by the string
+     - output loaded by the string, the same at chop 0 and 1
      - at least 90 dB
-     - 102.9 dB
-     - 104.5 dB
-     - 94.8 dB
+     - 105.1 dB
+     - 117.6 dB
+     - 93.9 dB
      - ``signoff/kulamp.toml``, extracted blocks
    * - Systematic input offset (project)
      - no mismatch, gain 1 at 0.45 V, magnitude
      - at most 50 uV
-     - 3.2 uV
-     - 9.1 uV
-     - 8.9 uV
+     - 2.1 uV
+     - 2.0 uV
+     - 10.3 uV
      - ``signoff/kulamp.toml``, extracted blocks
    * - Offset sigma
-     - 30 mismatch samples
+     - 30 mismatch samples, chop at 0
      - at most 4 mV
-     - 2.91 mV
-     - 2.79 mV
-     - 2.98 mV
+     - 3.00 mV
+     - 2.84 mV
+     - 3.10 mV
      - ``signoff/kulamp.toml``, extracted blocks (slow_cold and fast_hot from ``signoff sim signoff/kulamp.toml offset gain --corner slow_cold,fast_hot --samples 30``)
+   * - Offset sigma, average of chop 0 and 1 (project)
+     - 30 mismatch samples, both phases of each sample
+     - at most 50 uV
+     - 2.77 uV
+     - 1.46 uV
+     - 9.21 uV
+     - as the offset sigma
    * - Gain error sigma (project)
      - gain 8, 0.15 V in, ratio of out to fb, 30 mismatch samples
      - at most 0.2%
-     - 0.088%
-     - 0.088%
-     - 0.088%
-     - ``signoff/kulamp.toml``, extracted blocks (slow_cold and fast_hot from ``signoff sim signoff/kulamp.toml offset gain --corner slow_cold,fast_hot --samples 30``)
+     - 0.108%
+     - 0.109%
+     - 0.108%
+     - as the offset sigma
    * - Supply current, enabled
      - vdda and iref pins, gain 4, 0.15 V in
      - at most 300 uA
@@ -315,57 +360,65 @@ Every figure below comes from a transistor simulation at the corner named, of th
      - at most 200 nA
      -
      -
-     - 6.6 nA
+     - 6.9 nA
      - ``signoff/kulamp.toml``, extracted blocks
    * - Output error when ready rises, gain 1
      - whole circuit with the sequencer, 0.6 V in, 5 pF
      - at most 0.1%
-     - 0.0007%
-     - 0.0017%
-     - 0.0010%
+     - 0.0005%
+     - 0.0004%
+     - 0.0012%
      - ``signoff/kulamp.toml``, extracted blocks
    * - Output error when ready rises, gain 2
      - as above, 0.3 V in
      - at most 0.1%
-     - 0.0015%
-     - 0.0033%
-     - 0.0020%
+     - 0.0010%
+     - 0.0008%
+     - 0.0027%
      - ``signoff/kulamp.toml``, extracted blocks
    * - Output error when ready rises, gain 4
      - as above, 0.15 V in
      - at most 0.1%
-     - 0.0029%
-     - 0.0065%
-     - 0.0043%
+     - 0.0020%
+     - 0.0016%
+     - 0.0055%
      - ``signoff/kulamp.toml``, extracted blocks
    * - Output error when ready rises, gain 8
      - as above, 0.15 V in
      - at most 0.1%
-     - 0.0056%
-     - 0.0086%
-     - 0.0030%
+     - 0.0043%
+     - 0.0021%
+     - 0.0028%
+     - ``signoff/kulamp.toml``, extracted blocks
+   * - Output error when ready rises at chop 1 (project)
+     - gain 4 at 0.15 and 0.3 V in, gain 8 at 0.15 V in
+     - at most 0.1%
+     - 0.0020, 0.0021, 0.0043%
+     - 0.0016, 0.0010, 0.0022%
+     - 0.0056, 0.0013, 0.0028%
      - ``signoff/kulamp.toml``, extracted blocks
    * - Output error when ready rises in the string's configuration
-     - gains 1, 2, 4 and 8 as in the four rows above, the bias block from its schematic netlist
+     - gains 1, 2, 4 and 8 as in the rows above, the bias block from its schematic netlist
      - at most 0.1%
-     - 0.0007, 0.0015, 0.0029, 0.0057%
-     - 0.0017, 0.0033, 0.0065, 0.0086%
-     - 0.0010, 0.0020, 0.0043, 0.0030%
+     - 0.0005, 0.0010, 0.0021, 0.0043%
+     - 0.0004, 0.0008, 0.0016, 0.0021%
+     - 0.0012, 0.0027, 0.0054, 0.0029%
      - ``signoff/kulamp_fbnet.toml``, extracted string and core
    * - Delay from en to ready (project)
      - en 3 ns before a clk edge, gains 1, 2, 4 and 8
      - 1500 to 1505 ns
-     - 1503.48 to 1503.60 ns
-     - 1503.44 to 1503.79 ns
-     - 1503.50 to 1503.83 ns
+     - 1503.45 to 1503.53 ns
+     - 1503.44 to 1503.80 ns
+     - 1503.53 to 1503.86 ns
      - ``signoff/kulamp.toml``, extracted blocks
    * - Output error after a supply ramp
      - vdda ramps in 10 us with en high, gain 4, 0.15 V in, 5 us after the ramp
      - at most 0.1%
-     - 0.0029%
-     - 0.0065%
-     - 0.0043%
+     - 0.0020%
+     - 0.0016%
+     - 0.0055%
      - ``signoff/kulamp.toml``, extracted blocks
+
 
 The plots below are drawn from the waveforms of the ``signoff/kulamp.toml`` run behind the table, all three blocks extracted, by ``doc/plot_figures.py`` (``make plots``), which also prints the figures that it marks.
 
@@ -384,7 +437,7 @@ The plots below are drawn from the waveforms of the ``signoff/kulamp.toml`` run 
 Offset and gain error under mismatch
 ------------------------------------
 
-The sign-off run of ``signoff/kulamp.toml`` draws 30 fixed-seed mismatch samples at typical for the offset bench (gain 1 at 0.45 V) and for the gain bench (gain 8, ratio of out to fb, so that the offset cancels), with all three blocks simulated from their extractions. At slow_cold and fast_hot, 30 samples of the same benches on the same extractions (``signoff sim signoff/kulamp.toml offset gain --corner slow_cold,fast_hot --samples 30``) give an offset sigma of 2.79 and 2.98 mV and a gain error sigma of 0.088% at both.
+The sign-off run of ``signoff/kulamp.toml`` draws 30 fixed-seed mismatch samples at typical for the offset bench (gain 1 at 0.45 V) and for the gain bench (gain 8, ratio of out to fb, so that the offset cancels), with all three blocks simulated from their extractions. The offset bench solves each sample at chop 0 and then at chop 1. At slow_cold and fast_hot, 30 samples of the same benches on the same extractions (``signoff sim signoff/kulamp.toml offset gain --corner slow_cold,fast_hot --samples 30``) give an offset sigma of 2.84 and 3.10 mV, a sigma of 1.46 and 9.21 uV for the average of the two phases, and a gain error sigma of 0.109 and 0.108%.
 
 .. list-table::
    :header-rows: 1
@@ -396,29 +449,119 @@ The sign-off run of ``signoff/kulamp.toml`` draws 30 fixed-seed mismatch samples
      - Least
      - Greatest
      - Limit on sigma
-   * - Input offset
-     - 0.663 mV
-     - 2.905 mV
-     - -5.070 mV
-     - 6.938 mV
+   * - Input offset at chop 0
+     - 0.284 mV
+     - 3.000 mV
+     - -5.363 mV
+     - 5.690 mV
      - at most 4 mV
+   * - Input offset at chop 1
+     - -0.288 mV
+     - 2.999 mV
+     - -5.689 mV
+     - 5.368 mV
+     -
+   * - Average of the two phases
+     - -2.27 uV
+     - 2.77 uV
+     - -8.43 uV
+     - 2.64 uV
+     - at most 50 uV (project)
    * - Gain error at gain 8
-     - -0.012%
-     - 0.088%
-     - -0.243%
-     - 0.139%
+     - -0.004%
+     - 0.108%
+     - -0.216%
+     - 0.202%
      - at most 0.2% (project)
 
-Sigma is the sample standard deviation of the 30 values. The part has no trim. Allow for the whole spread of the offset at the output, which is the offset times the gain. The gain error's limit bounds its sigma rather than each part, and one of the 30 samples lies at -0.243%.
+Sigma is the sample standard deviation of the 30 values. The part has no trim. Allow for the whole spread of the offset at the output, which is the offset times the gain. The gain error's limit bounds its sigma rather than each part, and one of the 30 samples lies at -0.216%.
 
 .. figure:: kulamp_mismatch.png
 
-   Distributions of the 30 samples of offset and gain error at typical (``signoff/kulamp.toml``, extracted blocks).
+   Distributions of the 30 samples of the offset at chop 0, of the average of the two chop phases and of the gain error at typical (``signoff/kulamp.toml``, extracted blocks).
+
+Sensor channels
+---------------
+
+A sensor channel (a bridge, a thermistor or a thermocouple) needs less offset than the untrimmed 3 mV sigma of the pair. Convert each of its samples twice, once with chop at 0 and once with chop at 1, and take the average of the two conversions. At chop 1 the core exchanges inp and fb at the pair's gates and exchanges its two cascoded NMOS stacks and its two cascoded PMOS stacks between the output and mirror branches. The loop keeps its sign, gain and dynamics, and every row holds in both phases. The first stage's offset changes sign, so the average holds only the residue of the devices outside the swaps (the floating class-AB devices, the level shift and the output stage): 2.8 uV sigma at typical and 9.2 uV at fast_hot, against 3 mV in either phase. Set chop like the gain pins, at least 100 ns before en rises.
+
+Use gain 4 for a sensor channel. From 0.15 V in, gain 8 already puts the output at 1.2 V, the top of its range, so gain 8 has room for no span at all. Shift the sensor's signal into 0.15 to 0.3 V before inp, for example by returning the lower end of a bridge or a thermistor divider to a 0.15 V reference instead of vssa and choosing the divider so that the whole span lies in that range. The output then covers 0.6 to 1.2 V, and 0.1% of the 150 mV span is 150 uV at the input, more than 50 times the chopped offset sigma at typical. The ``function`` bench holds the output within 0.1% when ready rises at chop 1, at gain 4 with 0.15 and 0.3 V in and at gain 8 (row function_chopped).
+
+The average also removes the pair's flicker noise below about a quarter of the conversion rate. ngspice has no periodic noise analysis, so this is not simulated, and the noise figures below are those of one phase.
+
+Noise and rejection
+-------------------
+
+The figures below are estimates from ngspice's ``.noise``, AC and DC analyses of the whole macro with chop at 0, all three blocks simulated from their extractions (``make noise``, which runs ``signoff sim signoff/kulamp.toml noise psrr cmrr`` at the three corners). The input's 1 kOhm series resistor is made noiseless, so the figures hold the macro's own noise. Output noise is integrated from 10 Hz, and an LSB of a 12-bit ADC on 1.8 V is 440 uV.
+
+.. list-table:: Noise at 0.15 V in, 2 pF
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Figure
+     - typical
+     - slow_cold
+     - fast_hot
+   * - Input-referred density at 10 Hz, gain 4
+     - 2557 nV/rtHz
+     - 2116 nV/rtHz
+     - 2967 nV/rtHz
+   * - Input-referred density at 1 kHz, gain 4
+     - 359 nV/rtHz
+     - 296 nV/rtHz
+     - 418 nV/rtHz
+   * - Input-referred density at 100 kHz, gain 4
+     - 66.4 nV/rtHz
+     - 54.2 nV/rtHz
+     - 77.4 nV/rtHz
+   * - Output noise to 10 MHz, gain 4
+     - 451 uV rms
+     - 362 uV rms
+     - 539 uV rms
+   * - Output noise to 100 MHz, gain 4
+     - 545 uV rms
+     - 457 uV rms
+     - 623 uV rms
+   * - Input-referred density at 1 kHz and 100 kHz, gain 8
+     - 359, 65.2 nV/rtHz
+     - 296, 52.9 nV/rtHz
+     - 418, 76.4 nV/rtHz
+   * - Output noise to 10 MHz, gain 8
+     - 663 uV rms
+     - 536 uV rms
+     - 786 uV rms
+   * - Output noise to 100 MHz, gain 8
+     - 727 uV rms
+     - 602 uV rms
+     - 844 uV rms
+
+.. list-table:: Rejection at gain 1
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Figure
+     - typical
+     - slow_cold
+     - fast_hot
+   * - Supply rejection of vdda, input-referred, 1 kHz
+     - 87.9 dB
+     - 86.9 dB
+     - 86.0 dB
+   * - Supply rejection of vdda, input-referred, 100 kHz
+     - 47.9 dB
+     - 47.2 dB
+     - 48.1 dB
+   * - Common-mode rejection, from the offset's change over 0.15 to 0.7 V in
+     - 102.4 dB
+     - 114.2 dB
+     - 90.7 dB
+
+The common-mode figure is the buffer's whole change of offset over the input range, so it includes the finite loop gain as well as the pair's common-mode rejection. The fold sinks give most of the noise, about a third of the output noise power at gain 4 and typical, half of it flicker, and the top sources another quarter (``make noise-devices``, schematic). The design notes give the breakdown.
 
 Figures not met
 ---------------
 
-Every row of the specification and every row of the project is met at every corner where it is judged, in ``signoff/kulamp.toml`` and in the block configurations ``signoff/kulamp_core.toml``, ``signoff/kulamp_bias.toml``, ``signoff/kulamp_fbnet.toml`` and ``signoff/kulamp_macro.toml``, and every stretch row of that run is met too. The model's wake-up time and its HD3 are judged against the transistors at typical alone, and the section on the model gives how far they lie from them at the other two corners. The stretch row on the transistors' own HD3 (hd3_transistors) was added to ``signoff/kulamp.toml`` after the run behind these figures. The model bench takes the same record on the same extractions, and the transistors' HD3 in it lies below that row's -60 dBc at every corner.
+Every row of the specification and every row of the project is met at every corner where it is judged, in ``signoff/kulamp.toml`` and in the block configurations ``signoff/kulamp_core.toml``, ``signoff/kulamp_bias.toml``, ``signoff/kulamp_fbnet.toml`` and ``signoff/kulamp_macro.toml``, and every stretch row of that run is met too. The model's wake-up time and its HD3 are judged against the transistors at typical alone, and the section on the model gives how far they lie from them at the other two corners. The typical wake-up time of 664.5 ns sits close to a band crossing: a late undershoot reaches -0.57 mV against the 0.6 mV band, and a little more capacitance at fb moves the last exit one swing later, to about 745 ns (a change of chop 100 ns before en, or the macro's own wiring, which gives 736.8 ns). Both still meet the 1500 ns limit, and the drawn macro misses the 700 ns stretch figure, which is judged in ``signoff/kulamp.toml`` alone.
 
 Area
 ----
@@ -433,8 +576,8 @@ Every analog block is drawn in Magic by its own script in ``layout/``, and ``lay
      - Area
      - Source
    * - kulamp_ota
-     - 17262 um²
-     - 112.5 by 153.4 um (``signoff run signoff/kulamp_core.toml``)
+     - 19041 um²
+     - 112.4 by 169.4 um (``signoff run signoff/kulamp_core.toml``)
    * - kulamp_bias
      - 1780 um²
      - 36.3 by 49.1 um (``signoff run signoff/kulamp_bias.toml``)
@@ -442,13 +585,13 @@ Every analog block is drawn in Magic by its own script in ``layout/``, and ``lay
      - 13562 um²
      - 78.4 by 173.0 um (``signoff run signoff/kulamp_fbnet.toml``)
    * - kulamp
-     - 60235 um²
-     - 224.9 by 267.8 um, the macro with its supply rings (``signoff run signoff/kulamp_macro.toml``)
+     - 57114 um²
+     - 224.8 by 254.0 um, the macro with its supply rings (``signoff run signoff/kulamp_macro.toml``)
    * - kulamp_seq
      - 2500 um²
      - routed, 50 by 50 um die with 31 cells in a 39.1 by 39.4 um core (the ``flow`` bench, OpenROAD on sky130hd), placed apart from the macro
 
-The string is as tall as its capacitor field, and its tap switches must sit level with the core's fb, so about 10000 um² below the core is left empty. The macro's LEF (``build/layout/kulamp.lef``) gives its pins on metal3 and an obstruction over its drawn area on every layer up to metal5, so no wire of the chip may cross it.
+The string is as tall as its capacitor field, and the area beside it that the core does not fill is left empty. The macro's LEF (``build/layout/kulamp.lef``) gives its pins on metal3 and an obstruction over its drawn area on every layer up to metal5, so no wire of the chip may cross it.
 
 .. figure:: kulamp_layout.png
    :width: 60%
@@ -473,7 +616,7 @@ The string is as tall as its capacitor field, and its tap switches must sit leve
 Behavioural model
 -----------------
 
-``model/kulamp_model.sv`` is a real-number SystemVerilog model of the macro, with the pins inp, out, en, gain and vdda. You can use it in a system simulation in place of the transistors, and the sequencer's testbench runs around it. It holds out at vssa while en is low and for the bias wake delay after en rises. It then drives out toward gain times (inp plus the offset), within the output swing. The error at fb first passes through the pair's transfer, a cubic term and then a square term. When the cubic term is compressive it takes the form of a tanh with the same cubic term, so that a large error saturates as the pair's tail current does instead of folding back. The loop integrates the pair's output at the GBW divided by the gain, each step is limited by the rising or falling slew rate, and the output stage then bends the integrator's output by a square and a cubic term about 0.7 V. Both nonlinearities sit inside the loop, so the loop gain divides their distortion, and less of it is corrected as the loop gain falls with frequency. The feedback string enters as a zero and a pole, so that a fast step passes the string's capacitive ratio before its resistive one.
+``model/kulamp_model.sv`` is a real-number SystemVerilog model of the macro, with the pins inp, out, en, gain, chop and vdda. You can use it in a system simulation in place of the transistors, and the sequencer's testbench runs around it. It holds out at vssa while en is low and for the bias wake delay after en rises. It then drives out toward gain times (inp plus the offset), within the output swing. The offset has a chopped part, which changes sign with chop, and a residue, which does not. The model prints a warning when gain or chop changes while en is high, or less than 100 ns before en rises. The error at fb first passes through the pair's transfer, a cubic term and then a square term. When the cubic term is compressive it takes the form of a tanh with the same cubic term, so that a large error saturates as the pair's tail current does instead of folding back. The loop integrates the pair's output at the GBW divided by the gain, each step is limited by the rising or falling slew rate, and the output stage then bends the integrator's output by a square and a cubic term about 0.7 V. Both nonlinearities sit inside the loop, so the loop gain divides their distortion, and less of it is corrected as the loop gain falls with frequency. The feedback string enters as a zero and a pole, so that a fast step passes the string's capacitive ratio before its resistive one.
 
 The ``model`` bench fits the parameters at each corner from short runs of the same transistor netlists that ``signoff run`` simulates, all three blocks from their extractions. It records the hd3 bench's case on the transistors at 98, 317 and 977 kHz, fits the four distortion terms from the 98 and 977 kHz records alone, and runs the model in Icarus on the wake-up case and on the 317 kHz record. It times the transistors' own wake-up with the wake bench.
 
@@ -487,60 +630,67 @@ The ``model`` bench fits the parameters at each corner from short runs of the sa
      - fast_hot
      - Transistor run
    * - GBW at gain 1
-     - 14.76 MHz
-     - 18.21 MHz
-     - 13.63 MHz
+     - 14.52 MHz
+     - 17.87 MHz
+     - 13.39 MHz
      - loop gain at gain 1, 5 pF
    * - Slew rate, rising
-     - 11.24 V/us
-     - 9.93 V/us
-     - 12.71 V/us
+     - 11.21 V/us
+     - 9.94 V/us
+     - 12.70 V/us
      - 0.2 to 0.7 V step at gain 1, 5 pF
    * - Slew rate, falling
-     - 13.26 V/us
+     - 13.21 V/us
      - 11.79 V/us
-     - 14.70 V/us
+     - 14.60 V/us
      - as above
    * - Bias wake delay
-     - 298.8 ns
-     - 428.4 ns
-     - 231.8 ns
+     - 303.1 ns
+     - 428.7 ns
+     - 234.4 ns
      - en to the output's last rise through 2% of 0.6 V, in a wake-up run of its own
-   * - Input offset
-     - -5.1 uV
-     - -10.3 uV
-     - 4.4 uV
-     - DC sweep at gain 4
+   * - Input offset, chopped part
+     - 0.0 uV
+     - 0.0 uV
+     - -0.06 uV
+     - half the difference of DC sweeps at gain 4 at chop 0 and chop 1
+   * - Input offset, residue
+     - -3.6 uV
+     - -2.5 uV
+     - 6.1 uV
+     - half the sum of the same sweeps
    * - Pair's square term, per V
-     - -0.162
-     - -0.183
-     - -0.115
+     - -0.101
+     - -0.066
+     - -0.083
      - complex HD2 of the hd3 bench's records of 4 and 40 periods (98 and 977 kHz), gain 4, 1 Vpp about 0.7 V
    * - Pair's cubic term, per V²
-     - -15.17
-     - -31.73
-     - -8.62
+     - -13.20
+     - -28.49
+     - -6.99
      - complex HD3 of the same records
    * - Output stage's square term, per V
-     - -2.76e-3
-     - -13.20e-3
-     - 6.30e-3
+     - -4.67e-3
+     - -15.30e-3
+     - 4.70e-3
      - complex HD2 of the same records
    * - Output stage's cubic term, per V²
-     - -26.1e-3
-     - -19.7e-3
-     - -36.5e-3
+     - -25.3e-3
+     - -18.5e-3
+     - -36.2e-3
      - complex HD3 of the same records
    * - String time constant
-     - 34.6 ns
-     - 40.2 ns
-     - 28.6 ns
+     - 33.8 ns
+     - 39.5 ns
+     - 27.9 ns
      - 25 mV step at gain 4 with the amplifier on
    * - Load time constant at fb
-     - 8.58 ns
-     - 10.52 ns
-     - 6.78 ns
+     - 11.20 ns
+     - 13.54 ns
+     - 8.96 ns
      - as above
+
+The extracted netlists carry no mismatch, and the two phases of the core are then mirror images of each other, so the chopped part of the offset fits to zero. On a mismatch sample it carries the pair's offset.
 
 .. list-table:: Model figures (``signoff run signoff/kulamp.toml``, bench ``model``, extracted blocks)
    :header-rows: 1
@@ -553,43 +703,43 @@ The ``model`` bench fits the parameters at each corner from short runs of the sa
      - fast_hot
    * - Wake-up time, model
      -
-     - 642.6 ns
-     - 755.1 ns
-     - 565.6 ns
+     - 643.7 ns
+     - 829.4 ns
+     - 574.2 ns
    * - Wake-up time, extracted transistors
      -
-     - 658.5 ns
-     - 786.2 ns
-     - 542.8 ns
+     - 664.5 ns
+     - 908.1 ns
+     - 553.5 ns
    * - Model's wake-up time against the transistors'
      - within 10% at typical
-     - -2.4%
-     - -4.0%
-     - +4.2%
+     - -3.1%
+     - -8.7%
+     - +3.7%
    * - HD3 at gain 4, 1 Vpp output about 0.7 V, 317 kHz, model (stretch)
      - below -60 dBc
-     - -68.1 dBc
-     - -72.7 dBc
-     - -64.1 dBc
+     - -68.0 dBc
+     - -72.9 dBc
+     - -63.8 dBc
    * - HD3 as above, extracted transistors (project, stretch)
      - below -60 dBc
-     - -68.3 dBc
-     - -72.9 dBc
-     - -64.1 dBc
+     - -68.2 dBc
+     - -73.0 dBc
+     - -63.8 dBc
    * - Model's HD3 against the transistors' (project)
      - within 3 dB at typical
-     - +0.26 dB
-     - +0.23 dB
+     - +0.15 dB
+     - +0.19 dB
      - +0.01 dB
    * - HD2 as above, model
      -
-     - -76.8 dBc
-     - -66.3 dBc
-     - -70.1 dBc
+     - -73.2 dBc
+     - -64.9 dBc
+     - -72.5 dBc
    * - HD2 as above, extracted transistors
      -
-     - -76.7 dBc
-     - -66.2 dBc
-     - -69.8 dBc
+     - -72.2 dBc
+     - -64.1 dBc
+     - -72.8 dBc
 
-Both agreements are judged at typical alone, and the other two corners are printed for you. Each harmonic comes from a coherent record of 4096 points of 10 ns after 3 us of settling, 1 Vpp at gain 4 about 0.7 V into 2 pF, taken by the hd3 bench on the transistors and by the model's own bench in Icarus. The fit compares the harmonics in size and in phase against the fundamental, and it sets the four distortion terms so that the model's HD2 and HD3 match the transistors' in the records of 4 and 40 periods (98 and 977 kHz). There the fitted model lies within 2 dB of the transistors' HD3 and within 0.4 dB of their HD2 at every corner. The 13-period record at 317 kHz, between the two, never enters the fit, and the model's HD3 there is compared with the transistors' (model_hd3_agreement, at most 3 dB at typical). The model slews at none of these frequencies, so its harmonics come from the four distortion terms divided by the loop.
+Both agreements are judged at typical alone, and the other two corners are printed for you. Each harmonic comes from a coherent record of 4096 points of 10 ns after 3 us of settling, 1 Vpp at gain 4 about 0.7 V into 2 pF, taken by the hd3 bench on the transistors and by the model's own bench in Icarus. The fit compares the harmonics in size and in phase against the fundamental, and it sets the four distortion terms so that the model's HD2 and HD3 match the transistors' in the records of 4 and 40 periods (98 and 977 kHz). There the fitted model lies within 1.3 dB of the transistors' HD3 and within 1.4 dB of their HD2 at every corner. The 13-period record at 317 kHz, between the two, never enters the fit, and the model's HD3 there is compared with the transistors' (model_hd3_agreement, at most 3 dB at typical). The model slews at none of these frequencies, so its harmonics come from the four distortion terms divided by the loop.

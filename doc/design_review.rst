@@ -118,7 +118,7 @@ The limits named here are the specification's. No limit was eased for any findin
      - The chop pin was not wired through the macro, so a drawn macro would have no chop pin in its layout or LEF, and the core's chop inverter would float.
      - medium
      - chop runs from its pin through ``spice/kulamp.spice``, the macro's layout and LEF, and every bench's instance line.
-     - Not built yet. It comes with the chopped input stage, which stands in ``signoff/pending``, and will be covered by ``lvs`` and ``lef`` in ``signoff/kulamp_macro.toml``.
+     - ``lvs`` and ``lef`` in ``signoff/kulamp_macro.toml``, whose ports list chop, and every chop-1 row of ``signoff/kulamp.toml``, which would fail with chop floating.
    * - DR21
      - A cubic error added at the model's input passes at the closed-loop gain, so the model's HD3 stays at its DC value at every frequency. At 317 kHz it gave -128 dBc where the extracted core gives about -68 dBc, because the loop gain at gain 4 is only about 21 dB there.
      - medium
@@ -128,7 +128,7 @@ The limits named here are the specification's. No limit was eased for any findin
      - At gain 8 the output starts at 1.2 V from 0.15 V in, the top of its range, so a sensor channel with a 50 mV span would clip near 0.186 V in at slow_cold.
      - medium
      - The sensor mode is budgeted at gain 4 with 0.15 to 0.3 V in, and the datasheet tells you to shift a sensor into that range.
-     - Not built yet. It comes with the chopped input stage, which stands in ``signoff/pending``, and will be covered by ``function_chopped`` and the chopped offset row.
+     - ``function_chopped`` at gain 4 with 0.15 and 0.3 V in and ``function_chopped_gain8`` at every corner, ``chopped_offset_sigma``, and the datasheet's section on sensor channels.
    * - DR23
      - The first noise budgets could not be met without losing the phase margin, because every lever on the fold sinks' flicker moves the mirror pole at mg.
      - high
@@ -158,22 +158,22 @@ The limits named here are the specification's. No limit was eased for any findin
      - At ss, 1.62 V, -40 C with resistors and capacitors low, gain 1 at 0.7 V in, the string's gain-1 switch (an NMOS of 3 um, its PMOS off) is about 4.6 kOhm, and with the input switches' capacitance at fb the loop's phase margin is 48.9 deg (54.8 deg with the input switches replaced by wires). The loop bench had run only at 0.45 V.
      - medium
      - The string's gain-1 NMOS is 20 um wide, and the loop bench takes the row's input.
-     - ``phase_margin_top_input`` (gain 1, 0.7 V in, both chop phases) at every corner, and the crossings' loop runs at 0.45 and 0.7 V in.
+     - ``phase_margin_top_input`` (gain 1, 0.7 V in, both chop phases) at every corner, and the crossings' loop runs at 0.45 and 0.7 V in, where the case gives 56.6 deg with every block extracted (47.4 deg before the change).
    * - DR29
      - With chop moved from 0 to 1 10 ns before en rises, the PMOS stack swap's four switches conduct together for a few nanoseconds, gp shares its charge with fa, and the wake-up peaks at 1.07 V at fast_hot (0.85 V at 25 ns).
      - medium
      - chop and the gain pins must be set at least 100 ns before en rises. The model warns of a later change, and the sequencer's testbench checks the warning.
      - ``wake_peak_chop_setup`` and ``wake_time_chop_setup`` (chop moved 100 ns before en, at every corner), and the case ``late_setting`` of the sequencer's testbench.
    * - DR30
-     - The residue of the chopped average grows at hot, fast corners: about 11 and 12 uV sigma at fast_hot and at ff, 1.62 V, 85 C, which the typical-only row cannot see.
+     - The residue of the chopped average grows at hot, fast corners, to about 11 and 12 uV sigma at fast_hot and at ff, 1.62 V, 85 C by the review's own runs, which the typical-only row cannot see.
      - low
      - None needed within the 20 uV budget.
-     - Recorded 30-sample runs of the offset bench at slow_cold and fast_hot in the datasheet.
+     - Recorded 30-sample runs of the offset bench on the extracted blocks (``signoff sim signoff/kulamp.toml offset gain --corner slow_cold,fast_hot --samples 30``): 1.46 uV at slow_cold and 9.21 uV at fast_hot, against 2.77 uV at typical in the sign-off run.
    * - DR31
      - The NMOS stack switches take 6 to 11 mV from the cascodes' drains, which costs 1 to 1.6 dB of open-loop gain at hot corners, to about 90.9 dB at 1.2 V out at ff, 1.62 V, 85 C against the 90 dB budget.
      - low
      - None. The figure is held by rows at the three corners.
-     - ``dc_gain_chopped`` and ``dc_gain_chopped_high`` at every corner, and the crossings' openloop runs in both phases.
+     - ``dc_gain_chopped`` and ``dc_gain_chopped_high`` at every corner, and the crossings' openloop runs in both phases, which give 91.1 dB at 1.2 V out at ff, 1.62 V, 85 C.
    * - DR32
      - When en rises, pgate falls from 1.8 to 0.13 V in 40 ns and drags fa and mg to -0.73 and -0.65 V through MFP2's gate capacitance. fa is MFP2's own n-well, whose diode to the substrate is not in the transistor models.
      - medium
