@@ -1,6 +1,6 @@
 # kulamp
 
-kulamp is a duty-cycled programmable-gain amplifier hard macro in SKY130. It drives the sampling capacitor of a microcontroller's ADC, sits in power-down between conversions, and must wake to an output settled within 0.1% in at most 1.5 us at every corner. Its core is a two-stage amplifier whose push-pull output stage is biased by a floating class-AB loop in the Monticelli form, so a quiescent output current near 100 uA still gives a large transient drive. A feedback string sets gains of 1, 2, 4 and 8 from two static pins, and a small sequencer raises a ready flag 24 clock cycles after enable.
+kulamp is a duty-cycled programmable-gain amplifier hard macro in SKY130. It drives the sampling capacitor of a microcontroller's ADC, sits in power-down between conversions, and must wake to an output settled within 0.1% in at most 1.5 us at every corner. Its core is a two-stage amplifier whose push-pull output stage is biased by a floating class-AB loop in the Monticelli form, so a quiescent output current near 100 uA still gives a large transient drive. A feedback string sets gains of 1, 2, 4 and 8 from two static pins, a static chop pin exchanges the first stage's halves so that a sensor channel can average away its offset over two conversions, and a small sequencer raises a ready flag 24 clock cycles after enable.
 
 ```
                  en ───────────┬──────────────┬──────────────┐
@@ -8,51 +8,56 @@ kulamp is a duty-cycled programmable-gain amplifier hard macro in SKY130. It dri
  iref (10 uA) ──▶ kulamp_bias ─┴─ bias lines ─▶ kulamp_ota ───┴──▶ out ──▶ ADC sampling C (2 to 5 pF)
                                    inp ───────▶ (+)      ▲
                                                (−) ◀── fb │
-                                                kulamp_fbnet ◀── out     gain1, gain0 (static)
+                                                kulamp_fbnet ◀── out     gain1, gain0, chop (static)
  clk (16 MHz), rst_n, en ──▶ kulamp_seq ──▶ ready
 ```
 
-The three analog blocks are drawn in Magic, and the macro that joins them has a LEF abstract. Every row of the specification and of the project is met at every corner with the three blocks simulated from their extracted layouts, the real-number model agrees with the transistors, and the sequencer passes its own bench, its reset test and the stock OpenROAD flow. `signoff run` ends in SIGNOFF PASS on all five configurations in `signoff/`. `signoff/pending` holds only the chopped input stage, which is later work.
+The three analog blocks are drawn in Magic, and the macro that joins them has a LEF abstract. Every row of the specification and of the project is met at every corner, at chop 0 and at chop 1, with the three blocks simulated from their extracted layouts, the real-number model agrees with the transistors, and the sequencer passes its own bench, its reset test and the stock OpenROAD flow. `signoff run` ends in SIGNOFF PASS on all five configurations in `signoff/`. `signoff/pending` holds the later work: the macro as a chip's stock flow places it, the low-noise first stage, and the review findings that wait on them (DR23 to DR26).
 
 ## Results
 
-The figures below come from `signoff run` on this tree. In `signoff/kulamp.toml` all three analog blocks (kulamp_ota, kulamp_bias and kulamp_fbnet) are simulated from their extracted layouts. The rows of the drawn blocks come from their own configurations, each of which simulates its block and the core from their extractions, and the macro's wake-up comes from one extraction of the whole macro with its wiring between the blocks. The sign-off run takes its 30 mismatch samples at typical only, so the slow_cold and fast_hot figures of offset_sigma and gain_sigma come from `signoff sim signoff/kulamp.toml offset gain --corner slow_cold,fast_hot --samples 30` on the same tree. The model rows come from the model that the `model` bench fits at each corner, and the sequencer's rows from its Icarus bench and its routed layout, which have no process corner. The limits are the specification's, except the rows marked "project", which hold budgets and cases of the design review.
+The figures below come from `signoff run` on this tree. In `signoff/kulamp.toml` all three analog blocks (kulamp_ota, kulamp_bias and kulamp_fbnet) are simulated from their extracted layouts. The rows of the drawn blocks come from their own configurations, each of which simulates its block and the core from their extractions, and the macro's wake-up comes from one extraction of the whole macro with its wiring between the blocks. The sign-off run takes its 30 mismatch samples at typical only, so the slow_cold and fast_hot figures of offset_sigma, chopped_offset_sigma and gain_sigma come from `signoff sim signoff/kulamp.toml offset gain --corner slow_cold,fast_hot --samples 30` on the same tree. The model rows come from the model that the `model` bench fits at each corner, and the sequencer's rows from its Icarus bench and its routed layout, which have no process corner. The limits are the specification's, except the rows marked "project", which hold budgets and cases of the design review. A row marked "chop 1" runs with the chop pin high.
 
 | Row | Condition | Limit | typical | slow_cold | fast_hot |
 |---|---|---|---|---|---|
-| wake_time | gain 4, 0.15 V in, 2 pF, to 0.1% of 0.6 V | at most 1500 ns | 658.5 ns | 786.2 ns | 542.8 ns |
-| wake_time_typical (stretch) | as above, typical only | at most 700 ns | 658.5 ns | | |
-| slew_rise, slew_fall | gain 1, 5 pF, 0.2 to 0.7 V | at least 8 V/us | 11.2, 13.3 V/us | 9.9, 11.8 V/us | 12.7, 14.7 V/us |
-| phase_margin | gain 1, 5 pF | at least 55 deg | 67.3 deg | 68.7 deg | 59.7 deg |
-| dc_gain | output loaded by the string, 0.6 V out | at least 70 dB | 103.0 dB | 105.4 dB | 94.5 dB |
-| offset_sigma | 30 mismatch samples | at most 4 mV | 2.91 mV | 2.79 mV | 2.98 mV |
+| wake_time | gain 4, 0.15 V in, 2 pF, to 0.1% of 0.6 V | at most 1500 ns | 664.5 ns | 908.1 ns | 553.5 ns |
+| wake_time_typical (stretch) | as above, typical only | at most 700 ns | 664.5 ns | | |
+| slew_rise, slew_fall | gain 1, 5 pF, 0.2 to 0.7 V | at least 8 V/us | 11.2, 13.2 V/us | 9.9, 11.8 V/us | 12.7, 14.6 V/us |
+| phase_margin | gain 1, 5 pF | at least 55 deg | 65.9 deg | 68.0 deg | 57.9 deg |
+| dc_gain | output loaded by the string, 0.6 V out | at least 70 dB | 104.6 dB | 116.9 dB | 93.5 dB |
+| offset_sigma | 30 mismatch samples, chop 0 | at most 4 mV | 3.00 mV | 2.84 mV | 3.10 mV |
 | supply_enabled | vdda and iref pins, typical only | at most 300 uA | 207.3 uA | | |
-| supply_powerdown | vdda and iref pins, fast_hot only | at most 200 nA | | | 6.6 nA |
-| function_typical, function | whole circuit with the sequencer, error when ready rises, gains 1, 2, 4, 8 | at most 0.1% | 0.0007 to 0.0056% | 0.0017 to 0.0086% | 0.0010 to 0.0043% |
-| startup | supply ramp, gain 4, 5 us after the ramp | at most 0.1% | 0.0029% | 0.0065% | 0.0043% |
-| model_agreement | model's wake-up time against the extracted transistors, typical only | at most 10% | 2.4% (642.6 against 658.5 ns) | 4.0% (755.1 against 786.2 ns, not judged) | 4.2% (565.6 against 542.8 ns, not judged) |
-| model_hd3 (stretch) | gain 4, 1 Vpp output at 317 kHz, from the model | below -60 dBc | -68.1 dBc | -72.7 dBc | -64.1 dBc |
-| logic_bench, logic_reset | sequencer bench around the model, and reset test, in Icarus | 0 failures, 0 unknown outputs | 0, 0 | | |
+| supply_powerdown | vdda and iref pins, fast_hot only | at most 200 nA | | | 6.9 nA |
+| function_typical, function | whole circuit with the sequencer, error when ready rises, gains 1, 2, 4, 8 | at most 0.1% | 0.0005 to 0.0043% | 0.0004 to 0.0021% | 0.0012 to 0.0055% |
+| startup | supply ramp, gain 4, 5 us after the ramp | at most 0.1% | 0.0020% | 0.0016% | 0.0055% |
+| model_agreement | model's wake-up time against the extracted transistors, typical only | at most 10% | 3.1% (643.7 against 664.5 ns) | 8.7% (829.4 against 908.1 ns, not judged) | 3.7% (574.2 against 553.5 ns, not judged) |
+| model_hd3 (stretch) | gain 4, 1 Vpp output at 317 kHz, from the model | below -60 dBc | -68.0 dBc | -72.9 dBc | -63.8 dBc |
+| logic_bench, logic_reset | sequencer bench around the model at chop 0 and 1, and reset test, in Icarus | 0 failures, 0 unknown outputs | 0, 0 | | |
 | logic_setup_slack, logic_hold_slack | routed sequencer, worst of the slow and fast corners with a 5% derate | at least 0 ns | 4.217 ns, 0.209 ns | | |
 | logic_route | detailed routing of the sequencer | 0 violations | 0 | | |
-| core_phase_margin | core alone as a buffer into 5 pF (`signoff/kulamp_core.toml`) | at least 55 deg | 69.0 deg | 70.6 deg | 61.0 deg |
-| bias_wake_time | wake_time with the bias block and the core extracted (`signoff/kulamp_bias.toml`) | at most 1500 ns | 652.3 ns | 783.4 ns | 532.9 ns |
-| string_function | function with the string and the core extracted, gains 1, 2, 4, 8 (`signoff/kulamp_fbnet.toml`) | at most 0.1% | 0.0007 to 0.0057% | 0.0017 to 0.0086% | 0.0010 to 0.0043% |
-| macro_wake_time | wake_time on one extraction of the whole macro (`signoff/kulamp_macro.toml`) | at most 1500 ns | 657.6 ns | 785.8 ns | 541.6 ns |
-| offset_systematic (project) | no mismatch, gain 1 at 0.45 V | at most 50 uV | 3.2 uV | 9.1 uV | 8.9 uV |
-| wake_peak (project) | highest output after en rises | at most 0.9 V | 0.621 V | 0.639 V | 0.614 V |
-| open_loop_gain_budget (project) | at 0.6 and 1.2 V out | at least 90 dB | 103.0, 102.9 dB | 105.4, 104.5 dB | 94.5, 94.8 dB |
-| phase_margin_every_gain (project) | gains 2, 4, 8, 5 pF | at least 55 deg | 72.2 deg or more | 77.6 deg or more | 66.6 deg or more |
-| gain_sigma (project) | gain 8, ratio of out to fb, 30 samples | at most 0.2% | 0.088% | 0.088% | 0.088% |
-| gbw_floor (project) | gain 1, 5 pF | at least 10 MHz | 14.8 MHz | 18.2 MHz | 13.6 MHz |
-| model_gbw (project) | the model's fitted GBW | at least 10 MHz | 14.8 MHz | 18.2 MHz | 13.6 MHz |
-| model_hd3_agreement (project) | model's HD3 of the 317 kHz record against the extracted transistors' (typical only) | at most 3 dB | 0.26 dB (-68.05 against -68.32 dBc) | 0.23 dB (-72.69 against -72.92 dBc, not judged) | 0.01 dB (-64.07 against -64.08 dBc, not judged) |
-| hd3_transistors (project, stretch) | the same record on the extracted transistors (`hd3` bench) | below -60 dBc | -68.3 dBc | -72.9 dBc | -64.1 dBc |
-| ready_at_earliest (project) | en 3 ns before a clock edge | 1500 to 1505 ns | 1503.5 to 1503.6 ns | 1503.4 to 1503.8 ns | 1503.5 to 1503.8 ns |
+| core_phase_margin | core alone as a buffer into 5 pF (`signoff/kulamp_core.toml`) | at least 55 deg | 67.3 deg | 69.2 deg | 58.9 deg |
+| bias_wake_time | wake_time with the bias block and the core extracted (`signoff/kulamp_bias.toml`) | at most 1500 ns | 662.7 ns | 773.5 ns | 551.8 ns |
+| string_function | function with the string and the core extracted, gains 1, 2, 4, 8 (`signoff/kulamp_fbnet.toml`) | at most 0.1% | 0.0005 to 0.0043% | 0.0004 to 0.0021% | 0.0012 to 0.0054% |
+| macro_wake_time | wake_time on one extraction of the whole macro (`signoff/kulamp_macro.toml`) | at most 1500 ns | 736.8 ns | 910.4 ns | 550.9 ns |
+| wake_time_chopped (project) | wake_time, chop 1 | at most 1500 ns | 664.0 ns | 910.1 ns | 553.0 ns |
+| wake_peak_chop_setup, wake_time_chop_setup (project) | chop moved from 0 to 1 100 ns before en | at most 0.9 V, 1500 ns | 0.644 V, 745.0 ns | 0.663 V, 875.8 ns | 0.628 V, 559.4 ns |
+| phase_margin_chopped (project) | gains 1, 2, 4, 8, 5 pF, chop 1 | at least 55 deg | 65.8 deg or more | 67.8 deg or more | 57.8 deg or more |
+| phase_margin_top_input (project) | gain 1, 5 pF, 0.7 V in, chop 0 and 1 | at least 55 deg | 66.8 deg | 68.7 deg | 58.5 deg |
+| dc_gain_chopped, dc_gain_chopped_high (project) | chop 1, at 0.6 and 1.2 V out | at least 90 dB | 104.6, 105.1 dB | 116.9, 117.6 dB | 93.5, 93.9 dB |
+| function_chopped, function_chopped_gain8 (project) | chop 1, gain 4 at 0.15 and 0.3 V in, gain 8 | at most 0.1% | 0.0020 to 0.0043% | 0.0010 to 0.0022% | 0.0013 to 0.0056% |
+| chopped_offset_sigma (project) | average of chop 0 and chop 1 of each sample, 30 samples | at most 50 uV | 2.77 uV | 1.46 uV | 9.21 uV |
+| offset_systematic (project) | no mismatch, gain 1 at 0.45 V | at most 50 uV | 2.1 uV | 2.0 uV | 10.3 uV |
+| wake_peak (project) | highest output after en rises | at most 0.9 V | 0.638 V | 0.664 V | 0.626 V |
+| open_loop_gain_budget (project) | at 0.6 and 1.2 V out | at least 90 dB | 104.6, 105.1 dB | 116.9, 117.6 dB | 93.5, 93.9 dB |
+| phase_margin_every_gain (project) | gains 2, 4, 8, 5 pF | at least 55 deg | 68.8 deg or more | 74.4 deg or more | 63.1 deg or more |
+| gain_sigma (project) | gain 8, ratio of out to fb, 30 samples | at most 0.2% | 0.108% | 0.109% | 0.108% |
+| gbw_floor (project) | gain 1, 5 pF | at least 10 MHz | 14.5 MHz | 17.9 MHz | 13.4 MHz |
+| model_gbw (project) | the model's fitted GBW | at least 10 MHz | 14.5 MHz | 17.9 MHz | 13.4 MHz |
+| model_hd3_agreement (project) | model's HD3 of the 317 kHz record against the extracted transistors' (typical only) | at most 3 dB | 0.15 dB (-68.00 against -68.15 dBc) | 0.19 dB (-72.86 against -73.05 dBc, not judged) | 0.01 dB (-63.85 against -63.83 dBc, not judged) |
+| hd3_transistors (project, stretch) | the same record on the extracted transistors (`hd3` bench) | below -60 dBc | -68.2 dBc | -73.0 dBc | -63.8 dBc |
+| ready_at_earliest (project) | en 3 ns before a clock edge | 1500 to 1505 ns | 1503.4 to 1503.5 ns | 1503.4 to 1503.8 ns | 1503.5 to 1503.9 ns |
 
-The design notes hold the results at the crossings of the ranges (`make crossings`) and the core's operating points (`make opoints`).
-
-The datasheet, `doc/datasheet.rst`, is the user guide to the macro. It gives the pins, the operating conditions, the en and ready timing, the electrical characteristics at the three corners with the run behind each figure, the mismatch spread and the area. Its plots of the wake-up, the loop gain, both slew edges and the mismatch samples are drawn by `doc/plot_figures.py`, which `make plots` runs on a sign-off run folder (`build/signoff/kulamp` unless you give `RUN=folder`). It fails if the run lacks a bench, a file or a column.
+The typical wake-up sits close to a band crossing: a late undershoot reaches -0.57 mV against the 0.6 mV band, so the drawn macro's own wiring, or a change of chop 100 ns before en, moves its last exit one swing later (736.8 and 745.0 ns). The design notes hold the results at the crossings of the ranges (`make crossings`, both chop phases) and the core's operating points (`make opoints`). `make noise` prints the noise, supply-rejection and common-mode estimates of the datasheet at the three corners.
 
 ## Layout and integration
 
@@ -61,20 +66,20 @@ Each analog block is drawn by one Magic script in `layout/`, and `layout/kulamp.
 | File | Contents |
 |---|---|
 | `build/layout/kulamp.gds` | the macro, with the three blocks as its subcells |
-| `build/layout/kulamp.lef` | the macro's LEF: its eight pins on metal3 and an obstruction over the rest |
+| `build/layout/kulamp.lef` | the macro's LEF: its nine pins on metal3 and an obstruction over the rest |
 | `build/layout/kulamp_ota.gds`, `kulamp_bias.gds`, `kulamp_fbnet.gds` | each block alone, as signed off in its own configuration |
 | `build/kulamp_macro.spice` | the macro's netlist for LVS: the three leaf netlists and `spice/kulamp.spice` |
 
 | Block | Size | Area | Configuration |
 |---|---|---|---|
-| kulamp_ota | 112.5 by 153.4 um | 17262 um² | `signoff/kulamp_core.toml` |
+| kulamp_ota | 112.4 by 169.4 um | 19041 um² | `signoff/kulamp_core.toml` |
 | kulamp_bias | 36.3 by 49.1 um | 1780 um² | `signoff/kulamp_bias.toml` |
 | kulamp_fbnet | 78.4 by 173.0 um | 13562 um² | `signoff/kulamp_fbnet.toml` |
-| kulamp (the macro) | 224.9 by 267.8 um | 60235 um² | `signoff/kulamp_macro.toml` |
+| kulamp (the macro) | 224.8 by 254.0 um | 57114 um² | `signoff/kulamp_macro.toml` |
 
-The areas are the `area_um2` figures of `signoff run` on each configuration, which also judges the layout's DRC in KLayout and Magic, its LVS in netgen and, for the macro, its LEF. Each configuration ends in SIGNOFF PASS. The planted faults are caught: a missing ring via in the core and a gain-8 tap wired to the wrong unit of the string fail LVS, a shortened nulling resistor fails core_phase_margin, Miller capacitors drawn too large fail model_gbw, and a sequencer count one short fails logic_bench.
+The areas are the `area_um2` figures of `signoff run` on each configuration, which also judges the layout's DRC in KLayout and Magic, its LVS in netgen and, for the macro, its LEF. Each configuration ends in SIGNOFF PASS. The planted faults are caught: a missing ring via in the core and a gain-8 tap wired to the wrong unit of the string fail LVS, a shortened nulling resistor fails core_phase_margin, Miller capacitors drawn too large fail model_gbw, an NMOS stack swap driven by the wrong phase fails function_chopped, and a sequencer count one short fails logic_bench.
 
-To use kulamp on a chip, place `kulamp.gds` as a hard macro from its LEF and connect its eight pins, which all lie on its edge on metal3. vdda and vssa are at the lower left, out is on the bottom edge, and en, inp, iref, gain1 and gain0 are on the left edge. Inside the pins, vssa forms the macro's outer ring and vdda its inner one, both on metal4 and metal5, and the LEF gives the rings as obstruction, so connect the supplies at their pins. The sequencer kulamp_seq is not part of the macro. It is a separate digital block that your own flow places from `rtl/kulamp_seq.sv` (or from the routed layout of `make flow`), clocked at 16 MHz, and it meets the macro at en alone: drive the macro's en and the sequencer's en from the same net, and read ready from the sequencer.
+To use kulamp on a chip, place `kulamp.gds` as a hard macro from its LEF and connect its nine pins, which all lie on its edge on metal3. vdda and vssa are at the lower left, out is on the bottom edge, and en, inp, chop, iref, gain1 and gain0 are on the left edge. Inside the pins, vssa forms the macro's outer ring and vdda its inner one, both on metal4 and metal5, and the LEF gives the rings as obstruction, so connect the supplies at their pins. The sequencer kulamp_seq is not part of the macro. It is a separate digital block that your own flow places from `rtl/kulamp_seq.sv` (or from the routed layout of `make flow`), clocked at 16 MHz, and it meets the macro at en alone: drive the macro's en and the sequencer's en from the same net, and read ready from the sequencer.
 
 ![Macro layout](doc/kulamp_layout.png)
 
@@ -123,7 +128,7 @@ The flow works in `build/flow/` and takes about a minute.
 | Block | Source | Contents |
 |---|---|---|
 | `kulamp_bias` | `xschem/kulamp_bias.sch`, `layout/kulamp_bias.tcl` | iref series switch, cascoded NMOS and PMOS mirrors, the four gate lines (pbias, pcasc, nbias, ncasc), power-down clamps |
-| `kulamp_ota` | `xschem/kulamp_ota.sch`, `layout/kulamp_ota.tcl` | lvt PMOS pair folded into a cascoded NMOS mirror with degenerated sinks and a level shift that holds both cascodes' drains equal, cascoded PMOS top sources, the floating class-AB pair in the output branch and a floating current source in the other, two translinear stacks, header and series switch, Miller capacitors with nulling resistors, power-down clamps |
+| `kulamp_ota` | `xschem/kulamp_ota.sch`, `layout/kulamp_ota.tcl` | lvt PMOS pair folded into a cascoded NMOS mirror with degenerated sinks and a level shift that holds both cascodes' drains equal, cascoded PMOS top sources, the floating class-AB pair in the output branch and a floating current source in the other, two translinear stacks, header and series switch, Miller capacitors with nulling resistors, power-down clamps, and the chopper: an input swap at the pair's gates, NMOS and PMOS stack swaps at the cascodes' drains, and their drivers |
 | `kulamp_fbnet` | `xschem/kulamp_fbnet.sch`, `layout/kulamp_fbnet.tcl` | eight 14.9 kOhm res_high_po units, each with two 30 by 16.56 um MIM capacitors in parallel across it (2.02 pF), four transmission gates onto fb, a 2-to-4 decoder of gain1 and gain0 |
 | `kulamp` | `spice/kulamp.spice`, `layout/kulamp.tcl` | top level, and the macro's layout with its supply rings and LEF |
 | `kulamp_seq` | `rtl/kulamp_seq.sv` | wake-up sequencer |
@@ -142,6 +147,7 @@ The ports of the macro are these:
 | out | output | to the ADC's sampling capacitor, up to 1.2 V, at vssa in power-down |
 | en | input | 1 enables, 0 powers down |
 | gain1, gain0 | input | 00, 01, 10, 11 select gains 1, 2, 4, 8 |
+| chop | input | chop phase of a sensor channel's two conversions, set with the gain pins at least 100 ns before en rises |
 | iref | input | 10 uA sunk when enabled, none in power-down |
 | clk, rst_n | input | sequencer clock (16 MHz) and asynchronous active-low reset |
 | ready | output | rises on the 24th clock edge after the first that samples en high, falls at once with en or rst_n |
