@@ -53,8 +53,10 @@ doc/%_schematic.png: xschem/%.sch xschem/%.sym xschem/xschemrc
 	rsvg-convert -w 1400 build/png/$*.svg -o $@
 
 # Draw each block in Magic with the kit's device generators, each in a folder of its own
+# Magic exits 0 after a Tcl error, so the old GDS goes first and cannot pass the check
 build/layout/%.gds: layout/%.tcl
 	@mkdir -p build/layout
+	@rm -f $@
 	$(MAGIC) $< > build/layout/$*.log 2>&1 || { tail -20 build/layout/$*.log; exit 1; }
 	@test -s $@ || { echo "Magic wrote no $@"; exit 1; }
 

@@ -46,13 +46,13 @@ module kulamp_seq_tb;
     int case_failures = 0;
     int ready_rises = 0;
     int expected_warnings = 0;
+    logic chop_phase = 1'b0;
 
     // Reference of the set-up rule: en rising within 100 ns of a change of gain or chop draws a warning
     localparam real setting_setup_ns = 100.0;
     realtime setting_ns = -1.0e9;
     always @(gain or chop) setting_ns = $realtime;
     always @(posedge en) if ($realtime - setting_ns < setting_setup_ns) expected_warnings++;
-    logic chop_phase = 1'b0;
 
     task automatic fail(input string message);
         failures++;

@@ -402,11 +402,15 @@ def test_transfer_fit_of_a_short_sweep_fails():
 
 # Chopped offset and residue from the sweeps at both chop phases
 
-def write_sweep(folder, phase, offset, cubic=0.0, lines=None):
-    """A sweep file as the fit deck's wrdata writes it, with the input in its own column after the scale."""
+def sweep_lines(offset, cubic=0.0):
+    """Lines of a sweep as the fit deck's wrdata writes them, with the input in its own column after the scale."""
     inputs, outputs = sweep(4, offset, cubic, quadratic=1e-3)
+    return [f"{inp:.6e} {inp:.6e} {out:.12e}" for inp, out in zip(inputs, outputs)]
+
+
+def write_sweep(folder, phase, offset, cubic=0.0, lines=None):
     if lines is None:
-        lines = [f"{inp:.6e} {inp:.6e} {out:.12e}" for inp, out in zip(inputs, outputs)]
+        lines = sweep_lines(offset, cubic)
     with open(os.path.join(folder, f"sweep_chop{phase}.txt"), "w") as handle:
         handle.write("v-sweep v(inp) v(out)\n" + "\n".join(lines) + "\n")
 
@@ -443,9 +447,8 @@ def test_chopped_offset_without_the_chop_0_sweep_fails(tmp_path):
 
 def test_chopped_offset_with_a_garbled_point_fails(tmp_path):
     write_sweep(tmp_path, 0, 50e-6)
-    inputs, outputs = sweep(4, -50e-6, 0.0)
-    lines = [f"{inp:.6e} {inp:.6e} {out:.12e}" for inp, out in zip(inputs, outputs)]
-    lines[12] = f"{inputs[12]:.6e} {inputs[12]:.6e} 0.7V"
+    lines = sweep_lines(-50e-6)
+    lines[12] = lines[12].rsplit(" ", 1)[0] + " 0.7V"
     write_sweep(tmp_path, 1, 0.0, lines=lines)
     with pytest.raises(MeasureError):
         fit_model.fit_chopped_offset(str(tmp_path), 4, 0.7, 0.5)
@@ -453,9 +456,7 @@ def test_chopped_offset_with_a_garbled_point_fails(tmp_path):
 
 def test_chopped_offset_with_a_missing_point_fails(tmp_path):
     write_sweep(tmp_path, 0, 50e-6)
-    inputs, outputs = sweep(4, -50e-6, 0.0)
-    lines = [f"{inp:.6e} {inp:.6e} {out:.12e}" for inp, out in zip(inputs, outputs)]
-    write_sweep(tmp_path, 1, 0.0, lines=lines[:-1])
+    write_sweep(tmp_path, 1, 0.0, lines=sweep_lines(-50e-6)[:-1])
     with pytest.raises(fit_model.FitError):
         fit_model.fit_chopped_offset(str(tmp_path), 4, 0.7, 0.5)
 
