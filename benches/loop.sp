@@ -42,6 +42,19 @@ cload out 0 5p
 vprobe fb_amp fb_string dc 0 ac 1
 iprobe 0 fb_string dc 0 ac 0
 
+* A second amplifier at the same operating point, its loop opened for AC by a very
+* large inductor, for the admittance of the mirror node mg alone
+xreference_open supply_ref iref_open_source bench_reference
+viref_open iref_open_source iref_open 0
+rinp_open inp_source inp_open 1k
+xbias_open vdda vssa en iref_open pbias_open pcasc_open nbias_open ncasc_open kulamp_bias
+xota_open vdda vssa en chop inp_open fb_open_amp out_open pbias_open pcasc_open nbias_open ncasc_open kulamp_ota
+xfbnet_open vdda vssa out_open fb_open gain1 gain0 kulamp_fbnet
+cload_open out_open 0 5p
+lbreak fb_open fb_open_amp 1T
+cground fb_open_amp 0 1T
+imirror 0 xota_open.mg dc 0 ac 0
+
 .control
 set num_threads=1
 ac dec 40 10 1G
@@ -59,6 +72,14 @@ let current_im = imag(current_ratio)
 set wr_singlescale
 set wr_vecnames
 wrdata loop.txt voltage_re voltage_im current_re current_im
+
+* Admittance of mg, whose phase reaches 45 degrees at the mirror pole
+alter @iprobe[acmag] = 0
+alter @imirror[acmag] = 1
+ac dec 40 10 1G
+let mirror_re = real(1 / v(xota_open.mg))
+let mirror_im = imag(1 / v(xota_open.mg))
+wrdata mirror.txt mirror_re mirror_im
 .endc
 
 .end

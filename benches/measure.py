@@ -285,13 +285,38 @@ def double_injection(voltage, current):
     return (voltage * current - 1) / denominator
 
 
-def measure_loop(folder):
+def measure_core_loop(folder):
     table = read_table(os.path.join(folder, "loop.txt"))
     voltage = column(table, "voltage_re") + 1j * column(table, "voltage_im")
     current = column(table, "current_re") + 1j * column(table, "current_im")
     loop = double_injection(voltage, current)
     ugf, margin = loop_margin(column(table, "frequency"), loop.real, loop.imag)
     return {"pm_deg": margin, "ugf_mhz": ugf * 1e-6}
+
+
+def admittance_pole(frequencies, real, imaginary):
+    """Frequency at which a node's admittance G + jwC first reaches 45 degrees of phase."""
+    phases = np.degrees(np.arctan2(imaginary, real))
+    if not np.all(np.asarray(real[:1]) > 0) or phases[0] >= 45:
+        raise MeasureError(f"the admittance starts at {phases[0]:.3g} degrees, not as a conductance")
+    rises = np.flatnonzero((phases[1:] >= 45) & (phases[:-1] < 45))
+    if not rises.size:
+        raise MeasureError("the admittance never reaches 45 degrees in the swept range")
+    index = rises[0] + 1
+    share = (45 - phases[index - 1]) / (phases[index] - phases[index - 1])
+    low, high = math.log(frequencies[index - 1]), math.log(frequencies[index])
+    return math.exp(low + share * (high - low))
+
+
+def measure_loop(folder):
+    figures = measure_core_loop(folder)
+
+    # Mirror pole at mg, against the crossover of the same run
+    table = read_table(os.path.join(folder, "mirror.txt"))
+    pole = admittance_pole(column(table, "frequency"), column(table, "mirror_re"), column(table, "mirror_im"))
+    figures["mirror_pole_mhz"] = pole * 1e-6
+    figures["mirror_pole_ratio"] = pole * 1e-6 / figures["ugf_mhz"]
+    return figures
 
 
 def open_loop_db(path):
@@ -542,7 +567,7 @@ BENCHES = {
     "wake": measure_wake,
     "slew": measure_slew,
     "loop": measure_loop,
-    "core_loop": measure_loop,
+    "core_loop": measure_core_loop,
     "openloop": measure_openloop,
     "offset": measure_offset,
     "gain": measure_gain,

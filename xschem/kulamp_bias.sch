@@ -17,7 +17,8 @@ C {opin.sym} 760 850 0 0 {name=p5 lab=pbias}
 C {opin.sym} 1120 850 0 0 {name=p6 lab=pcasc}
 C {opin.sym} 1640 850 0 0 {name=p7 lab=nbias}
 C {opin.sym} 2160 850 0 0 {name=p8 lab=ncasc}
-N -480 -400 560 -400 {lab=vdda}
+N -480 -400 540 -400 {lab=vdda}
+N 540 -400 560 -400 {lab=vdda}
 N 560 -400 1120 -400 {lab=vdda}
 N 1120 -400 1680 -400 {lab=vdda}
 N -480 400 0 400 {lab=vssa}
@@ -63,7 +64,12 @@ ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 T {unit replica, 4 for slew rate} 571 -274 0 0 0.2 0.2 {}
-N 560 -400 560 -330 {lab=vdda}
+N 560 -400 560 -395 {lab=vdda}
+C {sky130_fd_pr/res_high_po_2p85.sym} 560 -365 0 0 {name=R18 L=38 model=res_high_po_2p85 spiceprefix=X mult=1}
+T {2.85 x 38, the core's 42 mV of top
+degeneration at the units' 10 uA} 571 -379 0 0 0.2 0.2 {}
+N 540 -365 540 -400 {lab=vdda}
+N 560 -335 560 -330 {lab=pbias_deg}
 N 560 -270 560 -230 {lab=pbias_tail}
 N 560 -230 560 -190 {lab=pbias_tail}
 C {lab_wire.sym} 560 -230 0 0 {name=l5 sig_type=std_logic lab=pbias_tail}

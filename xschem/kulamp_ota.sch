@@ -14,9 +14,12 @@ T {Output stage and Miller compensation} 2320 -100 0 0 0.4 0.4 {}
 C {iopin.sym} 0 -120 0 1 {name=p1 lab=vdda}
 N 0 -120 0 0 {lab=vdda}
 C {iopin.sym} 0 1120 0 1 {name=p2 lab=vssa}
-N 0 0 400 0 {lab=vdda}
-N 400 0 1120 0 {lab=vdda}
-N 1120 0 1640 0 {lab=vdda}
+N 0 0 380 0 {lab=vdda}
+N 380 0 400 0 {lab=vdda}
+N 400 0 1100 0 {lab=vdda}
+N 1100 0 1120 0 {lab=vdda}
+N 1120 0 1620 0 {lab=vdda}
+N 1620 0 1640 0 {lab=vdda}
 N 1640 0 2160 0 {lab=vdda}
 N 2160 0 2640 0 {lab=vdda}
 N 0 1120 160 1120 {lab=vssa}
@@ -29,18 +32,22 @@ N 2160 1120 2640 1120 {lab=vssa}
 N 2640 1120 2900 1120 {lab=vssa}
 C {ipin.sym} 200 100 0 0 {name=p3 lab=pbias}
 N 200 100 360 100 {lab=pbias}
-C {sky130_fd_pr/pfet3_01v8.sym} 380 100 0 0 {name=MTM W=128 L=2 body=vdda nf=16 mult=1
+C {sky130_fd_pr/pfet3_01v8.sym} 380 100 0 0 {name=MTM W=192 L=2 body=vdda nf=24 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 T {twin of MTO} 411 126 0 0 0.2 0.2 {}
-N 400 0 400 70 {lab=vdda}
+N 400 0 400 5 {lab=vdda}
+C {sky130_fd_pr/res_high_po_2p85.sym} 400 35 0 0 {name=RTM L=8 model=res_high_po_2p85 spiceprefix=X mult=1}
+T {twin of RTO} 411 21 0 0 0.2 0.2 {}
+N 380 35 380 0 {lab=vdda}
+N 400 65 400 70 {lab=stm}
 N 400 130 400 170 {lab=topm}
 N 400 170 400 210 {lab=topm}
 C {lab_wire.sym} 400 170 0 0 {name=l1 sig_type=std_logic lab=topm}
 C {ipin.sym} 200 240 0 0 {name=p4 lab=pcasc}
 N 200 240 360 240 {lab=pcasc}
-C {sky130_fd_pr/pfet3_01v8.sym} 380 240 0 0 {name=MCM W=64 L=0.5 body=vdda nf=16 mult=1
+C {sky130_fd_pr/pfet3_01v8.sym} 380 240 0 0 {name=MCM W=100 L=0.5 body=vdda nf=25 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
@@ -54,7 +61,7 @@ N 530 310 660 310 {lab=fa}
 C {lab_wire.sym} 530 310 0 0 {name=l2 sig_type=std_logic lab=fa}
 C {lab_pin.sym} 300 380 0 0 {name=l3 sig_type=std_logic lab=pgate}
 N 300 380 360 380 {lab=pgate}
-C {sky130_fd_pr/pfet3_01v8_lvt.sym} 380 380 0 0 {name=MFP2 W=144 L=1 body=fa nf=18 mult=1
+C {sky130_fd_pr/pfet3_01v8_lvt.sym} 380 380 0 0 {name=MFP2 W=224 L=1 body=fa nf=28 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
@@ -63,7 +70,7 @@ with the whole branch current} 411 406 0 0 0.2 0.2 {}
 N 400 410 400 540 {lab=mg}
 N 400 540 400 570 {lab=mg}
 N 660 310 660 460 {lab=fa}
-C {sky130_fd_pr/nfet3_01v8_lvt.sym} 680 490 0 1 {name=MFN2 W=25 L=0.5 body=vssa nf=5 mult=1
+C {sky130_fd_pr/nfet3_01v8_lvt.sym} 680 490 0 1 {name=MFN2 W=40 L=0.5 body=vssa nf=8 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
@@ -79,7 +86,7 @@ N 280 540 160 540 {lab=mg}
 N 280 540 280 880 {lab=mg}
 N 280 880 360 880 {lab=mg}
 N 160 540 160 950 {lab=mg}
-C {sky130_fd_pr/nfet3_01v8_lvt.sym} 420 600 0 1 {name=MX W=45 L=0.5 body=vssa nf=9 mult=1
+C {sky130_fd_pr/nfet3_01v8_lvt.sym} 420 600 0 1 {name=MX W=70 L=0.5 body=vssa nf=14 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
@@ -93,7 +100,7 @@ C {lab_pin.sym} 460 680 0 1 {name=l48 sig_type=std_logic lab=mx}
 N 400 720 400 705 {lab=cnm}
 N 400 705 460 705 {lab=cnm}
 C {lab_pin.sym} 460 705 0 1 {name=l50 sig_type=std_logic lab=cnm}
-C {sky130_fd_pr/nfet3_01v8_lvt.sym} 420 750 0 1 {name=MNCM W=40 L=2 body=vssa nf=8 mult=1
+C {sky130_fd_pr/nfet3_01v8_lvt.sym} 420 750 0 1 {name=MNCM W=65 L=2 body=vssa nf=13 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
@@ -102,7 +109,7 @@ N 440 750 500 750 {lab=ncasc}
 C {lab_pin.sym} 500 750 0 1 {name=l6 sig_type=std_logic lab=ncasc}
 N 400 780 400 820 {lab=foldm}
 N 400 820 400 850 {lab=foldm}
-C {sky130_fd_pr/nfet3_01v8.sym} 380 880 0 0 {name=MSM W=60 L=1 body=vssa nf=12 mult=1
+C {sky130_fd_pr/nfet3_01v8.sym} 380 880 0 0 {name=MSM W=80 L=0.85 body=vssa nf=10 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -110,7 +117,7 @@ T {twin of MSO, diode at mg} 411 906 0 0 0.2 0.2 {}
 N 400 910 400 930 {lab=sm}
 N 400 930 400 950 {lab=sm}
 C {lab_wire.sym} 400 930 0 0 {name=l7 sig_type=std_logic lab=sm}
-C {sky130_fd_pr/res_high_po_2p85.sym} 400 980 2 0 {name=RSM L=12 model=res_high_po_2p85 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_2p85.sym} 400 980 2 0 {name=RSM L=24 model=res_high_po_2p85 spiceprefix=X mult=1}
 T {twin of RSO} 431 1006 0 0 0.2 0.2 {}
 N 400 1010 400 1120 {lab=vssa}
 N 420 980 460 980 {lab=vssa}
@@ -126,12 +133,16 @@ N 60 980 120 980 {lab=enb}
 N 160 1010 160 1120 {lab=vssa}
 C {lab_pin.sym} 1020 100 0 0 {name=l9 sig_type=std_logic lab=pbias}
 N 1020 100 1080 100 {lab=pbias}
-C {sky130_fd_pr/pfet3_01v8.sym} 1100 100 0 0 {name=MT W=96 L=2 body=vdda nf=12 mult=1
+C {sky130_fd_pr/pfet3_01v8.sym} 1100 100 0 0 {name=MT W=152 L=2 body=vdda nf=19 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-T {12 x 8/2 pbias units, 20 uA tail} 1131 126 0 0 0.2 0.2 {}
-N 1120 0 1120 70 {lab=vdda}
+T {19 x 8/2 pbias units, 33 uA tail, 1.65 x the first cut with Cc and the pair} 1131 126 0 0 0.2 0.2 {}
+N 1120 0 1120 5 {lab=vdda}
+C {sky130_fd_pr/res_high_po_2p85.sym} 1120 35 0 0 {name=RT L=10 model=res_high_po_2p85 spiceprefix=X mult=1}
+T {2.85 x 10, the tops' 42 mV at the tail's current} 1131 21 0 0 0.2 0.2 {}
+N 1100 35 1100 0 {lab=vdda}
+N 1120 65 1120 70 {lab=stl}
 N 1120 130 1120 170 {lab=tail}
 N 1000 170 1060 170 {lab=tail}
 N 1060 170 1120 170 {lab=tail}
@@ -139,17 +150,17 @@ N 1120 170 1240 170 {lab=tail}
 C {lab_wire.sym} 1060 170 0 0 {name=l10 sig_type=std_logic lab=tail}
 N 1000 170 1000 210 {lab=tail}
 N 1240 170 1240 210 {lab=tail}
-C {sky130_fd_pr/pfet3_01v8_lvt.sym} 1020 240 0 1 {name=MFB W=50 L=2 body=vdda nf=10 mult=1
+C {sky130_fd_pr/pfet3_01v8_lvt.sym} 1020 240 0 1 {name=MFB W=85 L=2 body=vdda nf=17 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 T {twin of MINP} 989 266 0 1 0.2 0.2 {}
-C {sky130_fd_pr/pfet3_01v8_lvt.sym} 1220 240 0 0 {name=MINP W=50 L=2 body=vdda nf=10 mult=1
+C {sky130_fd_pr/pfet3_01v8_lvt.sym} 1220 240 0 0 {name=MINP W=85 L=2 body=vdda nf=17 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-T {lvt 50/2, 10 uA each, area for offset,
-gm sets the GBW near 15 MHz} 1251 266 0 0 0.2 0.2 {}
+T {lvt 85/2, 17 uA each, area for offset,
+gm sets the GBW near 15 MHz with 1.2 pF} 1251 266 0 0 0.2 0.2 {}
 N 1000 270 1000 820 {lab=foldm}
 N 400 820 700 820 {lab=foldm}
 N 700 820 1000 820 {lab=foldm}
@@ -166,23 +177,27 @@ N 1200 400 1160 400 {lab=gatea}
 C {lab_pin.sym} 1160 400 0 0 {name=l52 sig_type=std_logic lab=gatea}
 C {lab_pin.sym} 1540 100 0 0 {name=l13 sig_type=std_logic lab=pbias}
 N 1540 100 1600 100 {lab=pbias}
-C {sky130_fd_pr/pfet3_01v8.sym} 1620 100 0 0 {name=MTO W=128 L=2 body=vdda nf=16 mult=1
+C {sky130_fd_pr/pfet3_01v8.sym} 1620 100 0 0 {name=MTO W=192 L=2 body=vdda nf=24 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-T {16 x 8/2 pbias units, 26 uA, at least 1.2 x the
+T {24 x 8/2 pbias units, 41 uA, at least 1.2 x the
 tail so the falling edge keeps its slew, L=2 to match} 1651 126 0 0 0.2 0.2 {}
-N 1640 0 1640 70 {lab=vdda}
+N 1640 0 1640 5 {lab=vdda}
+C {sky130_fd_pr/res_high_po_2p85.sym} 1640 35 0 0 {name=RTO L=8 model=res_high_po_2p85 spiceprefix=X mult=1}
+T {2.85 x 8, 42 mV, cuts the top's noise current by a third} 1651 21 0 0 0.2 0.2 {}
+N 1620 35 1620 0 {lab=vdda}
+N 1640 65 1640 70 {lab=sto}
 N 1640 130 1640 170 {lab=topo}
 N 1640 170 1640 210 {lab=topo}
 C {lab_wire.sym} 1640 170 0 0 {name=l14 sig_type=std_logic lab=topo}
 C {lab_pin.sym} 1540 240 0 0 {name=l15 sig_type=std_logic lab=pcasc}
 N 1540 240 1600 240 {lab=pcasc}
-C {sky130_fd_pr/pfet3_01v8.sym} 1620 240 0 0 {name=MCO W=64 L=0.5 body=vdda nf=16 mult=1
+C {sky130_fd_pr/pfet3_01v8.sym} 1620 240 0 0 {name=MCO W=100 L=0.5 body=vdda nf=25 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-T {pcasc cascode, 16 x 4/0.5} 1651 266 0 0 0.2 0.2 {}
+T {pcasc cascode, 25 x 4/0.5} 1651 266 0 0 0.2 0.2 {}
 N 1640 270 1640 285 {lab=cpo}
 N 1640 285 1580 285 {lab=cpo}
 C {lab_pin.sym} 1580 285 0 0 {name=l53 sig_type=std_logic lab=cpo}
@@ -192,18 +207,18 @@ N 1780 310 1900 310 {lab=gp}
 C {lab_wire.sym} 1780 310 0 0 {name=l16 sig_type=std_logic lab=gp}
 C {lab_pin.sym} 1540 380 0 0 {name=l17 sig_type=std_logic lab=pgate}
 N 1540 380 1600 380 {lab=pgate}
-C {sky130_fd_pr/pfet3_01v8_lvt.sym} 1620 380 0 0 {name=MFP W=72 L=1 body=gp nf=9 mult=1
+C {sky130_fd_pr/pfet3_01v8_lvt.sym} 1620 380 0 0 {name=MFP W=112 L=1 body=gp nf=14 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-T {lvt 72/1, 4.5 x MPS2,
+T {lvt 112/1, 7 x MPS2,
 carries half the branch} 1651 406 0 0 0.2 0.2 {}
 N 1640 410 1640 470 {lab=fpd}
 N 1640 470 1640 530 {lab=fpd}
 C {lab_wire.sym} 1640 470 0 0 {name=l18 sig_type=std_logic lab=fpd}
 C {lab_pin.sym} 1540 560 0 0 {name=l19 sig_type=std_logic lab=en}
 N 1540 560 1600 560 {lab=en}
-C {sky130_fd_pr/nfet3_01v8.sym} 1620 560 2 1 {name=MFPS W=4 L=0.15 body=vssa nf=1 mult=1
+C {sky130_fd_pr/nfet3_01v8.sym} 1620 560 2 1 {name=MFPS W=6 L=0.15 body=vssa nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -211,11 +226,11 @@ T {series switch, opens in
 power-down so MFP cannot leak} 1651 606 0 0 0.2 0.2 {}
 N 1640 590 1640 670 {lab=gn}
 N 1900 310 1900 460 {lab=gp}
-C {sky130_fd_pr/nfet3_01v8_lvt.sym} 1920 490 0 1 {name=MFN W=25 L=0.5 body=vssa nf=5 mult=1
+C {sky130_fd_pr/nfet3_01v8_lvt.sym} 1920 490 0 1 {name=MFN W=40 L=0.5 body=vssa nf=8 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-T {lvt 25/0.5, 5 x MNS2} 1951 516 0 0 0.2 0.2 {}
+T {lvt 40/0.5, 8 x MNS2} 1951 516 0 0 0.2 0.2 {}
 N 1940 490 2000 490 {lab=ngate}
 C {lab_pin.sym} 2000 490 0 1 {name=l20 sig_type=std_logic lab=ngate}
 N 1900 520 1900 670 {lab=gn}
@@ -227,28 +242,28 @@ N 1640 705 1580 705 {lab=cno}
 C {lab_pin.sym} 1580 705 0 0 {name=l54 sig_type=std_logic lab=cno}
 C {ipin.sym} 1520 750 0 0 {name=p7 lab=ncasc}
 N 1520 750 1600 750 {lab=ncasc}
-C {sky130_fd_pr/nfet3_01v8_lvt.sym} 1620 750 0 0 {name=MNCO W=40 L=2 body=vssa nf=8 mult=1
+C {sky130_fd_pr/nfet3_01v8_lvt.sym} 1620 750 0 0 {name=MNCO W=65 L=2 body=vssa nf=13 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-T {lvt 40/2, L=2 keeps the fold nodes
+T {lvt 65/2, L=2 keeps the fold nodes
 equal against systematic offset} 1651 776 0 0 0.2 0.2 {}
 N 1640 780 1640 820 {lab=foldo}
 N 1640 820 1640 850 {lab=foldo}
 C {lab_pin.sym} 1540 880 0 0 {name=l22 sig_type=std_logic lab=mg}
 N 1540 880 1600 880 {lab=mg}
-C {sky130_fd_pr/nfet3_01v8.sym} 1620 880 0 0 {name=MSO W=60 L=1 body=vssa nf=12 mult=1
+C {sky130_fd_pr/nfet3_01v8.sym} 1620 880 0 0 {name=MSO W=80 L=0.85 body=vssa nf=10 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-T {60/1 fold sink, 36 uA, regular
-Vt for its lower mismatch} 1651 906 0 0 0.2 0.2 {}
+T {80/0.85 fold sink, 58 uA, regular Vt for its lower
+mismatch, area held so the mg pole stays 3 x the crossover} 1651 906 0 0 0.2 0.2 {}
 N 1640 910 1640 930 {lab=so}
 N 1640 930 1640 950 {lab=so}
 C {lab_wire.sym} 1640 930 0 0 {name=l23 sig_type=std_logic lab=so}
-C {sky130_fd_pr/res_high_po_2p85.sym} 1640 980 2 0 {name=RSO L=12 model=res_high_po_2p85 spiceprefix=X mult=1}
-T {2.85 x 12, about 60 mV of
-degeneration halves the sink gm} 1711 1006 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_2p85.sym} 1640 980 2 0 {name=RSO L=24 model=res_high_po_2p85 spiceprefix=X mult=1}
+T {2.85 x 24, about 0.17 V, as deep as
+the fold node allows when slow and cold} 1711 1006 0 0 0.2 0.2 {}
 N 1640 1010 1640 1120 {lab=vssa}
 N 1660 980 1700 980 {lab=vssa}
 N 1700 980 1700 1120 {lab=vssa}
@@ -276,28 +291,28 @@ nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 T {clamp, L=0.5 for
 leakage at 85 C} 2171 906 0 0 0.2 0.2 {}
 N 2160 910 2160 1120 {lab=vssa}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2320 340 0 0 {name=CCP model=cap_mim_m3_1 W=19 L=19 MF=1 spiceprefix=X}
-T {MIM 19 x 19, 0.72 pF,
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2320 340 0 0 {name=CCP model=cap_mim_m3_1 W=24.5 L=24.5 MF=1 spiceprefix=X}
+T {MIM 24.5 x 24.5, 1.2 pF,
 slew above 12 V/us} 2441 326 0 0 0.2 0.2 {}
 N 2320 370 2320 390 {lab=zp}
 N 2320 390 2320 410 {lab=zp}
 C {lab_wire.sym} 2320 390 0 0 {name=l26 sig_type=std_logic lab=zp}
-C {sky130_fd_pr/res_high_po_0p35.sym} 2320 440 0 0 {name=RZP L=8 model=res_high_po_0p35 spiceprefix=X mult=1}
-T {nulling, 0.35 x 8} 2441 446 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_0p35.sym} 2320 440 0 0 {name=RZP L=4.6 model=res_high_po_0p35 spiceprefix=X mult=1}
+T {nulling, 0.35 x 4.6, Rz Cc held} 2441 446 0 0 0.2 0.2 {}
 C {lab_pin.sym} 2260 440 0 0 {name=l27 sig_type=std_logic lab=vssa}
 N 2260 440 2300 440 {lab=vssa}
 N 2320 470 2320 520 {lab=out}
 N 2320 520 2480 520 {lab=out}
 N 2480 520 2480 540 {lab=out}
-C {sky130_fd_pr/res_high_po_0p35.sym} 2480 570 2 0 {name=RZN L=8 model=res_high_po_0p35 spiceprefix=X mult=1}
-T {nulling, 0.35 x 8} 2491 596 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_0p35.sym} 2480 570 2 0 {name=RZN L=4.6 model=res_high_po_0p35 spiceprefix=X mult=1}
+T {nulling, 0.35 x 4.6, Rz Cc held} 2491 596 0 0 0.2 0.2 {}
 N 2500 570 2540 570 {lab=vssa}
 C {lab_pin.sym} 2540 570 0 1 {name=l28 sig_type=std_logic lab=vssa}
 N 2480 600 2480 620 {lab=zn}
 N 2480 620 2480 640 {lab=zn}
 C {lab_wire.sym} 2480 620 0 0 {name=l29 sig_type=std_logic lab=zn}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2480 670 2 0 {name=CCN model=cap_mim_m3_1 W=19 L=19 MF=1 spiceprefix=X}
-T {MIM 19 x 19, 0.72 pF,
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2480 670 2 0 {name=CCN model=cap_mim_m3_1 W=24.5 L=24.5 MF=1 spiceprefix=X}
+T {MIM 24.5 x 24.5, 1.2 pF,
 slew above 12 V/us} 2491 716 0 0 0.2 0.2 {}
 N 2480 700 2480 880 {lab=gn}
 N 2360 670 2360 880 {lab=gn}
@@ -351,7 +366,8 @@ C {lab_pin.sym} 0 2160 0 0 {name=l34 sig_type=std_logic lab=vssa}
 N 0 1400 300 1400 {lab=vdda}
 N 300 1400 800 1400 {lab=vdda}
 N 800 1400 1100 1400 {lab=vdda}
-N 1100 1400 1500 1400 {lab=vdda}
+N 1100 1400 1480 1400 {lab=vdda}
+N 1480 1400 1500 1400 {lab=vdda}
 N 0 2160 300 2160 {lab=vssa}
 N 300 2160 800 2160 {lab=vssa}
 N 800 2160 1500 2160 {lab=vssa}
@@ -438,18 +454,22 @@ C {sky130_fd_pr/pfet3_01v8.sym} 1480 1500 0 0 {name=MNSS W=4 L=1 body=vdda nf=1 
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-T {pbias unit} 1511 1526 0 0 0.2 0.2 {}
-N 1500 1400 1500 1470 {lab=vdda}
+T {pbias unit, degenerated as the tops} 1511 1526 0 0 0.2 0.2 {}
+N 1500 1400 1500 1405 {lab=vdda}
+C {sky130_fd_pr/res_high_po_0p35.sym} 1500 1435 0 0 {name=RNS L=17 model=res_high_po_0p35 spiceprefix=X mult=1}
+T {0.35 x 17, the same 42 mV at 2.5 uA} 1511 1421 0 0 0.2 0.2 {}
+N 1480 1435 1480 1400 {lab=vdda}
+N 1500 1465 1500 1470 {lab=sns}
 N 1500 1530 1500 1570 {lab=nsc}
 N 1500 1570 1500 1610 {lab=nsc}
 C {lab_wire.sym} 1500 1570 0 0 {name=l42 sig_type=std_logic lab=nsc}
 C {lab_pin.sym} 1400 1640 0 0 {name=l43 sig_type=std_logic lab=pcasc}
 N 1400 1640 1460 1640 {lab=pcasc}
-C {sky130_fd_pr/pfet3_01v8.sym} 1480 1640 0 0 {name=MNSC W=4 L=0.5 body=vdda nf=1 mult=1
+C {sky130_fd_pr/pfet3_01v8.sym} 1480 1640 0 0 {name=MNSC W=12 L=0.5 body=vdda nf=2 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-T {pcasc unit} 1511 1666 0 0 0.2 0.2 {}
+T {pcasc unit, wide so MNSS keeps its Vds} 1511 1666 0 0 0.2 0.2 {}
 N 1500 1670 1500 1700 {lab=ngate}
 N 1500 1700 1500 1720 {lab=ngate}
 N 1500 1720 1500 1750 {lab=ngate}
@@ -594,29 +614,29 @@ N 4220 1530 4220 1450 {lab=cpm}
 N 4420 1530 4420 1450 {lab=cpm}
 C {lab_pin.sym} 3740 1560 0 0 {name=l65 sig_type=std_logic lab=swap}
 N 3740 1560 3780 1560 {lab=swap}
-C {sky130_fd_pr/pfet3_01v8.sym} 3800 1560 0 0 {name=MWP1 W=24 L=0.35 body=vdda nf=2 mult=1
+C {sky130_fd_pr/pfet3_01v8.sym} 3800 1560 0 0 {name=MWP1 W=36 L=0.35 body=vdda nf=3 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-T {24/0.35, L=0.35 so that an off
+T {36/0.35, L=0.35 so that an off
 switch cannot lift fa at 85 C} 3831 1586 0 0 0.2 0.2 {}
 C {lab_pin.sym} 3940 1560 0 0 {name=l66 sig_type=std_logic lab=keep}
 N 3940 1560 3980 1560 {lab=keep}
-C {sky130_fd_pr/pfet3_01v8.sym} 4000 1560 0 0 {name=MWP2 W=24 L=0.35 body=vdda nf=2 mult=1
+C {sky130_fd_pr/pfet3_01v8.sym} 4000 1560 0 0 {name=MWP2 W=36 L=0.35 body=vdda nf=3 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 T {twin of MWP1} 4031 1586 0 0 0.2 0.2 {}
 C {lab_pin.sym} 4140 1560 0 0 {name=l67 sig_type=std_logic lab=keep}
 N 4140 1560 4180 1560 {lab=keep}
-C {sky130_fd_pr/pfet3_01v8.sym} 4200 1560 0 0 {name=MWP3 W=24 L=0.35 body=vdda nf=2 mult=1
+C {sky130_fd_pr/pfet3_01v8.sym} 4200 1560 0 0 {name=MWP3 W=36 L=0.35 body=vdda nf=3 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 T {twin of MWP1} 4231 1586 0 0 0.2 0.2 {}
 C {lab_pin.sym} 4340 1560 0 0 {name=l68 sig_type=std_logic lab=swap}
 N 4340 1560 4380 1560 {lab=swap}
-C {sky130_fd_pr/pfet3_01v8.sym} 4400 1560 0 0 {name=MWP4 W=24 L=0.35 body=vdda nf=2 mult=1
+C {sky130_fd_pr/pfet3_01v8.sym} 4400 1560 0 0 {name=MWP4 W=36 L=0.35 body=vdda nf=3 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
@@ -640,28 +660,28 @@ N 3220 1930 3220 1850 {lab=cnm}
 N 3420 1930 3420 1850 {lab=cnm}
 C {lab_pin.sym} 2740 1960 0 0 {name=l73 sig_type=std_logic lab=keep}
 N 2740 1960 2780 1960 {lab=keep}
-C {sky130_fd_pr/nfet3_01v8.sym} 2800 1960 0 0 {name=MWN1 W=5 L=0.15 body=vssa nf=1 mult=1
+C {sky130_fd_pr/nfet3_01v8.sym} 2800 1960 0 0 {name=MWN1 W=8 L=0.15 body=vssa nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-T {5/0.15, 5 mV at 26 uA} 2831 1986 0 0 0.2 0.2 {}
+T {8/0.15, 5 mV at 41 uA} 2831 1986 0 0 0.2 0.2 {}
 C {lab_pin.sym} 2940 1960 0 0 {name=l74 sig_type=std_logic lab=swap}
 N 2940 1960 2980 1960 {lab=swap}
-C {sky130_fd_pr/nfet3_01v8.sym} 3000 1960 0 0 {name=MWN2 W=5 L=0.15 body=vssa nf=1 mult=1
+C {sky130_fd_pr/nfet3_01v8.sym} 3000 1960 0 0 {name=MWN2 W=8 L=0.15 body=vssa nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 T {twin of MWN1} 3031 1986 0 0 0.2 0.2 {}
 C {lab_pin.sym} 3140 1960 0 0 {name=l75 sig_type=std_logic lab=swap}
 N 3140 1960 3180 1960 {lab=swap}
-C {sky130_fd_pr/nfet3_01v8.sym} 3200 1960 0 0 {name=MWN3 W=5 L=0.15 body=vssa nf=1 mult=1
+C {sky130_fd_pr/nfet3_01v8.sym} 3200 1960 0 0 {name=MWN3 W=8 L=0.15 body=vssa nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 T {twin of MWN1} 3231 1986 0 0 0.2 0.2 {}
 C {lab_pin.sym} 3340 1960 0 0 {name=l76 sig_type=std_logic lab=keep}
 N 3340 1960 3380 1960 {lab=keep}
-C {sky130_fd_pr/nfet3_01v8.sym} 3400 1960 0 0 {name=MWN4 W=5 L=0.15 body=vssa nf=1 mult=1
+C {sky130_fd_pr/nfet3_01v8.sym} 3400 1960 0 0 {name=MWN4 W=8 L=0.15 body=vssa nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
