@@ -297,7 +297,7 @@ def measure_core_loop(folder):
 def admittance_pole(frequencies, real, imaginary):
     """Frequency at which a node's admittance G + jwC first reaches 45 degrees of phase."""
     phases = np.degrees(np.arctan2(imaginary, real))
-    if not np.all(np.asarray(real[:1]) > 0) or phases[0] >= 45:
+    if real[0] <= 0 or phases[0] >= 45:
         raise MeasureError(f"the admittance starts at {phases[0]:.3g} degrees, not as a conductance")
     rises = np.flatnonzero((phases[1:] >= 45) & (phases[:-1] < 45))
     if not rises.size:

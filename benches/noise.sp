@@ -30,6 +30,9 @@ ren en_source en 500
 xdut vdda vssa inp out en gain1 gain0 chop iref kulamp
 cload out 0 2p
 
+* Keep the Sparse 1.3 solver, because KLU breaks .noise
+.option sparse
+
 * Per-device summary, 0 unless the run sets it (make noise-devices)
 .param devices = 0
 .csparam devices = {devices}

@@ -146,12 +146,23 @@ def two_pole_loop(crossover_hz, second_pole_ratio, first_pole_hz=1e3):
     return frequencies, values, margin
 
 
-def write_loop(folder, frequencies, values, string_ohm=0.0, gate_farad=0.0):
+def write_mirror(folder, frequencies, pole_hz, conductance=0.3e-3):
+    """Admittance G + jwC of a mirror node whose pole lies at pole_hz."""
+    capacitance = conductance / (2 * math.pi * pole_hz)
+    write_table(folder, "mirror.txt", {
+        "frequency": frequencies,
+        "mirror_re": [conductance for _ in frequencies],
+        "mirror_im": [2 * math.pi * f * capacitance for f in frequencies],
+    })
+
+
+def write_loop(folder, frequencies, values, string_ohm=0.0, gate_farad=0.0, mirror_pole_hz=60e6):
     """Injection ratios at a break where a string's resistance drives a gate capacitance.
 
     values is the loop gain with the gate in place, so the amplifier's own gain is
     values * (1 + z * y), and each ratio follows from it.
     """
+    write_mirror(folder, frequencies, mirror_pole_hz)
     voltage, current = [], []
     for frequency, value in zip(frequencies, values):
         admittance = 2j * math.pi * frequency * gate_farad
@@ -197,6 +208,47 @@ def test_loop_keeps_the_loaded_string_pole(tmp_path):
     figures = measure.measure_loop(tmp_path)
     assert figures["ugf_mhz"] == pytest.approx(6, rel=0.01)
     assert figures["pm_deg"] == pytest.approx(margin, abs=0.5)
+
+
+def test_mirror_pole_and_its_ratio_to_the_crossover(tmp_path):
+    frequencies, values, _ = two_pole_loop(15e6, 2.2)
+    write_loop(tmp_path, frequencies, values, mirror_pole_hz=60e6)
+    figures = measure.measure_loop(tmp_path)
+    assert figures["mirror_pole_mhz"] == pytest.approx(60, rel=0.01)
+    assert figures["mirror_pole_ratio"] == pytest.approx(4, rel=0.02)
+
+
+def test_mirror_pole_tracks_the_node_capacitance(tmp_path):
+    frequencies, values, _ = two_pole_loop(15e6, 2.2)
+    write_loop(tmp_path, frequencies, values, mirror_pole_hz=30e6)
+    assert measure.measure_loop(tmp_path)["mirror_pole_ratio"] == pytest.approx(2, rel=0.02)
+
+
+def test_mirror_without_its_table_fails(tmp_path):
+    frequencies, values, _ = two_pole_loop(15e6, 2.2)
+    write_loop(tmp_path, frequencies, values)
+    os.remove(os.path.join(tmp_path, "mirror.txt"))
+    with pytest.raises(measure.MeasureError):
+        measure.measure_loop(tmp_path)
+
+
+def test_mirror_pole_beyond_the_sweep_fails(tmp_path):
+    frequencies, values, _ = two_pole_loop(15e6, 2.2)
+    write_loop(tmp_path, frequencies, values, mirror_pole_hz=1e12)
+    with pytest.raises(measure.MeasureError):
+        measure.measure_loop(tmp_path)
+
+
+def test_mirror_that_starts_as_a_capacitance_fails(tmp_path):
+    frequencies = [10 * 10 ** (index / 40) for index in range(40 * 8 + 1)]
+    write_table(tmp_path, "mirror.txt", {
+        "frequency": frequencies,
+        "mirror_re": [-1e-6 for _ in frequencies],
+        "mirror_im": [1e-9 * f for f in frequencies],
+    })
+    with pytest.raises(measure.MeasureError):
+        measure.admittance_pole(*(measure.read_table(os.path.join(tmp_path, "mirror.txt"))[key]
+                                  for key in ("frequency", "mirror_re", "mirror_im")))
 
 
 def test_loop_with_positive_feedback_fails(tmp_path):
