@@ -68,7 +68,8 @@ doc/%_layout.png: build/layout/%.gds layout/plot_layout.py
 	$(PYTHON_EXE) layout/plot_layout.py $< $@
 
 # Draw the datasheet's plots from a sign-off run (RUN=folder for another run)
-# make plots generates the committed doc/kulamp_{wake,loop,slew,mismatch}.png files with doc/plot_figures.py.
+# make plots generates the committed doc/kulamp_{wake,loop,slew,mismatch,noise}.png files with doc/plot_figures.py,
+# which reads doc/kulamp_noise_before.csv, written by its --export-noise from the run named in that file.
 RUN ?= build/signoff/kulamp
 plots:
 	$(PYTHON) doc/plot_figures.py $(RUN) doc
@@ -131,10 +132,13 @@ opoints: all
 # unless NOISE_FLAGS=--schematic
 NOISE_FLAGS ?=
 noise: all
-	signoff sim signoff/kulamp.toml noise psrr cmrr --corner typical,slow_cold,fast_hot \
+	signoff sim signoff/kulamp.toml noise --corner typical,slow_cold,fast_hot --at all_gains=1 \
+		-j 2 $(NOISE_FLAGS) --out build/noise
+	signoff sim signoff/kulamp.toml psrr cmrr --corner typical,slow_cold,fast_hot \
 		-j 2 $(NOISE_FLAGS) --out build/noise
 	@for bench in noise psrr cmrr; do \
-		runs=build/noise/spec/$$bench; logs="$$runs/typical/post.log $$runs/slow_cold/post.log $$runs/fast_hot/post.log"; \
+		runs=build/noise/spec/$$bench; suffix=$$(test $$bench = noise && echo _all_gains_1.0); \
+		logs="$$runs/typical$$suffix/post.log $$runs/slow_cold$$suffix/post.log $$runs/fast_hot$$suffix/post.log"; \
 		for log in $$logs; do test -s $$log || { echo "no figures in $$log"; exit 1; }; done; \
 		paste $$logs | awk -v bench=$$bench ' \
 			BEGIN { printf "%-20s %12s %12s %12s\n", bench, "typical", "slow_cold", "fast_hot" } \

@@ -442,6 +442,7 @@ def measure_hd3(folder):
 # Noise, supply and common-mode rejection (datasheet estimates)
 
 NOISE_GAINS = (4, 8)
+NOISE_EXTRA_GAINS = (1, 2)
 NOISE_SPOTS = {"10": 10.0, "1k": 1e3, "100k": 1e5}
 NOISE_BANDS = {"10m": 10e6, "100m": 100e6}
 
@@ -526,13 +527,16 @@ def write_noise_devices(path, total, devices):
 
 def measure_noise(folder):
     params = read_params(os.path.join(folder, "noise.params"))
+    gains = NOISE_GAINS
+    if param(params, "all_gains") > 0:
+        gains = NOISE_EXTRA_GAINS + NOISE_GAINS
     figures = {}
-    for gain in NOISE_GAINS:
+    for gain in gains:
         figures.update(noise_figures(folder, gain, params))
 
     # Rank the devices when the run asked for the per-device summary
     if param(params, "devices") > 0:
-        for gain in NOISE_GAINS:
+        for gain in gains:
             total, devices = noise_parts(os.path.join(folder, f"noise_summary_g{gain}.txt"))
             write_noise_devices(os.path.join(folder, f"noise_devices_g{gain}.txt"), total, devices)
     return figures

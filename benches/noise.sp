@@ -1,4 +1,4 @@
-kulamp output and input-referred noise at gains 4 and 8
+kulamp output and input-referred noise at gains 4 and 8, or at every gain
 .include $ROOT/spice/kulamp.spice
 .include $ROOT/benches/reference.spice
 
@@ -13,7 +13,7 @@ viref iref_source iref 0
 vinp inp_source 0 dc 0.15 ac 1
 rinp inp_source inp 1k noisy=0
 
-* Gain 4 first, then gain 8 in the same run
+* Gain pins, set again on each pass
 vgain1 gain1_source 0 {vdd}
 rgain1 gain1_source gain1 1k
 vgain0 gain0_source 0 0
@@ -33,9 +33,12 @@ cload out 0 2p
 * Keep the Sparse 1.3 solver, because KLU breaks .noise
 .option sparse
 
-* Per-device summary, 0 unless the run sets it (make noise-devices)
+* Per-device summary, 0 unless the run sets it (make noise-devices), and gains 1 and 2 as well
+* when the run sets all_gains (make noise)
 .param devices = 0
 .csparam devices = {devices}
+.param all_gains = 0
+.csparam all_gains = {all_gains}
 .csparam vdd = {vdd}
 
 .control
@@ -46,11 +49,25 @@ set numdgt=10
 echo "start_hz = 10" > noise.params
 echo "stop_hz = 100e6" >> noise.params
 echo "devices = $&devices" >> noise.params
+echo "all_gains = $&all_gains" >> noise.params
 
-foreach gain 4 8
-  * Select gain 8 on the second pass
-  if $gain = 8
+if $&all_gains > 0
+  set gains = ( 1 2 4 8 )
+else
+  set gains = ( 4 8 )
+end
+
+foreach gain $gains
+  * Select the pass's gain
+  if $gain < 4
+    alter vgain1 dc = 0
+  else
+    alter vgain1 dc = $&vdd
+  end
+  if $gain = 2 | $gain = 8
     alter vgain0 dc = $&vdd
+  else
+    alter vgain0 dc = 0
   end
 
   * Sweep 10 Hz to 100 MHz. Each noise run adds two plots, so clear them

@@ -717,7 +717,7 @@ NOISE_CASES = {4: (20e-9, 50e3, 3e6), 8: (12e-9, 200e3, 1.5e6)}
 def write_noise(folder, cases=None, grid=None, params=None):
     cases = cases or NOISE_CASES
     grid = grid or NOISE_GRID
-    values = {"start_hz": 10, "stop_hz": 100e6, "devices": 0}
+    values = {"start_hz": 10, "stop_hz": 100e6, "devices": 0, "all_gains": 0}
     for gain, (white, corner, pole) in cases.items():
         inputs, outputs = noise_densities(grid, gain, white, corner, pole)
         write_table(folder, f"noise_g{gain}.txt",
@@ -751,14 +751,14 @@ def test_noise_bands_stop_at_their_own_edge(tmp_path):
 
 
 def test_noise_of_a_circuit_run_in_ngspice(tmp_path):
-    # The case's deck runs the noise bench's control lines on 10k ahead of an ideal gain of 4 or 8
-    # and 10k into 2 pF after it, whose noise follows from 4kTR alone
+    # The case's deck runs the noise bench's control lines on 10k ahead of an ideal gain of 1, 2, 4
+    # or 8 and 10k into 2 pF after it, whose noise follows from 4kTR alone
     folder = tmp_path / "case"
     shutil.copytree(os.path.join(CASES, "noise_ngspice"), folder)
     figures = measure.measure_noise(folder)
     four_kt = 4 * 1.38064852e-23 * 300.15
     pole = 1 / (2 * math.pi * 10e3 * 2e-12)
-    for gain in (4, 8):
+    for gain in (1, 2, 4, 8):
         expected = math.sqrt(four_kt * (10e3 + 10e3 / gain ** 2))
         for label in ("10", "1k", "100k"):
             assert figures[f"input_{label}_nv_g{gain}"] == pytest.approx(expected * 1e9, rel=1e-3)
@@ -767,12 +767,28 @@ def test_noise_of_a_circuit_run_in_ngspice(tmp_path):
             assert figures[f"output_{label}_uv_g{gain}"] == pytest.approx(math.sqrt(power) * 1e6, rel=0.005)
 
     # Check the shares of the two resistors, their gain-weighted 4kTR against the sum
-    for gain in (4, 8):
+    for gain in (1, 2, 4, 8):
         rows = {line.split()[0]: line.split()[1:] for line in open(folder / f"noise_devices_g{gain}.txt")}
-        assert list(rows)[1:] == ["rseries", "rout"]
+        assert sorted(list(rows)[1:]) == ["rout", "rseries"]
         assert float(rows["rseries"][1]) == pytest.approx(100 * gain ** 2 / (gain ** 2 + 1), rel=1e-3)
         assert float(rows["rout"][1]) == pytest.approx(100 / (gain ** 2 + 1), rel=1e-3)
         assert float(rows["rout"][2]) == 0
+
+
+def test_noise_at_every_gain_reads_gains_1_and_2(tmp_path):
+    cases = dict(NOISE_CASES)
+    cases.update({1: (40e-9, 20e3, 12e6), 2: (30e-9, 30e3, 6e6)})
+    write_noise(tmp_path, cases=cases, params={"all_gains": 1})
+    figures = measure.measure_noise(tmp_path)
+    assert figures["input_1k_nv_g1"] == pytest.approx(40 * math.sqrt(1 + 20), rel=1e-6)
+    assert figures["input_1k_nv_g2"] == pytest.approx(30 * math.sqrt(1 + 30), rel=1e-6)
+    assert figures["output_100m_uv_g1"] == pytest.approx(noise_rms(1, 40e-9, 20e3, 12e6, 10, 100e6) * 1e6, rel=0.005)
+
+
+def test_noise_at_every_gain_without_gain_1_fails(tmp_path):
+    write_noise(tmp_path, params={"all_gains": 1})
+    with pytest.raises(measure.MeasureError):
+        measure.measure_noise(tmp_path)
 
 
 def test_noise_with_its_gains_swapped_fails(tmp_path):

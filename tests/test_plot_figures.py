@@ -253,3 +253,60 @@ def test_command_line_without_wake_fails(tmp_path, capsys):
     assert plot_figures.main(["plot_figures.py", str(tmp_path / "run"), str(tmp_path)]) == 1
     assert "wake" in capsys.readouterr().err
     assert not list(tmp_path.glob("*.png"))
+
+
+# Noise density and the earlier design's table
+
+def noise_case(folder, white_g4, white_g8=15e-9):
+    grid = [10 * 10 ** (index / 40) for index in range(7 * 40 + 1)]
+    params = {"start_hz": 10, "stop_hz": 100e6, "devices": 0, "all_gains": 0}
+    for gain, white in ((4, white_g4), (8, white_g8)):
+        write_table(folder, f"noise_g{gain}.txt", {"frequency": grid, "onoise_spectrum": [gain * white] * len(grid),
+                                                   "inoise_spectrum": [white] * len(grid)})
+        params[f"gain_g{gain}"] = gain
+        params[f"onoise_total_g{gain}"] = gain * white * math.sqrt(100e6 - 10)
+    write_params(folder, "noise.params", params)
+
+
+def test_noise_trace_reads_gain_4(tmp_path):
+    noise_case(tmp_path, 30e-9)
+    trace = plot_figures.noise_trace(tmp_path)
+    assert trace["input_nv"][0] == pytest.approx(30, rel=1e-9)
+    assert trace["input_100k_nv"] == pytest.approx(30, rel=1e-6)
+    assert trace["output_uv"] == pytest.approx(4 * 30e-9 * math.sqrt(100e6 - 10) * 1e6, rel=0.005)
+
+
+def test_noise_trace_without_gain_4_fails(tmp_path):
+    noise_case(tmp_path, 30e-9)
+    os.remove(os.path.join(tmp_path, "noise_g4.txt"))
+    with pytest.raises(MeasureError):
+        plot_figures.noise_trace(tmp_path)
+
+
+def test_noise_export_round_trip(tmp_path):
+    noise_case(tmp_path / "run", 25e-9)
+    table = tmp_path / "before.csv"
+    plot_figures.export_noise(tmp_path / "run", table, "a synthetic run")
+    before = plot_figures.read_noise_before(table)
+    assert before["frequency_hz"][0] == pytest.approx(10)
+    assert before["frequency_hz"][1] == pytest.approx(10 * 10 ** 0.1, rel=1e-5)
+    assert before["input_nv"] == pytest.approx([25] * len(before["input_nv"]), rel=1e-5)
+
+
+def test_noise_table_with_a_garbled_line_fails(tmp_path):
+    table = tmp_path / "before.csv"
+    table.write_text("# header\n10, 200\n100, two\n")
+    with pytest.raises(PlotError):
+        plot_figures.read_noise_before(table)
+
+
+def test_noise_table_with_falling_frequencies_fails(tmp_path):
+    table = tmp_path / "before.csv"
+    table.write_text("100, 200\n10, 300\n")
+    with pytest.raises(PlotError):
+        plot_figures.read_noise_before(table)
+
+
+def test_missing_noise_table_fails(tmp_path):
+    with pytest.raises(PlotError):
+        plot_figures.read_noise_before(tmp_path / "none.csv")

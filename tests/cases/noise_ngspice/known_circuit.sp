@@ -1,17 +1,20 @@
 noise measurement known circuit
-* A 10k resistor ahead of an ideal amplifier of gain 4 (8 with gain0 high), then 10k into 2 pF,
-* under the control lines of the noise bench with the per-device summary on
+* A 10k resistor ahead of an ideal amplifier of gain 1, 2, 4 or 8 from its two gain pins, then 10k
+* into 2 pF, under the control lines of the noise bench with the per-device summary and every gain on
 
 .param vdd = 1.8
 .param devices = 1
 .csparam devices = {devices}
+.param all_gains = 1
+.csparam all_gains = {all_gains}
 .csparam vdd = {vdd}
 
 vinp inp_source 0 dc 0.15 ac 1
 rinp inp_source inp 1k noisy=0
 rseries inp amp_in 10k
+vgain1 gain1 0 {vdd}
 vgain0 gain0 0 0
-bamp drive 0 v = v(amp_in) * (4 + 4 * v(gain0) / 1.8)
+bamp drive 0 v = v(amp_in) * pwr(2, v(gain0) / 1.8) * pwr(4, v(gain1) / 1.8)
 rout drive out 10k
 cload out 0 2p
 
@@ -23,11 +26,25 @@ set numdgt=10
 echo "start_hz = 10" > noise.params
 echo "stop_hz = 100e6" >> noise.params
 echo "devices = $&devices" >> noise.params
+echo "all_gains = $&all_gains" >> noise.params
 
-foreach gain 4 8
-  * Select gain 8 on the second pass
-  if $gain = 8
+if $&all_gains > 0
+  set gains = ( 1 2 4 8 )
+else
+  set gains = ( 4 8 )
+end
+
+foreach gain $gains
+  * Select the pass's gain
+  if $gain < 4
+    alter vgain1 dc = 0
+  else
+    alter vgain1 dc = $&vdd
+  end
+  if $gain = 2 | $gain = 8
     alter vgain0 dc = $&vdd
+  else
+    alter vgain0 dc = 0
   end
 
   * Sweep 10 Hz to 100 MHz. Each noise run adds two plots, so clear them
