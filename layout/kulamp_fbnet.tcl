@@ -108,14 +108,17 @@ for {set k 0} {$k <= 8} {incr k} {
     set rail($k) [expr {$rowbottom + $rowpitch * $k - 0.6}]
 }
 
-# Order the resistor columns, a dummy at each end and R1 next to the middle
+# Order the resistor columns, a dummy at each end and R1 next to the middle. A unit is
+# 5.73 um wide and 117.63 um long with its contact heads, the columns 6.5 um apart and
+# centred under the field. Its m1 heads end 2.105 um inside its ends.
 set units {0 8 6 4 1 2 3 5 7 0}
 set resistornames {RD1 R8 R6 R4 R1 R2 R3 R5 R7 RD2}
-set resistorbottom [expr {($rail(0) + $rail(8)) / 2.0 - 67.08}]
-set resistortop [expr {$resistorbottom + 134.16}]
+set resistorlength 113.47
+set resistorbottom [expr {($rail(0) + $rail(8)) / 2.0 - 117.63 / 2.0}]
+set resistortop [expr {$resistorbottom + 117.63}]
 set resistorx {}
 for {set i 0} {$i < 10} {incr i} {
-    lappend resistorx [expr {$fieldleft + 5.53 + 6.0 * $i}]
+    lappend resistorx [expr {$fieldleft + 32.93 + 6.5 * ($i - 4.5)}]
 }
 
 # Set the switch columns and the node each one taps
@@ -338,10 +341,15 @@ via2 0.75 $rail(0)
 
 # Place the resistor units
 foreach x $resistorx name $resistornames {
-    place $name sky130_fd_pr__res_high_po_2p85 [expr {$x - 1.425}] $resistorbottom l 130 guard 0
+    place $name sky130_fd_pr__res_high_po_5p73 [expr {$x - 2.865}] $resistorbottom l $resistorlength guard 0
 }
 
-# Wire unit k from node k-1 at its bottom to node k at its top, and the dummies to vssa
+# Wire unit k from node k-1 at its bottom to node k at its top, and the dummies to vssa, each
+# strip on m1 from its head to its node's rail. A unit is shorter than rails 1 and 7 are apart,
+# so a strip that would end beside the other head stops 0.5 um short of it, and m2 joins it to
+# its rail.
+set bottomhead [expr {$resistorbottom + 2.105}]
+set tophead [expr {$resistortop - 2.105}]
 foreach x $resistorx unit $units {
     set bottom [expr {$resistorbottom + 1.0}]
     set top [expr {$resistortop - 1.0}]
@@ -352,10 +360,14 @@ foreach x $resistorx unit $units {
     }
     set below $rail([expr {$unit - 1}])
     set above $rail($unit)
-    rect m1 [expr {$x - 0.3}] [expr {min($bottom, $below - 0.16)}] [expr {$x + 0.3}] [expr {max($bottom, $below + 0.16)}]
-    rect m1 [expr {$x - 0.3}] [expr {min($top, $above - 0.16)}] [expr {$x + 0.3}] [expr {max($top, $above + 0.16)}]
-    via1 $x $below
-    via1 $x $above
+    set belowland [expr {min($below, $tophead - 0.5)}]
+    set aboveland [expr {max($above, $bottomhead + 0.5)}]
+    rect m1 [expr {$x - 0.3}] [expr {min($bottom, $belowland - 0.16)}] [expr {$x + 0.3}] [expr {max($bottom, $belowland + 0.16)}]
+    rect m1 [expr {$x - 0.3}] [expr {min($top, $aboveland - 0.16)}] [expr {$x + 0.3}] [expr {max($top, $aboveland + 0.16)}]
+    foreach level [list $below $above] land [list $belowland $aboveland] {
+        via1 $x $land
+        rect m2 [expr {$x - 0.13}] [expr {min($level, $land) - 0.16}] [expr {$x + 0.13}] [expr {max($level, $land) + 0.16}]
+    }
 }
 
 # Place the capacitor rows

@@ -17,7 +17,7 @@ C {lab_wire.sym} 50 -460 0 0 {name=l1 sig_type=std_logic lab=out}
 N 0 -460 0 -430 {}
 N 100 -460 100 -430 {}
 N 220 -460 220 -430 {}
-C {sky130_fd_pr/res_high_po_2p85.sym} 0 -400 0 0 {name=R8 L=130 model=res_high_po_2p85 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_5p73.sym} 0 -400 0 0 {name=R8 L=113.47 model=res_high_po_5p73 spiceprefix=X mult=1}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 100 -400 0 0 {name=CU8A model=cap_mim_m3_1 W=30 L=16.56 MF=1 spiceprefix=X}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 220 -400 0 0 {name=CU8B model=cap_mim_m3_1 W=30 L=16.56 MF=1 spiceprefix=X}
 N -60 -400 -20 -400 {}
@@ -32,7 +32,7 @@ N 220 -370 220 -340 {}
 N 0 -340 0 -310 {}
 N 100 -340 100 -310 {}
 N 220 -340 220 -310 {}
-C {sky130_fd_pr/res_high_po_2p85.sym} 0 -280 0 0 {name=R7 L=130 model=res_high_po_2p85 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_5p73.sym} 0 -280 0 0 {name=R7 L=113.47 model=res_high_po_5p73 spiceprefix=X mult=1}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 100 -280 0 0 {name=CU7A model=cap_mim_m3_1 W=30 L=16.56 MF=1 spiceprefix=X}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 220 -280 0 0 {name=CU7B model=cap_mim_m3_1 W=30 L=16.56 MF=1 spiceprefix=X}
 N -60 -280 -20 -280 {}
@@ -47,7 +47,7 @@ N 220 -250 220 -220 {}
 N 0 -220 0 -190 {}
 N 100 -220 100 -190 {}
 N 220 -220 220 -190 {}
-C {sky130_fd_pr/res_high_po_2p85.sym} 0 -160 0 0 {name=R6 L=130 model=res_high_po_2p85 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_5p73.sym} 0 -160 0 0 {name=R6 L=113.47 model=res_high_po_5p73 spiceprefix=X mult=1}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 100 -160 0 0 {name=CU6A model=cap_mim_m3_1 W=30 L=16.56 MF=1 spiceprefix=X}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 220 -160 0 0 {name=CU6B model=cap_mim_m3_1 W=30 L=16.56 MF=1 spiceprefix=X}
 N -60 -160 -20 -160 {}
@@ -62,7 +62,7 @@ N 220 -130 220 -100 {}
 N 0 -100 0 -70 {}
 N 100 -100 100 -70 {}
 N 220 -100 220 -70 {}
-C {sky130_fd_pr/res_high_po_2p85.sym} 0 -40 0 0 {name=R5 L=130 model=res_high_po_2p85 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_5p73.sym} 0 -40 0 0 {name=R5 L=113.47 model=res_high_po_5p73 spiceprefix=X mult=1}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 100 -40 0 0 {name=CU5A model=cap_mim_m3_1 W=30 L=16.56 MF=1 spiceprefix=X}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 220 -40 0 0 {name=CU5B model=cap_mim_m3_1 W=30 L=16.56 MF=1 spiceprefix=X}
 N -60 -40 -20 -40 {}
@@ -77,7 +77,7 @@ N 220 -10 220 20 {}
 N 0 20 0 50 {}
 N 100 20 100 50 {}
 N 220 20 220 50 {}
-C {sky130_fd_pr/res_high_po_2p85.sym} 0 80 0 0 {name=R4 L=130 model=res_high_po_2p85 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_5p73.sym} 0 80 0 0 {name=R4 L=113.47 model=res_high_po_5p73 spiceprefix=X mult=1}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 100 80 0 0 {name=CU4A model=cap_mim_m3_1 W=30 L=16.56 MF=1 spiceprefix=X}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 220 80 0 0 {name=CU4B model=cap_mim_m3_1 W=30 L=16.56 MF=1 spiceprefix=X}
 N -60 80 -20 80 {}
@@ -92,7 +92,7 @@ N 220 110 220 140 {}
 N 0 140 0 170 {}
 N 100 140 100 170 {}
 N 220 140 220 170 {}
-C {sky130_fd_pr/res_high_po_2p85.sym} 0 200 0 0 {name=R3 L=130 model=res_high_po_2p85 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_5p73.sym} 0 200 0 0 {name=R3 L=113.47 model=res_high_po_5p73 spiceprefix=X mult=1}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 100 200 0 0 {name=CU3A model=cap_mim_m3_1 W=30 L=16.56 MF=1 spiceprefix=X}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 220 200 0 0 {name=CU3B model=cap_mim_m3_1 W=30 L=16.56 MF=1 spiceprefix=X}
 N -60 200 -20 200 {}
@@ -107,7 +107,7 @@ N 220 230 220 260 {}
 N 0 260 0 290 {}
 N 100 260 100 290 {}
 N 220 260 220 290 {}
-C {sky130_fd_pr/res_high_po_2p85.sym} 0 320 0 0 {name=R2 L=130 model=res_high_po_2p85 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_5p73.sym} 0 320 0 0 {name=R2 L=113.47 model=res_high_po_5p73 spiceprefix=X mult=1}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 100 320 0 0 {name=CU2A model=cap_mim_m3_1 W=30 L=16.56 MF=1 spiceprefix=X}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 220 320 0 0 {name=CU2B model=cap_mim_m3_1 W=30 L=16.56 MF=1 spiceprefix=X}
 N -60 320 -20 320 {}
@@ -122,7 +122,7 @@ N 220 350 220 380 {}
 N 0 380 0 410 {}
 N 100 380 100 410 {}
 N 220 380 220 410 {}
-C {sky130_fd_pr/res_high_po_2p85.sym} 0 440 0 0 {name=R1 L=130 model=res_high_po_2p85 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_5p73.sym} 0 440 0 0 {name=R1 L=113.47 model=res_high_po_5p73 spiceprefix=X mult=1}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 100 440 0 0 {name=CU1A model=cap_mim_m3_1 W=30 L=16.56 MF=1 spiceprefix=X}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 220 440 0 0 {name=CU1B model=cap_mim_m3_1 W=30 L=16.56 MF=1 spiceprefix=X}
 N -60 440 -20 440 {}
