@@ -134,7 +134,8 @@ C {lab_wire.sym} 50 500 0 0 {name=l9 sig_type=std_logic lab=vssa}
 N 0 470 0 500 {}
 N 100 470 100 500 {}
 N 220 470 220 500 {}
-T {R: 14.9k, 2.85 x 130 um, 0.19% sigma at gain 8} -380 -430 0 0 0.15 0.15 {}
+T {R: 6.5k, 5.73 x 113.47 um: 6.5k about halves the string's noise,} -380 -450 0 0 0.15 0.15 {}
+T {5.73 um keeps 0.14% sigma at gain 8 (kit's 5p73 coefficient)} -380 -430 0 0 0.15 0.15 {}
 T {CUA, CUB: 30 x 16.56 MIM, 2.02 pF a pair as one} -380 -410 0 0 0.15 0.15 {}
 T {31.6 um square within the 30 um generator limit,} -380 -390 0 0 0.15 0.15 {}
 T {holds the tap ratio past the GBW} -380 -370 0 0 0.15 0.15 {}
