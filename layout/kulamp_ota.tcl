@@ -44,6 +44,12 @@ proc flipped {spec} {
     return [expr {[dict exists $parameters topc] && [dict get $parameters topc]}]
 }
 
+# Tell whether a resistor is a snake of an even number of fingers, with both ends at its foot
+proc snaked {spec} {
+    set parameters [lindex $spec 2]
+    return [expr {[dict exists $parameters snake] && [dict get $parameters snake]}]
+}
+
 # List the nets that a row sends down to the channel below it, or up to the one above.
 # Strips that leave downwards take the lowest track for the first such net and the highest,
 # nearest the row, for the others, so that fb's strips stay short.
@@ -54,7 +60,9 @@ proc nets {name way} {
         if {[lindex $spec 0] eq "gap"} { continue }
         set down [lrange $spec 3 3]
         set up {}
-        foreach net [lrange $spec 4 5] {
+        set ends [lrange $spec 4 5]
+        if {[snaked $spec]} { lassign [list [concat $down $ends] {}] down ends }
+        foreach net $ends {
             if {$net in $::downward} { lappend low $net } else { lappend up $net }
         }
         if {[flipped $spec]} { lassign [list $down $up] up down }
@@ -134,6 +142,17 @@ proc wire {name} {
         lassign $spec device generator parameters gate even odd
         lassign $::place($device) x1 y1 x2 y2
         set cx [expr {($x1 + $x2) / 2.0}]
+        if {[snaked $spec]} {
+            # Contact both ends, which the kit leaves on li, and drop them to the channel below
+            regexp {(\d)p(\d+)$} $generator - units decimals
+            set half [expr {"$units.$decimals" / 2.0}]
+            foreach x [list [expr {$x1 + $half}] [expr {$x2 - $half}]] net [list $gate $even] {
+                rect mcon [expr {$x - 0.085}] [expr {$y1 + 0.3}] [expr {$x + 0.085}] [expr {$y1 + 1.86}]
+                set y [land $::below($name) $net $x]
+                rect m1 [expr {$x - 0.13}] $y [expr {$x + 0.13}] [expr {$y1 + 1.92}]
+            }
+            continue
+        }
         if {[string match *res* $generator]} {
             set y [land $::above($name) $even $cx]
             rect m1 [expr {$cx - 0.13}] [expr {$y2 - 1.0}] [expr {$cx + 0.13}] $y
@@ -206,8 +225,9 @@ proc strip {kind y} {
     return [expr {$y + 0.5}]
 }
 
-proc strips {x1 x2} {
+proc strips {x1 x2 y1 y2} {
     foreach {kind y} $::strips {
+        if {$y < $y1 || $y >= $y2} { continue }
         set tap [expr {$kind eq "n" ? "nsubdiff" : "psubdiff"}]
         rect $tap $x1 $y $x2 [expr {$y + 0.5}]
         rect li $x1 $y $x2 [expr {$y + 0.5}]
@@ -230,46 +250,50 @@ set spare 0.5
 set downward {inp fb}
 
 # Rows: {name generator parameters gate even-strips odd-strips}
+# The sink resistors are snakes of four fingers with both ends at the foot. Magic extracts a snake
+# shorter than its fingers add up to, so each finger is drawn 7.48 um long for 24 um in all.
+set res0p35 sky130_fd_pr__res_high_po_0p35
+set res2p85 sky130_fd_pr__res_high_po_2p85
 set spec(resistors) [list \
-    [list RSO sky130_fd_pr__res_high_po_2p85 {l 12 guard 0} vssa so] \
-    [list RSM sky130_fd_pr__res_high_po_2p85 {l 12 guard 0} vssa sm] \
-    [list RZP sky130_fd_pr__res_high_po_0p35 {l 8 guard 0} zp out] \
-    [list RZN sky130_fd_pr__res_high_po_0p35 {l 8 guard 0} zn out]]
+    [list RSO $res2p85 {l 7.48 nx 4 snake 1 guard 0} vssa so] \
+    [list RSM $res2p85 {l 7.48 nx 4 snake 1 guard 0} vssa sm] \
+    [list RZP $res0p35 {l 4.6 guard 0} zp out] \
+    [list RZN $res0p35 {l 4.6 guard 0} zn out]]
 
 set spec(sinks) [list \
     [list MENN $nfet [fet 0.5 0.15 1] en vssa enb] \
-    [list MFPS $nfet [fet 4 0.15 1] en fpd gn] \
+    [list MFPS $nfet [fet 6 0.15 1] en fpd gn] \
     [list MCGN $nfet [fet 1 0.5 1] enb vssa gn] \
     [list MCMG $nfet [fet 1 0.5 1] enb vssa mg] \
     [list MCNG $nfet [fet 1 0.5 1] enb vssa ngate] \
     [list MCOUT $nfet [fet 2 0.5 1] enb vssa out] \
     [list MPSK $nfet [fet 2 1 1] nbias vssa pgate] \
-    [list DS1 $nfet [fet 7.5 1 1] vssa vssa vssa]]
+    [list DS1 $nfet [fet 5 0.85 1] vssa vssa vssa]]
 foreach {unit side} {1 o 1 m 2 o 2 m 3 m 3 o 4 m 4 o} {
-    lappend spec(sinks) [list MS${side}$unit $nfet [fet 7.5 1 2] mg s$side fold$side]
+    lappend spec(sinks) [list MS${side}$unit $nfet [fet 5 0.85 4] mg s$side fold$side]
 }
-lappend spec(sinks) [list DS2 $nfet [fet 7.5 1 1] vssa vssa vssa] \
+lappend spec(sinks) [list DS2 $nfet [fet 5 0.85 1] vssa vssa vssa] \
     [list MNS2 $nlvt [fet 5 0.5 1] ngate nmid ngate] \
     [list MNS1 $nlvt [fet 3 2 1] nmid vssa nmid] \
     [list MKN $nfet [fet 0.5 0.5 1] chop vssa keep] \
     [list MSN $nfet [fet 0.5 0.5 1] keep vssa swap]
 
-set spec(cascodes) [list [list DN1 $nlvt [fet 10 2 1] vssa vssa vssa]]
+set spec(cascodes) [list [list DN1 $nlvt [fet 8.125 2 1] vssa vssa vssa]]
 foreach {unit side} {1 o 1 m 2 m 2 o} {
-    lappend spec(cascodes) [list MNC[string toupper $side]$unit $nlvt [fet 10 2 2] ncasc fold$side cn$side]
+    lappend spec(cascodes) [list MNC[string toupper $side]$unit $nlvt [fet 8.125 2 4] ncasc fold$side cn$side]
 }
-lappend spec(cascodes) [list DN2 $nlvt [fet 10 2 1] vssa vssa vssa]
+lappend spec(cascodes) [list DN2 $nlvt [fet 8.125 2 1] vssa vssa vssa]
 
 # NMOS stack swap next to the cascodes' drains, packed closer than the row's gap to keep its width
 foreach {unit gate from to} {1 keep cno gn 2 swap cno mx 3 swap cnm gn 4 keep cnm mx} {
     if {$unit > 1} { lappend spec(cascodes) {gap -0.45} }
-    lappend spec(cascodes) [list MWN$unit $nfet [fet 5 0.15 1] $gate $from $to]
+    lappend spec(cascodes) [list MWN$unit $nfet [fet 8 0.15 1] $gate $from $to]
 }
 lappend spec(cascodes) \
-    [list MON $nlvt [fet 10 2 12] gn vssa out] \
-    [list MFN $nlvt [fet 5 0.5 5] ngate gn gp] \
-    [list MFN2 $nlvt [fet 5 0.5 5] ngate mg fa] \
-    [list MX $nlvt [fet 5 0.5 9] ngate mx mg]
+    [list MON $nlvt [fet 8 2 15] gn vssa out] \
+    [list MFN $nlvt [fet 8 0.5 5] ngate gn gp] \
+    [list MFN2 $nlvt [fet 8 0.5 5] ngate mg fa] \
+    [list MX $nlvt [fet 7 0.5 10] ngate mx mg]
 
 # Input swap under the pair, in a bay of the p-tap ring, then the floating devices' own wells.
 # The kit's generator staggers the gate contacts of short multi-finger devices onto both ends,
@@ -303,57 +327,64 @@ foreach {unit finger} {1 a 2 a 3 a 4 a 4 b 3 b 2 b 1 b 1 c 2 c 3 c 4 c 4 d 3 d 2
     set previous $unit
 }
 lappend spec(floating) {gap 5.0} \
-    [list MFP $plvt [fet 8 1 9] pgate gp fpd] {gap 5.0} \
-    [list MFP2 $plvt [fet 8 1 18] pgate fa mg] {gap 5.0} \
+    [list MFP $plvt [fet 8 1 14] pgate gp fpd] {gap 5.0} \
+    [list MFP2 $plvt [fet 8 1 28] pgate fa mg] {gap 5.0} \
     [list MPS2 $plvt [fet 8 1 2] pgate pmid pgate]
+
+# Source resistors of the PMOS sources beside the wells, on the substrate, as two-finger snakes
+lappend spec(floating) {gap 3.0} \
+    [list RTM $res2p85 {l 4.58 nx 2 snake 1 guard 0} vdda stm] \
+    [list RTO $res2p85 {l 4.58 nx 2 snake 1 guard 0} vdda sto] \
+    [list RT $res2p85 {l 5.58 nx 2 snake 1 guard 0} vdda stl] \
+    [list RNS $res0p35 {l 10.53 nx 2 snake 1 guard 0} vdda sns]
 
 # Input pair: ABBA over BAAB with dummies at both ends of each row
 proc pair {order} {
-    set result [list [list DP[incr ::dummies] $::plvt [fet 6.25 2 1] vdda vdda vdda]]
+    set result [list [list DP[incr ::dummies] $::plvt [fet 5.3125 2 1] vdda vdda vdda]]
     foreach side [split $order ""] {
         set unit [incr ::units($side)]
         if {$side eq "A"} {
-            lappend result [list MINP$unit $::plvt [fet 6.25 2 2] gatea tail foldo]
+            lappend result [list MINP$unit $::plvt [fet 5.3125 2 4] gatea tail foldo]
         } else {
-            lappend result [list MFB$unit $::plvt [fet 6.25 2 2] gateb tail foldm]
+            lappend result [list MFB$unit $::plvt [fet 5.3125 2 4] gateb tail foldm]
         }
     }
-    lappend result [list DP[incr ::dummies] $::plvt [fet 6.25 2 1] vdda vdda vdda]
+    lappend result [list DP[incr ::dummies] $::plvt [fet 5.3125 2 1] vdda vdda vdda]
 }
-set spec(pair1) [concat [pair ABBA] [list {gap 1.0} \
-    [list MOP $plvt [fet 8 1 16] gp ps out] \
-    [list MPS1 $plvt [fet 4 1 1] pmid pss pmid]]]
-set spec(pair2) [pair BAAB]
+
+# Tail beside the lower half of the pair, where the core is widest, at the pair's finger width
+set spec(pair1) [concat [pair ABBA] [list \
+    [list MPS1 $plvt [fet 4 1 1] pmid pss pmid] \
+    [list MT $pfet [fet 5.43 2 28] pbias stl tail]]]
+set spec(pair2) [concat [pair BAAB] [list [list MOP $plvt [fet 8 1 16] gp ps out]]]
 
 set spec(switches) [list \
     [list MENP $pfet [fet 1 0.15 1] en vdda enb] \
     [list MPSH $pfet [fet 2.5 0.35 1] enb vdda pss] \
-    [list MNSS $pfet [fet 4 1 1] pbias vdda nsc] \
-    [list MNSC $pfet [fet 4 0.5 1] pcasc nsc ngate] \
+    [list MNSS $pfet [fet 4 1 1] pbias sns nsc] \
+    [list MNSC $pfet [fet 6 0.5 2] pcasc nsc ngate] \
     [list MCPG $pfet [fet 1 0.5 1] en vdda pgate] \
     [list MCGP $pfet [fet 1 0.5 1] en vdda gp] \
     [list MHD $pfet [fet 5 0.35 20] enb vdda ps] \
-    [list MT $pfet [fet 8 2 12] pbias vdda tail] \
-    [list DC1 $pfet [fet 8 0.5 1] vdda vdda vdda] \
-    [list MCO1 $pfet [fet 8 0.5 4] pcasc topo cpo] \
-    [list MCM1 $pfet [fet 8 0.5 4] pcasc topm cpm] \
-    [list MCM2 $pfet [fet 8 0.5 4] pcasc topm cpm] \
-    [list MCO2 $pfet [fet 8 0.5 4] pcasc topo cpo] \
-    [list DC2 $pfet [fet 8 0.5 1] vdda vdda vdda]]
+    [list DC1 $pfet [fet 10 0.5 1] vdda vdda vdda] \
+    [list MCO1 $pfet [fet 10 0.5 5] pcasc topo cpo] \
+    [list MCM1 $pfet [fet 10 0.5 5] pcasc topm cpm] \
+    [list MCM2 $pfet [fet 10 0.5 5] pcasc topm cpm] \
+    [list MCO2 $pfet [fet 10 0.5 5] pcasc topo cpo] \
+    [list DC2 $pfet [fet 10 0.5 1] vdda vdda vdda]]
 
-# PMOS stack swap and its driver ahead of the top sources. The swap is flipped, so that its strips
-# come down to the channel that the cascodes' drains reach. No strip from below may reach a net
-# that the swap shares under it, so MCGP sits right of the swap.
-set spec(sources) {}
+# PMOS stack swap beside the cascodes, whose drains it takes in the channel above, then its driver
 foreach {unit gate from to} {1 swap cpo gp 2 keep cpo fa 3 keep cpm gp 4 swap cpm fa} {
-    lappend spec(sources) [list MWP$unit $pfet [flip 12 0.35 2] $gate $from $to]
+    lappend spec(switches) [list MWP$unit $pfet [fet 9 0.35 4] $gate $from $to]
 }
-lappend spec(sources) \
+lappend spec(switches) \
     [list MKP $pfet [fet 1 0.5 1] chop vdda keep] \
-    [list MSP $pfet [fet 1 0.5 1] keep vdda swap] \
-    [list DT1 $pfet [fet 16 2 1] vdda vdda vdda]
+    [list MSP $pfet [fet 1 0.5 1] keep vdda swap]
+
+set spec(sources) [list [list DT1 $pfet [fet 16 2 1] vdda vdda vdda]]
 foreach {unit side} {1 O 1 M 2 O 2 M 3 M 3 O 4 M 4 O} {
-    lappend spec(sources) [list MT$side$unit $pfet [fet 16 2 2] pbias vdda top[string tolower $side]]
+    set side [string tolower $side]
+    lappend spec(sources) [list MT[string toupper $side]$unit $pfet [fet 16 2 3] pbias st$side top$side]
 }
 lappend spec(sources) [list DT2 $pfet [fet 16 2 1] vdda vdda vdda]
 
@@ -383,12 +414,15 @@ set y [row floating [expr {$y + 1.9}]]
 set y [channel w1 [expr {$y + 0.6}] floating ""]
 set wtop [expr {$y + 1.0}]
 
-set pbottom [expr {$wtop + 2.5}]
+# The n-well is full width up to the tap between the pair's rows, and narrower above it,
+# to leave the corner that the bias block fills
+set pbottom [expr {$wtop + 2.2}]
 set y [channel p0 [expr {$pbottom + 1.0}] "" pair1]
 set y [strip n [expr {$y + 0.3}]]
 set y [row pair1 [expr {$y + 0.8}]]
 set y [channel p1 [expr {$y + 0.6}] pair1 pair2]
-set y [strip n [expr {$y + 0.3}]]
+set pmiddle [expr {$y + 0.3}]
+set y [expr {$pmiddle + 0.5}]
 set y [row pair2 [expr {$y + 0.8}]]
 set y [channel p2 [expr {$y + 0.6}] pair2 switches]
 set y [strip n [expr {$y + 0.3}]]
@@ -403,17 +437,20 @@ foreach name {resistors sinks cascodes floating pair1 pair2 switches sources} {
     wire $name
 }
 
-# Widest row sets the rings
-set width 0
-foreach name {resistors sinks cascodes pair1 pair2 switches sources} {
-    set width [expr {max($width, $right($name))}]
+# Widest row of each region sets its ring
+foreach {region names} {n {resistors sinks cascodes} wide {pair1} narrow {pair2 switches sources}} {
+    set width 0
+    foreach name $names { set width [expr {max($width, $right($name))}] }
+    set ringright($region) [expr {$width + 0.5}]
 }
-set ringright [expr {$width + 0.5}]
 
-# Tap rings: p-tap round the NMOS, n-tap round the PMOS
-ring p 0.5 0.5 $ringright $ntop
-ring n 0.5 $pbottom $ringright $ptop
-strips 0.5 $ringright
+# Tap rings: p-tap round the NMOS, n-tap round the PMOS in two parts
+ring p 0.5 0.5 $ringright(n) $ntop
+ring n 0.5 $pbottom $ringright(wide) [expr {$pmiddle + 0.5}]
+ring n 0.5 $pmiddle $ringright(narrow) $ptop
+strips 0.5 $ringright(n) 0 $ntop
+strips 0.5 $ringright(wide) $pbottom $pmiddle
+strips 0.5 $ringright(narrow) $pmiddle $ptop
 land n2 vssa 0.75
 land p4 vdda 0.75
 
@@ -428,28 +465,29 @@ foreach {device net} {MFP gp MFP2 fa MPS2 pmid} {
 lassign $place(MWI1d) - - x2
 ring p 0.5 [expr {$ntop - 0.5}] [expr {$x2 + 1.6}] $wtop
 
-# Miller capacitors beside the output devices, CCN below CCP
-set capx [expr {$ringright + 3.0}]
-foreach {cap y} {CCN 5.0 CCP 27.4} {
-    box values [u $capx] [u $y] [u $capx] [u $y]
-    magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 $cap w 19 l 19
+# Miller capacitors over the NMOS rows' east end, below the bias block's gate lines on m4.
+# CCP stands higher than CCN, so that its top plate's strap passes over CCN.
+set capright [expr {$ringright(wide) + 1.0}]
+foreach {cap y} {CCP 21.4 CCN 5.0} {
+    box values [u $capright] [u $y] [u $capright] [u $y]
+    magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 $cap w 24.5 l 24.5
+    select cell $cap
+    lassign [box values] x1 y1 x2 y2
+    move e [expr {$capright * 200 - $x2}]i
     select cell $cap
     set place($cap) [lmap value [box values] {expr {$value / 200.0}}]
     select clear
+    set capright [expr {[lindex $place($cap) 0] - 1.5}]
 }
 
-# Bottom plates: zn straight up from its track, zp up the right side
-lassign $place(CCN) x1 y1 x2 y2
-set x [expr {($x1 + $x2) / 2.0}]
-lappend reach(n0,zn) $x
-via2 $x $track(n0,zn)
-rect m3 [expr {$x - 0.2}] $track(n0,zn) [expr {$x + 0.2}] [expr {$y1 + 0.1}]
-set x [expr {$x2 + 1.0}]
-lassign $place(CCP) x1 y1 x2 y2
-lappend reach(n0,zp) $x
-via2 $x $track(n0,zp)
-rect m3 [expr {$x - 0.2}] $track(n0,zp) [expr {$x + 0.2}] [expr {$y1 + 10.0}]
-rect m3 [expr {$x2 - 0.5}] [expr {$y1 + 9.0}] [expr {$x + 0.2}] [expr {$y1 + 10.0}]
+# Bottom plates straight up from their tracks
+foreach {cap net} {CCN zn CCP zp} {
+    lassign $place($cap) x1 y1 x2 y2
+    set x [expr {($x1 + $x2) / 2.0}]
+    lappend reach(n0,$net) $x
+    via2 $x $track(n0,$net)
+    rect m3 [expr {$x - 0.2}] $track(n0,$net) [expr {$x + 0.2}] [expr {$y1 + 0.1}]
+}
 
 # Vertical m3 trunk for every net on more than one track
 set x 3.5
@@ -459,7 +497,7 @@ foreach net [lsort [array names channels]] {
     if {$net in {gp gn}} {
         set cap [expr {$net eq "gp" ? "CCP" : "CCN"}]
         lassign $place($cap) x1 y1 x2 y2
-        set ycap [expr {($y1 + $y2) / 2.0}]
+        set ycap [expr {$net eq "gp" ? $y2 - 1.5 : ($y1 + $y2) / 2.0}]
         lappend ys $ycap
         via3 $x $ycap
         rect m4 [expr {$x - 0.3}] [expr {$ycap - 0.3}] [expr {$x1 + 2.0}] [expr {$ycap + 0.3}]
