@@ -250,8 +250,9 @@ set spare 0.5
 set downward {inp fb}
 
 # Rows: {name generator parameters gate even-strips odd-strips}
-# The sink resistors are snakes of four fingers with both ends at the foot. Magic extracts a snake
-# shorter than its fingers add up to, so each finger is drawn 7.48 um long for 24 um in all.
+# Snake resistors have both ends at the foot. Magic extracts a snake shorter than its fingers add
+# up to, so their finger lengths are set to extract at the schematic's length (four of 7.48 um
+# give 24 um).
 set res0p35 sky130_fd_pr__res_high_po_0p35
 set res2p85 sky130_fd_pr__res_high_po_2p85
 set spec(resistors) [list \
@@ -383,8 +384,8 @@ lappend spec(switches) \
 
 set spec(sources) [list [list DT1 $pfet [fet 16 2 1] vdda vdda vdda]]
 foreach {unit side} {1 O 1 M 2 O 2 M 3 M 3 O 4 M 4 O} {
-    set side [string tolower $side]
-    lappend spec(sources) [list MT[string toupper $side]$unit $pfet [fet 16 2 3] pbias st$side top$side]
+    set net [string tolower $side]
+    lappend spec(sources) [list MT$side$unit $pfet [fet 16 2 3] pbias st$net top$net]
 }
 lappend spec(sources) [list DT2 $pfet [fet 16 2 1] vdda vdda vdda]
 
@@ -416,7 +417,7 @@ set wtop [expr {$y + 1.0}]
 
 # The n-well is full width up to the tap between the pair's rows, and narrower above it,
 # to leave the corner that the bias block fills
-set pbottom [expr {$wtop + 2.2}]
+set pbottom [expr {$wtop + 2.5}]
 set y [channel p0 [expr {$pbottom + 1.0}] "" pair1]
 set y [strip n [expr {$y + 0.3}]]
 set y [row pair1 [expr {$y + 0.8}]]
@@ -465,15 +466,15 @@ foreach {device net} {MFP gp MFP2 fa MPS2 pmid} {
 lassign $place(MWI1d) - - x2
 ring p 0.5 [expr {$ntop - 0.5}] [expr {$x2 + 1.6}] $wtop
 
-# Miller capacitors over the NMOS rows' east end, below the bias block's gate lines on m4.
-# CCP stands higher than CCN, so that its top plate's strap passes over CCN.
+# Miller capacitors at the NMOS region's east end, low enough that the bias block's gate lines
+# cross the core on m4 above them. CCP stands higher than CCN, so that its strap passes over CCN.
 set capright [expr {$ringright(wide) + 1.0}]
 foreach {cap y} {CCP 21.4 CCN 5.0} {
     box values [u $capright] [u $y] [u $capright] [u $y]
     magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 $cap w 24.5 l 24.5
     select cell $cap
     lassign [box values] x1 y1 x2 y2
-    move e [expr {$capright * 200 - $x2}]i
+    move e [expr {[u $capright] - $x2}]i
     select cell $cap
     set place($cap) [lmap value [box values] {expr {$value / 200.0}}]
     select clear
@@ -532,6 +533,13 @@ foreach net {vdda vssa en chop inp fb out pbias pcasc nbias ncasc} {
     set x [tcl::mathfunc::min {*}$reach($key)]
     box values [u $x] [u [expr {$track($key) - 0.16}]] [u [expr {$x + 0.3}]] [u [expr {$track($key) + 0.16}]]
     label $net c metal2
+}
+
+# Stop if anything has grown into the corner that the bias block takes, 41 um by 56 um
+select top cell
+lassign [lmap value [box values] {expr {$value / 200.0}}] - - x2 y2
+if {$ringright(narrow) + 0.4 > $x2 - 41.0 || $pmiddle + 0.9 > $y2 - 56.0} {
+    error "the rows reach into the bias block's corner of [format {%.2f %.2f} $x2 $y2]"
 }
 
 # Save under the block's name; the device cells carry hashed names
