@@ -38,12 +38,6 @@ proc gatecontact {gate x y} {
     return $yc
 }
 
-# Tell whether a device is flipped, with its gate contacts on top
-proc flipped {spec} {
-    set parameters [lindex $spec 2]
-    return [expr {[dict exists $parameters topc] && [dict get $parameters topc]}]
-}
-
 # Tell whether a resistor is a snake of an even number of fingers, with both ends at its foot
 proc snaked {spec} {
     set parameters [lindex $spec 2]
@@ -65,7 +59,6 @@ proc nets {name way} {
         foreach net $ends {
             if {$net in $::downward} { lappend low $net } else { lappend up $net }
         }
-        if {[flipped $spec]} { lassign [list $down $up] up down }
         foreach net [expr {$way eq "down" ? $down : $up}] {
             if {$net ni $result} { lappend result $net }
         }
@@ -135,7 +128,7 @@ proc land {channel net x} {
     return $y
 }
 
-# Wire a row's gates down and its strips up to the channels, or the reverse for flipped devices
+# Wire a row's gates down and its strips up to the channels
 proc wire {name} {
     foreach spec $::spec($name) {
         if {[lindex $spec 0] eq "gap"} { continue }
@@ -163,14 +156,9 @@ proc wire {name} {
         set nf [dict get $parameters nf]
         set pitch [expr {[dict get $parameters l] + 0.29}]
         set half [expr {max($nf * $pitch / 2.0 - 0.145, 0.145)}]
-        if {[flipped $spec]} {
-            lassign [list [expr {$y2 + 0.25}] [expr {$y2 - 0.27}] $::above($name) $::below($name)] \
-                outer inner gatechannel stripchannel
-        } else {
-            lassign [list [expr {$y1 - 0.25}] [expr {$y1 + 0.27}] $::below($name) $::above($name)] \
-                outer inner gatechannel stripchannel
-        }
-        if {[dict get $parameters topc] || [dict get $parameters botc]} {
+        lassign [list [expr {$y1 - 0.25}] [expr {$y1 + 0.27}] $::below($name) $::above($name)] \
+            outer inner gatechannel stripchannel
+        if {[dict get $parameters botc]} {
             rect m1 [expr {$cx - $half}] $outer [expr {$cx + $half}] $inner
             set y [land $gatechannel $gate $cx]
             rect m1 [expr {$cx - 0.13}] $y [expr {$cx + 0.13}] $outer
@@ -236,9 +224,8 @@ proc strips {x1 x2 y1 y2} {
     }
 }
 
-# Device parameters (finger width, length, fingers), gates at the bottom or, flipped, on top
+# Device parameters (finger width, length, fingers), gates at the bottom
 proc fet {w l nf} { return [list w $w l $l nf $nf guard 0 topc 0 botc 1] }
-proc flip {w l nf} { return [list w $w l $l nf $nf guard 0 topc 1 botc 0] }
 set nfet sky130_fd_pr__nfet_01v8
 set nlvt sky130_fd_pr__nfet_01v8_lvt
 set pfet sky130_fd_pr__pfet_01v8
@@ -353,7 +340,7 @@ proc pair {order} {
     lappend result [list DP[incr ::dummies] $::plvt [fet 5.3125 2 1] vdda vdda vdda]
 }
 
-# Tail beside the lower half of the pair, where the core is widest, at the pair's finger width
+# Tail beside the lower half of the pair, where the core is widest, at about the pair's finger width
 set spec(pair1) [concat [pair ABBA] [list \
     [list MPS1 $plvt [fet 4 1 1] pmid pss pmid] \
     [list MT $pfet [fet 5.43 2 28] pbias stl tail]]]
