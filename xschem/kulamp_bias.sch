@@ -81,7 +81,15 @@ T {cascode replica} 571 -134 0 0 0.2 0.2 {}
 C {lab_pin.sym} 440 -160 0 0 {name=l7 sig_type=std_logic lab=pcasc}
 N 440 -160 520 -160 {lab=pcasc}
 N 560 -130 560 -60 {lab=pbias}
-N 560 -60 560 130 {lab=pbias}
+N 560 -60 560 10 {lab=pbias}
+C {sky130_fd_pr/nfet3_01v8.sym} 540 40 0 0 {name=M52 W=2 L=0.15 body=vssa nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {hold switch, L=0.15 for a drop of a few mV} 571 66 0 0 0.2 0.2 {}
+C {lab_pin.sym} 440 40 0 0 {name=l31 sig_type=std_logic lab=late}
+N 440 40 520 40 {lab=late}
+N 560 70 560 130 {lab=pbias_unit}
 N 560 -60 360 -60 {lab=pbias}
 N 360 -60 280 -60 {lab=pbias}
 C {lab_pin.sym} 280 -60 0 0 {name=l8 sig_type=std_logic lab=pbias}
@@ -278,3 +286,187 @@ T {clamp, L=0.5 for low leakage} 2051 966 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1960 940 0 0 {name=l30 sig_type=std_logic lab=disable}
 N 1960 940 2000 940 {lab=disable}
 N 2040 970 2040 1100 {lab=vssa}
+T {Wake-up kick and unit hold} 2360 -640 0 0 0.4 0.4 {}
+T {M52 keeps the pbias units off until the charge that iref dumps onto nbias at wake has drained,
+because until then they pull pbias far below its working point. M56 holds pbias near that point
+meanwhile, because M18 alone would let it drift up and starve the core.} 2360 -560 0 0 0.25 0.25 {}
+C {lab_pin.sym} 2360 -400 0 0 {name=l32 sig_type=std_logic lab=vdda}
+C {lab_pin.sym} 2360 400 0 0 {name=l33 sig_type=std_logic lab=vssa}
+N 2360 -400 2480 -400 {lab=vdda}
+N 2360 400 2480 400 {lab=vssa}
+N 2480 400 2760 400 {lab=vssa}
+N 2760 400 2960 400 {lab=vssa}
+N 2960 400 3200 400 {lab=vssa}
+N 3200 400 3520 400 {lab=vssa}
+N 3520 400 3760 400 {lab=vssa}
+N 3760 400 3940 400 {lab=vssa}
+C {sky130_fd_pr/pfet3_01v8.sym} 2460 -300 0 0 {name=M44 W=4 L=0.5 body=vdda nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {sensor, trips 20 to 45 mV above the working point} 2491 -274 0 0 0.2 0.2 {}
+N 2480 -400 2480 -330 {lab=vdda}
+C {lab_pin.sym} 2400 -300 0 0 {name=l34 sig_type=std_logic lab=pbias}
+N 2400 -300 2440 -300 {lab=pbias}
+N 2480 -270 2480 -200 {lab=det}
+N 2480 -200 2480 -60 {lab=det}
+N 2480 -60 2480 130 {lab=det}
+N 2480 -200 2560 -200 {lab=det}
+C {lab_pin.sym} 2560 -200 0 1 {name=l35 sig_type=std_logic lab=det}
+C {sky130_fd_pr/nfet3_01v8.sym} 2460 160 0 0 {name=M45 W=0.42 L=0.5 body=vssa nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {minimum size} 2491 186 0 0 0.2 0.2 {}
+C {lab_pin.sym} 2400 160 0 0 {name=l36 sig_type=std_logic lab=kick}
+N 2400 160 2440 160 {lab=kick}
+N 2480 190 2480 230 {lab=foot}
+N 2480 230 2480 270 {lab=foot}
+N 2480 230 2560 230 {lab=foot}
+C {lab_pin.sym} 2560 230 0 1 {name=l51 sig_type=std_logic lab=foot}
+C {sky130_fd_pr/nfet3_01v8.sym} 2460 300 0 0 {name=M46 W=0.42 L=6 body=vssa nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {trip and keeper, 8 uA} 2491 326 0 0 0.2 0.2 {}
+C {lab_pin.sym} 2400 300 0 0 {name=l37 sig_type=std_logic lab=vdda}
+N 2400 300 2440 300 {lab=vdda}
+N 2480 330 2480 400 {lab=vssa}
+N 2480 -60 2760 -60 {lab=det}
+N 2760 -60 2880 -60 {lab=det}
+N 2760 -60 2760 270 {lab=det}
+C {sky130_fd_pr/nfet3_01v8.sym} 2740 300 0 0 {name=M47 W=0.42 L=0.5 body=vssa nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {reset, minimum} 2771 326 0 0 0.2 0.2 {}
+C {lab_pin.sym} 2680 300 0 0 {name=l38 sig_type=std_logic lab=disable}
+N 2680 300 2720 300 {lab=disable}
+N 2760 330 2760 400 {lab=vssa}
+N 2880 -160 2880 -60 {lab=det}
+N 2880 -60 2880 160 {lab=det}
+N 2880 -160 2920 -160 {lab=det}
+N 2880 160 2920 160 {lab=det}
+C {sky130_fd_pr/pfet3_01v8.sym} 2940 -160 0 0 {name=M48 W=0.42 L=0.5 body=vdda nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {minimum, little coupling onto det} 2971 -134 0 0 0.2 0.2 {}
+N 2960 -190 2960 -230 {lab=enable}
+N 2960 -230 3040 -230 {lab=enable}
+C {lab_pin.sym} 3040 -230 0 1 {name=l39 sig_type=std_logic lab=enable}
+N 2960 -130 2960 0 {lab=kick}
+N 2960 0 2960 130 {lab=kick}
+C {sky130_fd_pr/nfet3_01v8.sym} 2940 160 0 0 {name=M49 W=0.42 L=0.5 body=vssa nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {minimum size} 2971 186 0 0 0.2 0.2 {}
+N 2960 190 2960 400 {lab=vssa}
+N 2960 0 3080 0 {lab=kick}
+N 3080 0 3200 0 {lab=kick}
+N 3080 0 3080 -80 {lab=kick}
+C {lab_pin.sym} 3080 -80 0 1 {name=l40 sig_type=std_logic lab=kick}
+N 3200 0 3440 0 {lab=kick}
+N 3200 0 3200 270 {lab=kick}
+C {sky130_fd_pr/nfet3_01v8.sym} 3180 300 0 0 {name=M50 W=0.42 L=0.5 body=vssa nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {reset, minimum} 3211 326 0 0 0.2 0.2 {}
+C {lab_pin.sym} 3120 300 0 0 {name=l41 sig_type=std_logic lab=disable}
+N 3120 300 3160 300 {lab=disable}
+N 3200 330 3200 400 {lab=vssa}
+N 3440 0 3440 160 {lab=kick}
+N 3440 160 3480 160 {lab=kick}
+C {sky130_fd_pr/nfet3_01v8.sym} 3500 160 0 0 {name=M51 W=0.5 L=0.5 body=vssa nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {kick, about 110 uA} 3531 186 0 0 0.2 0.2 {}
+N 3520 130 3520 -120 {lab=pbias}
+N 3520 -120 3600 -120 {lab=pbias}
+C {lab_pin.sym} 3600 -120 0 1 {name=l42 sig_type=std_logic lab=pbias}
+N 3520 190 3520 400 {lab=vssa}
+C {sky130_fd_pr/pfet3_01v8.sym} 3740 -160 0 0 {name=M53 W=0.42 L=12 body=vdda nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {L=12 for about 1 uA} 3771 -134 0 0 0.2 0.2 {}
+N 3760 -190 3760 -230 {lab=det}
+N 3760 -230 3840 -230 {lab=det}
+C {lab_pin.sym} 3840 -230 0 1 {name=l43 sig_type=std_logic lab=det}
+C {lab_pin.sym} 3680 -160 0 0 {name=l44 sig_type=std_logic lab=kick}
+N 3680 -160 3720 -160 {lab=kick}
+N 3760 -130 3760 0 {lab=late}
+N 3760 0 3760 270 {lab=late}
+C {sky130_fd_pr/nfet3_01v8.sym} 3740 300 0 0 {name=M54 W=0.42 L=0.5 body=vssa nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {reset, minimum} 3771 326 0 0 0.2 0.2 {}
+C {lab_pin.sym} 3680 300 0 0 {name=l45 sig_type=std_logic lab=disable}
+N 3680 300 3720 300 {lab=disable}
+N 3760 330 3760 400 {lab=vssa}
+N 3760 0 3860 0 {lab=late}
+N 3860 0 3860 160 {lab=late}
+N 3860 160 3900 160 {lab=late}
+N 3860 0 4000 0 {lab=late}
+N 4000 0 4120 0 {lab=late}
+N 4000 0 4000 -80 {lab=late}
+C {lab_pin.sym} 4000 -80 0 1 {name=l46 sig_type=std_logic lab=late}
+C {sky130_fd_pr/nfet3_01v8.sym} 3920 160 0 0 {name=M55 W=3 L=5 body=vssa nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {timer capacitor} 3991 186 0 0 0.2 0.2 {}
+N 3940 130 3980 130 {lab=vssa}
+N 3980 130 3980 190 {lab=vssa}
+N 3940 190 3980 190 {lab=vssa}
+N 3940 190 3940 400 {lab=vssa}
+N 3940 400 4200 400 {lab=vssa}
+N 4200 400 4440 400 {lab=vssa}
+N 4120 -160 4120 0 {lab=late}
+N 4120 0 4120 160 {lab=late}
+N 4120 -160 4160 -160 {lab=late}
+N 4120 160 4160 160 {lab=late}
+C {sky130_fd_pr/pfet3_01v8.sym} 4180 -160 0 0 {name=M57 W=0.42 L=0.5 body=vdda nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {minimum size} 4211 -134 0 0 0.2 0.2 {}
+N 4200 -190 4200 -230 {lab=det}
+N 4200 -230 4280 -230 {lab=det}
+C {lab_pin.sym} 4280 -230 0 1 {name=l47 sig_type=std_logic lab=det}
+N 4200 -130 4200 0 {lab=hold}
+N 4200 0 4200 130 {lab=hold}
+C {sky130_fd_pr/nfet3_01v8.sym} 4180 160 0 0 {name=M58 W=0.42 L=0.5 body=vssa nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {minimum size} 4211 186 0 0 0.2 0.2 {}
+N 4200 190 4200 400 {lab=vssa}
+N 4200 0 4440 0 {lab=hold}
+N 4440 0 4440 270 {lab=hold}
+C {sky130_fd_pr/nfet3_01v8.sym} 4420 300 0 0 {name=M59 W=0.42 L=0.5 body=vssa nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {reset, minimum} 4451 326 0 0 0.2 0.2 {}
+C {lab_pin.sym} 4360 300 0 0 {name=l48 sig_type=std_logic lab=disable}
+N 4360 300 4400 300 {lab=disable}
+N 4440 330 4440 400 {lab=vssa}
+N 4440 0 4600 0 {lab=hold}
+N 4600 0 4600 160 {lab=hold}
+N 4600 160 4640 160 {lab=hold}
+C {sky130_fd_pr/nfet3_01v8.sym} 4660 160 0 0 {name=M56 W=0.42 L=0.5 body=vssa nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {keeper, takes its current from M46} 4691 186 0 0 0.2 0.2 {}
+N 4680 130 4680 -120 {lab=pbias}
+N 4680 -120 4760 -120 {lab=pbias}
+C {lab_pin.sym} 4760 -120 0 1 {name=l49 sig_type=std_logic lab=pbias}
+N 4680 190 4680 270 {lab=foot}
+N 4680 270 4760 270 {lab=foot}
+C {lab_pin.sym} 4760 270 0 1 {name=l50 sig_type=std_logic lab=foot}
