@@ -289,7 +289,8 @@ N 2040 970 2040 1100 {lab=vssa}
 T {Wake-up kick and unit hold} 2360 -640 0 0 0.4 0.4 {}
 T {M52 keeps the pbias units off until the charge that iref dumps onto nbias at wake has drained,
 because until then they pull pbias far below its working point. M56 holds pbias near that point
-meanwhile, because M18 alone would let it drift up and starve the core.} 2360 -560 0 0 0.25 0.25 {}
+meanwhile, because M18 alone would let it drift up and starve the core. When late rises, M59 and M46
+take the kick and the keeper off pbias for good, so the operating point has no path through them.} 2360 -580 0 0 0.25 0.25 {}
 C {lab_pin.sym} 2360 -400 0 0 {name=l32 sig_type=std_logic lab=vdda}
 C {lab_pin.sym} 2360 400 0 0 {name=l33 sig_type=std_logic lab=vssa}
 N 2360 -400 2480 -400 {lab=vdda}
@@ -329,8 +330,8 @@ ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 T {trip and keeper, 8 uA} 2491 326 0 0 0.2 0.2 {}
-C {lab_pin.sym} 2400 300 0 0 {name=l37 sig_type=std_logic lab=vdda}
-N 2400 300 2440 300 {lab=vdda}
+C {lab_pin.sym} 2400 300 0 0 {name=l37 sig_type=std_logic lab=late_n}
+N 2400 300 2440 300 {lab=late_n}
 N 2480 330 2480 400 {lab=vssa}
 N 2480 -60 2760 -60 {lab=det}
 N 2760 -60 2880 -60 {lab=det}
@@ -379,25 +380,33 @@ N 3120 300 3160 300 {lab=disable}
 N 3200 330 3200 400 {lab=vssa}
 N 3440 0 3440 160 {lab=kick}
 N 3440 160 3480 160 {lab=kick}
-C {sky130_fd_pr/nfet3_01v8.sym} 3500 160 0 0 {name=M51 W=0.5 L=0.5 body=vssa nf=1 mult=1
+C {sky130_fd_pr/nfet3_01v8.sym} 3500 160 0 0 {name=M51 W=1 L=0.5 body=vssa nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-T {kick, about 110 uA} 3531 186 0 0 0.2 0.2 {}
+T {kick, about 110 uA with M59} 3531 186 0 0 0.2 0.2 {}
 N 3520 130 3520 -120 {lab=pbias}
 N 3520 -120 3600 -120 {lab=pbias}
 C {lab_pin.sym} 3600 -120 0 1 {name=l42 sig_type=std_logic lab=pbias}
-N 3520 190 3520 400 {lab=vssa}
+N 3520 190 3520 270 {lab=kick_foot}
+C {sky130_fd_pr/nfet3_01v8.sym} 3500 300 0 0 {name=M59 W=1 L=0.5 body=vssa nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {as M51} 3531 326 0 0 0.2 0.2 {}
+C {lab_pin.sym} 3440 300 0 0 {name=l52 sig_type=std_logic lab=late_n}
+N 3440 300 3480 300 {lab=late_n}
+N 3520 330 3520 400 {lab=vssa}
 C {sky130_fd_pr/pfet3_01v8.sym} 3740 -160 0 0 {name=M53 W=0.42 L=12 body=vdda nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 T {L=12 for about 1 uA} 3771 -134 0 0 0.2 0.2 {}
-N 3760 -190 3760 -230 {lab=det}
-N 3760 -230 3840 -230 {lab=det}
-C {lab_pin.sym} 3840 -230 0 1 {name=l43 sig_type=std_logic lab=det}
-C {lab_pin.sym} 3680 -160 0 0 {name=l44 sig_type=std_logic lab=kick}
-N 3680 -160 3720 -160 {lab=kick}
+N 3760 -190 3760 -230 {lab=vdda}
+N 3760 -230 3840 -230 {lab=vdda}
+C {lab_pin.sym} 3840 -230 0 1 {name=l43 sig_type=std_logic lab=vdda}
+C {lab_pin.sym} 3680 -160 0 0 {name=l44 sig_type=std_logic lab=disable}
+N 3680 -160 3720 -160 {lab=disable}
 N 3760 -130 3760 0 {lab=late}
 N 3760 0 3760 270 {lab=late}
 C {sky130_fd_pr/nfet3_01v8.sym} 3740 300 0 0 {name=M54 W=0.42 L=0.5 body=vssa nf=1 mult=1
@@ -415,7 +424,7 @@ N 3860 0 4000 0 {lab=late}
 N 4000 0 4120 0 {lab=late}
 N 4000 0 4000 -80 {lab=late}
 C {lab_pin.sym} 4000 -80 0 1 {name=l46 sig_type=std_logic lab=late}
-C {sky130_fd_pr/nfet3_01v8.sym} 3920 160 0 0 {name=M55 W=3 L=5 body=vssa nf=1 mult=1
+C {sky130_fd_pr/nfet3_01v8.sym} 3920 160 0 0 {name=M55 W=3 L=6 body=vssa nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -425,7 +434,6 @@ N 3980 130 3980 190 {lab=vssa}
 N 3940 190 3980 190 {lab=vssa}
 N 3940 190 3940 400 {lab=vssa}
 N 3940 400 4200 400 {lab=vssa}
-N 4200 400 4440 400 {lab=vssa}
 N 4120 -160 4120 0 {lab=late}
 N 4120 0 4120 160 {lab=late}
 N 4120 -160 4160 -160 {lab=late}
@@ -435,38 +443,29 @@ ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 T {minimum size} 4211 -134 0 0 0.2 0.2 {}
-N 4200 -190 4200 -230 {lab=det}
-N 4200 -230 4280 -230 {lab=det}
-C {lab_pin.sym} 4280 -230 0 1 {name=l47 sig_type=std_logic lab=det}
-N 4200 -130 4200 0 {lab=hold}
-N 4200 0 4200 130 {lab=hold}
+N 4200 -190 4200 -230 {lab=vdda}
+N 4200 -230 4280 -230 {lab=vdda}
+C {lab_pin.sym} 4280 -230 0 1 {name=l47 sig_type=std_logic lab=vdda}
+N 4200 -130 4200 0 {lab=late_n}
+N 4200 0 4200 130 {lab=late_n}
 C {sky130_fd_pr/nfet3_01v8.sym} 4180 160 0 0 {name=M58 W=0.42 L=0.5 body=vssa nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 T {minimum size} 4211 186 0 0 0.2 0.2 {}
 N 4200 190 4200 400 {lab=vssa}
-N 4200 0 4440 0 {lab=hold}
-N 4440 0 4440 270 {lab=hold}
-C {sky130_fd_pr/nfet3_01v8.sym} 4420 300 0 0 {name=M59 W=0.42 L=0.5 body=vssa nf=1 mult=1
+N 4200 0 4280 0 {lab=late_n}
+C {lab_pin.sym} 4280 0 0 1 {name=l48 sig_type=std_logic lab=late_n}
+C {lab_pin.sym} 4380 160 0 0 {name=l53 sig_type=std_logic lab=det}
+N 4380 160 4420 160 {lab=det}
+C {sky130_fd_pr/nfet3_01v8.sym} 4440 160 0 0 {name=M56 W=0.42 L=0.5 body=vssa nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-T {reset, minimum} 4451 326 0 0 0.2 0.2 {}
-C {lab_pin.sym} 4360 300 0 0 {name=l48 sig_type=std_logic lab=disable}
-N 4360 300 4400 300 {lab=disable}
-N 4440 330 4440 400 {lab=vssa}
-N 4440 0 4600 0 {lab=hold}
-N 4600 0 4600 160 {lab=hold}
-N 4600 160 4640 160 {lab=hold}
-C {sky130_fd_pr/nfet3_01v8.sym} 4660 160 0 0 {name=M56 W=0.42 L=0.5 body=vssa nf=1 mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-T {keeper, takes its current from M46} 4691 186 0 0 0.2 0.2 {}
-N 4680 130 4680 -120 {lab=pbias}
-N 4680 -120 4760 -120 {lab=pbias}
-C {lab_pin.sym} 4760 -120 0 1 {name=l49 sig_type=std_logic lab=pbias}
-N 4680 190 4680 270 {lab=foot}
-N 4680 270 4760 270 {lab=foot}
-C {lab_pin.sym} 4760 270 0 1 {name=l50 sig_type=std_logic lab=foot}
+T {keeper, takes its current from M46} 4471 186 0 0 0.2 0.2 {}
+N 4460 130 4460 -120 {lab=pbias}
+N 4460 -120 4540 -120 {lab=pbias}
+C {lab_pin.sym} 4540 -120 0 1 {name=l49 sig_type=std_logic lab=pbias}
+N 4460 190 4460 270 {lab=foot}
+N 4460 270 4540 270 {lab=foot}
+C {lab_pin.sym} 4540 270 0 1 {name=l50 sig_type=std_logic lab=foot}
