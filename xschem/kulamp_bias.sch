@@ -428,7 +428,7 @@ C {sky130_fd_pr/nfet3_01v8.sym} 3920 160 0 0 {name=M55 W=3 L=6 body=vssa nf=1 mu
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-T {timer capacitor} 3991 186 0 0 0.2 0.2 {}
+T {timer, about 100 ns with M53} 3991 186 0 0 0.2 0.2 {}
 N 3940 130 3980 130 {lab=vssa}
 N 3980 130 3980 190 {lab=vssa}
 N 3940 190 3980 190 {lab=vssa}
