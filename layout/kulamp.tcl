@@ -138,11 +138,12 @@ lassign [bounds kulamp_ota] x1 y1 x2 y2
 place kulamp_ota xota [expr {$x + 0.2 - $x1}] [expr {$base - $y1}]
 lassign $bounds(xota) corex - coreright coretop
 
-# Bias block over the core's Miller capacitors, turned so that its gate lines face the core's
-# rows, with its top level with the core's. The 1 um gap to the core's rows takes the gate lines' vias.
-set rowsright [expr {$corex + 87.8}]
+# Bias block in the core's empty top-right corner, 41 um wide, turned so that its gate lines face
+# the core's rows, with its top and east side level with the core's. The gap left at its west side
+# takes the gate lines' vias.
 lassign [bounds kulamp_bias] x1 y1 x2 y2
-set biasx [expr {$rowsright + 1.0}]
+set biasx [expr {$coreright - ($x2 - $x1)}]
+if {$biasx - 0.9 < $coreright - 41.0} { error "the bias block is too wide for the core's corner" }
 place kulamp_bias xbias [expr {$biasx + $x2}] [expr {$coretop - $y2}] h
 lassign $bounds(xbias) - biasbottom biasright -
 

@@ -255,12 +255,12 @@ set spec(sinks) [list \
     [list MCMG $nfet [fet 1 0.5 1] enb vssa mg] \
     [list MCNG $nfet [fet 1 0.5 1] enb vssa ngate] \
     [list MCOUT $nfet [fet 2 0.5 1] enb vssa out] \
-    [list MPSK $nfet [fet 2 1 1] nbias vssa pgate] \
-    [list DS1 $nfet [fet 5 0.85 1] vssa vssa vssa]]
+    [list MPSK $nfet [fet 1.8 1 1] nbias vssa pgate] \
+    [list DS1 $nfet [fet 4.25 0.7 1] vssa vssa vssa]]
 foreach {unit side} {1 o 1 m 2 o 2 m 3 m 3 o 4 m 4 o} {
-    lappend spec(sinks) [list MS${side}$unit $nfet [fet 5 0.85 4] mg s$side fold$side]
+    lappend spec(sinks) [list MS${side}$unit $nfet [fet 4.25 0.7 4] mg s$side fold$side]
 }
-lappend spec(sinks) [list DS2 $nfet [fet 5 0.85 1] vssa vssa vssa] \
+lappend spec(sinks) [list DS2 $nfet [fet 4.25 0.7 1] vssa vssa vssa] \
     [list MNS2 $nlvt [fet 5 0.5 1] ngate nmid ngate] \
     [list MNS1 $nlvt [fet 3 2 1] nmid vssa nmid] \
     [list MKN $nfet [fet 0.5 0.5 1] chop vssa keep] \
@@ -349,7 +349,7 @@ set spec(pair2) [concat [pair BAAB] [list [list MOP $plvt [fet 8 1 16] gp ps out
 set spec(switches) [list \
     [list MENP $pfet [fet 1 0.15 1] en vdda enb] \
     [list MPSH $pfet [fet 2.5 0.35 1] enb vdda pss] \
-    [list MNSS $pfet [fet 4 1 1] pbias sns nsc] \
+    [list MNSS $pfet [fet 3.6 1 1] pbias sns nsc] \
     [list MNSC $pfet [fet 6 0.5 2] pcasc nsc ngate] \
     [list MCPG $pfet [fet 1 0.5 1] en vdda pgate] \
     [list MCGP $pfet [fet 1 0.5 1] en vdda gp] \

@@ -109,7 +109,7 @@ N 440 750 500 750 {lab=ncasc}
 C {lab_pin.sym} 500 750 0 1 {name=l6 sig_type=std_logic lab=ncasc}
 N 400 780 400 820 {lab=foldm}
 N 400 820 400 850 {lab=foldm}
-C {sky130_fd_pr/nfet3_01v8.sym} 380 880 0 0 {name=MSM W=80 L=0.85 body=vssa nf=10 mult=1
+C {sky130_fd_pr/nfet3_01v8.sym} 380 880 0 0 {name=MSM W=68 L=0.7 body=vssa nf=16 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -252,11 +252,11 @@ N 1640 780 1640 820 {lab=foldo}
 N 1640 820 1640 850 {lab=foldo}
 C {lab_pin.sym} 1540 880 0 0 {name=l22 sig_type=std_logic lab=mg}
 N 1540 880 1600 880 {lab=mg}
-C {sky130_fd_pr/nfet3_01v8.sym} 1620 880 0 0 {name=MSO W=80 L=0.85 body=vssa nf=10 mult=1
+C {sky130_fd_pr/nfet3_01v8.sym} 1620 880 0 0 {name=MSO W=68 L=0.7 body=vssa nf=16 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-T {80/0.85 fold sink, 58 uA, regular Vt for its lower
+T {68/0.7 fold sink, 58 uA, regular Vt for its lower
 mismatch, area held so the mg pole stays 3 x the crossover} 1651 906 0 0 0.2 0.2 {}
 N 1640 910 1640 930 {lab=so}
 N 1640 930 1640 950 {lab=so}
@@ -432,11 +432,11 @@ N 1100 1850 1180 1850 {lab=pgate}
 C {lab_pin.sym} 1180 1850 0 1 {name=l39 sig_type=std_logic lab=pgate}
 C {ipin.sym} 680 2020 0 0 {name=p10 lab=nbias}
 N 680 2020 760 2020 {lab=nbias}
-C {sky130_fd_pr/nfet3_01v8.sym} 780 2020 0 0 {name=MPSK W=2 L=1 body=vssa nf=1 mult=1
+C {sky130_fd_pr/nfet3_01v8.sym} 780 2020 0 0 {name=MPSK W=1.8 L=1 body=vssa nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-T {bare nbias unit} 811 2046 0 0 0.2 0.2 {}
+T {0.9 of a bare nbias unit, trims the output current} 811 2046 0 0 0.2 0.2 {}
 N 800 2050 800 2160 {lab=vssa}
 C {lab_pin.sym} 1000 1500 0 0 {name=l40 sig_type=std_logic lab=en}
 N 1000 1500 1060 1500 {lab=en}
@@ -450,11 +450,11 @@ N 1100 1400 1100 1470 {lab=vdda}
 N 1100 1530 1100 1850 {lab=pgate}
 C {lab_pin.sym} 1400 1500 0 0 {name=l41 sig_type=std_logic lab=pbias}
 N 1400 1500 1460 1500 {lab=pbias}
-C {sky130_fd_pr/pfet3_01v8.sym} 1480 1500 0 0 {name=MNSS W=4 L=1 body=vdda nf=1 mult=1
+C {sky130_fd_pr/pfet3_01v8.sym} 1480 1500 0 0 {name=MNSS W=3.6 L=1 body=vdda nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-T {pbias unit, degenerated as the tops} 1511 1526 0 0 0.2 0.2 {}
+T {0.9 of a pbias unit, degenerated as the tops} 1511 1526 0 0 0.2 0.2 {}
 N 1500 1400 1500 1405 {lab=vdda}
 C {sky130_fd_pr/res_high_po_0p35.sym} 1500 1435 0 0 {name=RNS L=17 model=res_high_po_0p35 spiceprefix=X mult=1}
 T {0.35 x 17, the same 42 mV at 2.5 uA} 1511 1421 0 0 0.2 0.2 {}
