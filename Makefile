@@ -147,10 +147,12 @@ noise: all
 	done
 
 # Rank the devices by their share of the output noise, on the schematics, where devices keep their names
+# fast_hot is the noisiest corner. The rows set at typical alone read as missed there, so the
+# simulation's status is ignored, and a run that made no table fails below.
 noise-devices: all
-	signoff sim signoff/kulamp.toml noise --schematic --corner typical,slow_cold --at devices=1 \
+	-signoff sim signoff/kulamp.toml noise --schematic --corner typical,fast_hot --at devices=1 \
 		-j 2 --out build/noise_devices
-	@for corner in typical slow_cold; do for gain in 4 8; do \
+	@for corner in typical fast_hot; do for gain in 4 8; do \
 		table=$$(ls build/noise_devices/spec/noise/$${corner}_devices_*/noise_devices_g$$gain.txt) || exit 1; \
 		echo "Largest noise sources at gain $$gain, $$corner, 10 Hz to 100 MHz"; \
 		head -11 $$table | column -t; \

@@ -255,7 +255,7 @@ set spec(sinks) [list \
     [list MCMG $nfet [fet 1 0.5 1] enb vssa mg] \
     [list MCNG $nfet [fet 1 0.5 1] enb vssa ngate] \
     [list MCOUT $nfet [fet 2 0.5 1] enb vssa out] \
-    [list MPSK $nfet [fet 1.8 1 1] nbias vssa pgate] \
+    [list MPSK $nfet [fet 1.94 1 1] nbias vssa pgate] \
     [list DS1 $nfet [fet 4.25 0.7 1] vssa vssa vssa]]
 foreach {unit side} {1 o 1 m 2 o 2 m 3 m 3 o 4 m 4 o} {
     lappend spec(sinks) [list MS${side}$unit $nfet [fet 4.25 0.7 4] mg s$side fold$side]
@@ -323,7 +323,7 @@ lappend spec(floating) {gap 5.0} \
 lappend spec(floating) {gap 3.0} \
     [list RTM $res2p85 {l 4.58 nx 2 snake 1 guard 0} vdda stm] \
     [list RTO $res2p85 {l 4.58 nx 2 snake 1 guard 0} vdda sto] \
-    [list RT $res2p85 {l 5.58 nx 2 snake 1 guard 0} vdda stl] \
+    [list RT $res2p85 {l 6.08 nx 2 snake 1 guard 0} vdda stl] \
     [list RNS $res0p35 {l 10.53 nx 2 snake 1 guard 0} vdda sns]
 
 # Input pair: ABBA over BAAB with dummies at both ends of each row
@@ -343,13 +343,13 @@ proc pair {order} {
 # Tail beside the lower half of the pair, where the core is widest, at about the pair's finger width
 set spec(pair1) [concat [pair ABBA] [list \
     [list MPS1 $plvt [fet 4 1 1] pmid pss pmid] \
-    [list MT $pfet [fet 5.43 2 28] pbias stl tail]]]
+    [list MT $pfet [fet 4.64 2 28] pbias stl tail]]]
 set spec(pair2) [concat [pair BAAB] [list [list MOP $plvt [fet 8 1 16] gp ps out]]]
 
 set spec(switches) [list \
     [list MENP $pfet [fet 1 0.15 1] en vdda enb] \
     [list MPSH $pfet [fet 2.5 0.35 1] enb vdda pss] \
-    [list MNSS $pfet [fet 3.6 1 1] pbias sns nsc] \
+    [list MNSS $pfet [fet 3.88 1 1] pbias sns nsc] \
     [list MNSC $pfet [fet 6 0.5 2] pcasc nsc ngate] \
     [list MCPG $pfet [fet 1 0.5 1] en vdda pgate] \
     [list MCGP $pfet [fet 1 0.5 1] en vdda gp] \
@@ -369,12 +369,12 @@ lappend spec(switches) \
     [list MKP $pfet [fet 1 0.5 1] chop vdda keep] \
     [list MSP $pfet [fet 1 0.5 1] keep vdda swap]
 
-set spec(sources) [list [list DT1 $pfet [fet 16 2 1] vdda vdda vdda]]
+set spec(sources) [list [list DT1 $pfet [fet 15.33 2 1] vdda vdda vdda]]
 foreach {unit side} {1 O 1 M 2 O 2 M 3 M 3 O 4 M 4 O} {
     set net [string tolower $side]
-    lappend spec(sources) [list MT$side$unit $pfet [fet 16 2 3] pbias st$net top$net]
+    lappend spec(sources) [list MT$side$unit $pfet [fet 15.33 2 3] pbias st$net top$net]
 }
-lappend spec(sources) [list DT2 $pfet [fet 16 2 1] vdda vdda vdda]
+lappend spec(sources) [list DT2 $pfet [fet 15.33 2 1] vdda vdda vdda]
 
 # Start from an empty folder, because load would read an old top cell
 file delete -force build/layout/kulamp_ota

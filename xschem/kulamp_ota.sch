@@ -32,7 +32,7 @@ N 2160 1120 2640 1120 {lab=vssa}
 N 2640 1120 2900 1120 {lab=vssa}
 C {ipin.sym} 200 100 0 0 {name=p3 lab=pbias}
 N 200 100 360 100 {lab=pbias}
-C {sky130_fd_pr/pfet3_01v8.sym} 380 100 0 0 {name=MTM W=192 L=2 body=vdda nf=24 mult=1
+C {sky130_fd_pr/pfet3_01v8.sym} 380 100 0 0 {name=MTM W=184 L=2 body=vdda nf=12 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
@@ -133,14 +133,14 @@ N 60 980 120 980 {lab=enb}
 N 160 1010 160 1120 {lab=vssa}
 C {lab_pin.sym} 1020 100 0 0 {name=l9 sig_type=std_logic lab=pbias}
 N 1020 100 1080 100 {lab=pbias}
-C {sky130_fd_pr/pfet3_01v8.sym} 1100 100 0 0 {name=MT W=152 L=2 body=vdda nf=19 mult=1
+C {sky130_fd_pr/pfet3_01v8.sym} 1100 100 0 0 {name=MT W=129.92 L=2 body=vdda nf=28 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-T {19 x 8/2 pbias units, 33 uA tail, 1.65 x the first cut with Cc and the pair} 1131 126 0 0 0.2 0.2 {}
+T {28 fingers of 4.64/2, 32 uA tail, 1.6 x the first cut with Cc and the pair} 1131 126 0 0 0.2 0.2 {}
 N 1120 0 1120 5 {lab=vdda}
-C {sky130_fd_pr/res_high_po_2p85.sym} 1120 35 0 0 {name=RT L=10 model=res_high_po_2p85 spiceprefix=X mult=1}
-T {2.85 x 10, the tops' 42 mV at the tail's current} 1131 21 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_2p85.sym} 1120 35 0 0 {name=RT L=11 model=res_high_po_2p85 spiceprefix=X mult=1}
+T {2.85 x 11, a little more than the tops' drop, so they carry 1.2 x the tail} 1131 21 0 0 0.2 0.2 {}
 N 1100 35 1100 0 {lab=vdda}
 N 1120 65 1120 70 {lab=stl}
 N 1120 130 1120 170 {lab=tail}
@@ -177,11 +177,11 @@ N 1200 400 1160 400 {lab=gatea}
 C {lab_pin.sym} 1160 400 0 0 {name=l52 sig_type=std_logic lab=gatea}
 C {lab_pin.sym} 1540 100 0 0 {name=l13 sig_type=std_logic lab=pbias}
 N 1540 100 1600 100 {lab=pbias}
-C {sky130_fd_pr/pfet3_01v8.sym} 1620 100 0 0 {name=MTO W=192 L=2 body=vdda nf=24 mult=1
+C {sky130_fd_pr/pfet3_01v8.sym} 1620 100 0 0 {name=MTO W=184 L=2 body=vdda nf=12 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-T {24 x 8/2 pbias units, 41 uA, at least 1.2 x the
+T {184/2, 39 uA, at least 1.2 x the
 tail so the falling edge keeps its slew, L=2 to match} 1651 126 0 0 0.2 0.2 {}
 N 1640 0 1640 5 {lab=vdda}
 C {sky130_fd_pr/res_high_po_2p85.sym} 1640 35 0 0 {name=RTO L=8 model=res_high_po_2p85 spiceprefix=X mult=1}
@@ -432,11 +432,11 @@ N 1100 1850 1180 1850 {lab=pgate}
 C {lab_pin.sym} 1180 1850 0 1 {name=l39 sig_type=std_logic lab=pgate}
 C {ipin.sym} 680 2020 0 0 {name=p10 lab=nbias}
 N 680 2020 760 2020 {lab=nbias}
-C {sky130_fd_pr/nfet3_01v8.sym} 780 2020 0 0 {name=MPSK W=1.8 L=1 body=vssa nf=1 mult=1
+C {sky130_fd_pr/nfet3_01v8.sym} 780 2020 0 0 {name=MPSK W=1.94 L=1 body=vssa nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-T {0.9 of a bare nbias unit, trims the output current} 811 2046 0 0 0.2 0.2 {}
+T {bare nbias unit} 811 2046 0 0 0.2 0.2 {}
 N 800 2050 800 2160 {lab=vssa}
 C {lab_pin.sym} 1000 1500 0 0 {name=l40 sig_type=std_logic lab=en}
 N 1000 1500 1060 1500 {lab=en}
@@ -450,11 +450,11 @@ N 1100 1400 1100 1470 {lab=vdda}
 N 1100 1530 1100 1850 {lab=pgate}
 C {lab_pin.sym} 1400 1500 0 0 {name=l41 sig_type=std_logic lab=pbias}
 N 1400 1500 1460 1500 {lab=pbias}
-C {sky130_fd_pr/pfet3_01v8.sym} 1480 1500 0 0 {name=MNSS W=3.6 L=1 body=vdda nf=1 mult=1
+C {sky130_fd_pr/pfet3_01v8.sym} 1480 1500 0 0 {name=MNSS W=3.88 L=1 body=vdda nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-T {0.9 of a pbias unit, degenerated as the tops} 1511 1526 0 0 0.2 0.2 {}
+T {pbias unit, degenerated as the tops} 1511 1526 0 0 0.2 0.2 {}
 N 1500 1400 1500 1405 {lab=vdda}
 C {sky130_fd_pr/res_high_po_0p35.sym} 1500 1435 0 0 {name=RNS L=17 model=res_high_po_0p35 spiceprefix=X mult=1}
 T {0.35 x 17, the same 42 mV at 2.5 uA} 1511 1421 0 0 0.2 0.2 {}
