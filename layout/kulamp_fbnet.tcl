@@ -130,10 +130,10 @@ set codes {1 {gain1_n gain0_n} 2 {gain1_n gain0} 4 {gain1 gain0_n} 8 {gain1 gain
 set inverterx {gain1 3.0 gain0 5.0}
 set slicex {1 8.0 2 15.0 4 22.0 8 29.0}
 
-# Lay MSN1 on its side left of the switch columns, its 5 um fingers along x. The
+# Lay MSN1 on its side left of the switch columns, its 7.5 um fingers along x. The
 # generator stretches a 0.15 um finger's pitch to 0.185 + 0.295, and it alternates
 # the gate contacts between the two ends, so no strip can leave past an end.
-set wideleft 62.6
+set wideleft 60.1
 set widepitch 0.48
 for {set k 0} {$k <= 4} {incr k} {
     set strip($k) [expr {$nbottom + 0.145 + $widepitch * $k}]
@@ -174,7 +174,7 @@ dict for {gain x} $switchx {
 
 # Place MSN1 turned clockwise, its poly's west end on wideleft and its diffusion on nbottom
 box values [u $wideleft] [u $nbottom] [u $wideleft] [u $nbottom]
-magic::gencell sky130::$nfet MSN1 w 5 l 0.15 nf 4 guard 0 topc 1 botc 0
+magic::gencell sky130::$nfet MSN1 w 7.5 l 0.15 nf 4 guard 0 topc 1 botc 0
 select cell MSN1
 clockwise 90
 move to [u $wideleft]i [u $nbottom]i
@@ -291,8 +291,8 @@ dict for {gain x} $switchx {
 }
 
 # Strap MSN1's outer strips to the gain-1 tap riser and its inner strips to fb
-set tapstrap [expr {$wideleft + 4.6}]
-set fbstrap [expr {$wideleft + 3.8}]
+set tapstrap [expr {$wideleft + 7.1}]
+set fbstrap [expr {$wideleft + 6.3}]
 foreach k {0 2 4} {
     via1 $tapstrap $strip($k)
 }
@@ -308,7 +308,7 @@ via2 $tapx $nland
 # Join MSN1's gate contacts at each end and raise them to the sel1 track. Each bar
 # keeps 0.16 um from the strips' ends, the generator's own spacing.
 foreach {x1 x2 y} [list $wideleft [expr {$wideleft + 0.28}] [expr {$nbottom + 0.72}] \
-                       [expr {$wideleft + 5.6}] [expr {$wideleft + 5.86}] [expr {$nbottom + 0.24}]] {
+                       [expr {$wideleft + 8.1}] [expr {$wideleft + 8.36}] [expr {$nbottom + 0.24}]] {
     rect m1 $x1 $y $x2 [expr {$track(sel1) + 0.16}]
     via1 [expr {($x1 + $x2) / 2.0}] $track(sel1)
 }

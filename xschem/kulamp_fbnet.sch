@@ -148,7 +148,7 @@ C {iopin.sym} 0 -500 0 0 {name=p3 lab=out}
 T {Tap switches} 360 -560 0 0 0.3 0.3 {}
 N 220 -460 380 -460 {}
 N 380 -460 600 -460 {}
-C {sky130_fd_pr/nfet_01v8.sym} 360 -430 0 0 {name=MSN1 W=20 L=0.15 nf=4 mult=1
+C {sky130_fd_pr/nfet_01v8.sym} 360 -430 0 0 {name=MSN1 W=30 L=0.15 nf=4 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -162,7 +162,7 @@ C {lab_pin.sym} 560 -430 0 0 {name=l12 sig_type=std_logic lab=sel1_n}
 C {lab_pin.sym} 600 -430 0 1 {name=l13 sig_type=std_logic lab=vdda}
 N 380 -400 600 -400 {}
 N 600 -400 700 -400 {}
-T {MSN1 20/0.15 in 4 fingers, alone near fb = 0.7 V at ss} 740 -440 0 0 0.15 0.15 {}
+T {MSN1 30/0.15 in 4 fingers, alone near fb = 0.7 V at ss} 740 -440 0 0 0.15 0.15 {}
 N 220 20 380 20 {}
 N 380 20 600 20 {}
 C {sky130_fd_pr/nfet_01v8.sym} 360 50 0 0 {name=MSN2 W=1 L=0.15 nf=1 mult=1
