@@ -25,11 +25,11 @@ Block diagram
    * - Block
      - Contents
    * - kulamp_bias
-     - Cascoded NMOS and PMOS mirrors that turn iref into the four gate lines of the core (pbias, pcasc, nbias and ncasc), a series switch that opens the iref branch, and clamps that pull every line off in power-down.
+     - Cascoded NMOS and PMOS mirrors that turn iref into the four gate lines of the core (pbias, pcasc, nbias and ncasc), a series switch that opens the iref branch, a self-ending kick and a timed hold that bring pbias up at wake, and clamps that pull every line off in power-down.
    * - kulamp_ota
-     - The amplifier core with its Miller capacitors and nulling resistors, its three chopper swaps and their drivers, drawn in Magic with a common-centroid input pair.
+     - The amplifier core with its Miller capacitors and nulling resistors, its degenerated tail, top sources and fold sinks, its three chopper swaps and their drivers, drawn in Magic with a common-centroid input pair.
    * - kulamp_fbnet
-     - Eight 14.9 kOhm res_high_po units from out to vssa, each with two MIM capacitors in parallel across it (2.02 pF), four transmission gates onto fb, and the 2-to-4 decoder of gain1 and gain0.
+     - Eight 6.5 kOhm res_high_po_5p73 units from out to vssa, each with two MIM capacitors in parallel across it (2.02 pF), four transmission gates onto fb, and the 2-to-4 decoder of gain1 and gain0.
    * - kulamp_seq
      - The wake-up sequencer in SystemVerilog.
 
@@ -197,161 +197,182 @@ Every figure below comes from a transistor simulation at the corner named, of th
    * - Wake-up time
      - gain 4, 0.15 V in, 2 pF, from en to the last exit from 0.6 V ± 0.1%
      - at most 1500 ns
-     - 664.3 ns
-     - 908.8 ns
-     - 553.3 ns
+     - 425.8 ns
+     - 510.3 ns
+     - 366.1 ns
      - ``signoff/kulamp.toml``, extracted blocks
    * - Wake-up time (stretch)
      - as above, typical only
      - at most 700 ns
-     - 664.3 ns
+     - 425.8 ns
      -
      -
      - ``signoff/kulamp.toml``, extracted blocks
    * - Wake-up time at chop 1 (project)
      - as the wake-up time, chop at 1
      - at most 1500 ns
-     - 740.1 ns
-     - 910.8 ns
-     - 552.7 ns
+     - 429.5 ns
+     - 512.6 ns
+     - 367.9 ns
      - ``signoff/kulamp.toml``, extracted blocks
    * - Wake-up time after a late chop change (project)
      - as the wake-up time, chop moved from 0 to 1 100 ns before en
      - at most 1500 ns
-     - 746.7 ns
-     - 876.5 ns
-     - 559.2 ns
+     - 409.4 ns
+     - 438.5 ns
+     - 369.9 ns
      - ``signoff/kulamp.toml``, extracted blocks
    * - Wake-up time of the drawn macro
      - as the wake-up time, the whole macro from one extraction of its top-level layout, its inter-block wiring included
      - at most 1500 ns
-     - 769.1 ns
-     - 923.8 ns
-     - 550.4 ns
+     - 432.3 ns
+     - 514.6 ns
+     - 371.5 ns
      - ``signoff/kulamp_macro.toml``, extracted macro
    * - Wake-up time in the bias block's configuration
      - as the wake-up time, the string from its schematic netlist
      - at most 1500 ns
-     - 662.7 ns
-     - 773.5 ns
-     - 551.8 ns
+     - 361.3 ns
+     - 490.4 ns
+     - 343.1 ns
      - ``signoff/kulamp_bias.toml``, extracted bias block and core
    * - Output peak after en rises (project)
      - gain 4, 0.15 V in, 2 pF
      - at most 0.9 V
-     - 0.639 V
-     - 0.664 V
-     - 0.626 V
+     - 0.601 V
+     - 0.602 V
+     - 0.601 V
      - ``signoff/kulamp.toml``, extracted blocks
    * - Output peak after a late chop change (project)
      - as above, chop moved from 0 to 1 100 ns before en
      - at most 0.9 V
-     - 0.644 V
-     - 0.663 V
-     - 0.628 V
+     - 0.601 V
+     - 0.600 V
+     - 0.601 V
      - ``signoff/kulamp.toml``, extracted blocks
    * - Slew rate, rising
      - gain 1, 5 pF, 0.2 to 0.7 V, 20 to 80%
      - at least 8 V/us
-     - 11.2 V/us
-     - 9.9 V/us
-     - 12.7 V/us
+     - 10.6 V/us
+     - 9.4 V/us
+     - 11.8 V/us
      - ``signoff/kulamp.toml``, extracted blocks
    * - Slew rate, falling
      - gain 1, 5 pF, 0.7 to 0.2 V, 80 to 20%
      - at least 8 V/us
-     - 13.2 V/us
+     - 12.4 V/us
      - 11.8 V/us
-     - 14.6 V/us
+     - 13.5 V/us
      - ``signoff/kulamp.toml``, extracted blocks
    * - Phase margin
      - gain 1, 5 pF, 0.45 V in
      - at least 55 deg
-     - 65.9 deg
-     - 68.0 deg
-     - 57.9 deg
+     - 71.2 deg
+     - 67.0 deg
+     - 63.8 deg
      - ``signoff/kulamp.toml``, extracted blocks
    * - Phase margin at 0.7 V in (project)
      - gain 1, 5 pF, chop at 0 and at 1, the worse
      - at least 55 deg
-     - 66.8 deg
-     - 68.7 deg
-     - 58.5 deg
+     - 72.1 deg
+     - 65.7 deg
+     - 64.5 deg
      - ``signoff/kulamp.toml``, extracted blocks
    * - Unity-gain frequency (project)
      - gain 1, 5 pF
      - at least 10 MHz
-     - 14.5 MHz
-     - 17.9 MHz
-     - 13.4 MHz
+     - 14.0 MHz
+     - 15.9 MHz
+     - 13.0 MHz
      - ``signoff/kulamp.toml``, extracted blocks
    * - Phase margin at gains 2, 4 and 8 (project)
      - 5 pF
      - at least 55 deg
-     - 68.8, 73.1, 80.6 deg
-     - 74.4, 75.4, 81.0 deg
-     - 63.0, 70.9, 80.0 deg
+     - 66.9, 75.7, 83.5 deg
+     - 66.9, 74.2, 82.3 deg
+     - 63.6, 74.9, 83.2 deg
      - ``signoff/kulamp.toml``, extracted blocks
    * - Phase margin at chop 1 (project)
      - gains 1, 2, 4 and 8, 5 pF
      - at least 55 deg
-     - 65.8, 68.6, 73.0, 80.6 deg
-     - 67.8, 74.2, 75.3, 80.9 deg
-     - 57.8, 62.9, 70.7, 79.9 deg
+     - 71.2, 66.8, 75.7, 83.5 deg
+     - 66.8, 66.7, 74.1, 82.2 deg
+     - 63.8, 63.6, 74.8, 83.2 deg
      - ``signoff/kulamp.toml``, extracted blocks
    * - Phase margin of the core alone
      - core as a unity-gain buffer into 5 pF, gate lines from the bias block's netlist (no wire loads)
      - at least 55 deg
-     - 67.3 deg
-     - 69.2 deg
-     - 58.9 deg
+     - 72.2 deg
+     - 68.2 deg
+     - 64.5 deg
      - ``signoff/kulamp_core.toml``, extracted core
+   * - Mirror pole over the crossover (project)
+     - mirror pole at mg, where its admittance reaches 45 deg with the loop opened, over the unity-gain frequency at gain 1, 5 pF
+     - at least 3
+     - 5.18
+     - 3.61
+     - 5.96
+     - ``signoff/kulamp.toml``, extracted blocks
+   * - Output noise (project)
+     - gain 4, 0.15 V in, 2 pF, chop 0, 10 Hz to 100 MHz, ``.noise`` estimate
+     - at most 350 uV rms at typical, 450 uV rms
+     - 333.4 uV rms
+     - 283.1 uV rms
+     - 381.6 uV rms
+     - ``signoff/kulamp.toml``, extracted blocks
+   * - Input-referred noise at 1 kHz and 100 kHz (project)
+     - as above, typical only
+     - at most 210 and 40 nV/rtHz
+     - 182.6, 36.9 nV/rtHz
+     -
+     -
+     - ``signoff/kulamp.toml``, extracted blocks
    * - Open-loop DC gain
      - output loaded by the string, 0.6 V out, the same at chop 0 and 1
      - at least 70 dB (project 90 dB)
-     - 104.6 dB
-     - 116.9 dB
-     - 93.5 dB
+     - 100.9 dB
+     - 112.6 dB
+     - 90.9 dB
      - ``signoff/kulamp.toml``, extracted blocks
    * - Open-loop DC gain at 1.2 V out (project)
      - output loaded by the string, the same at chop 0 and 1
      - at least 90 dB
-     - 105.1 dB
-     - 117.6 dB
-     - 93.9 dB
+     - 102.0 dB
+     - 113.9 dB
+     - 91.8 dB
      - ``signoff/kulamp.toml``, extracted blocks
    * - Systematic input offset (project)
      - no mismatch, gain 1 at 0.45 V, magnitude
      - at most 50 uV
-     - 2.1 uV
-     - 2.0 uV
-     - 10.3 uV
+     - 8.5 uV
+     - 6.1 uV
+     - 5.0 uV
      - ``signoff/kulamp.toml``, extracted blocks
    * - Offset sigma
      - 30 mismatch samples, chop at 0
      - at most 4 mV
-     - 3.00 mV
-     - 2.84 mV
-     - 3.10 mV
+     - 1.64 mV
+     - 1.51 mV
+     - 1.73 mV
      - ``signoff/kulamp.toml``, extracted blocks (slow_cold and fast_hot from ``signoff sim signoff/kulamp.toml offset gain --corner slow_cold,fast_hot --samples 30``)
    * - Offset sigma, average of chop 0 and 1 (project)
      - 30 mismatch samples, both phases of each sample
      - at most 50 uV
-     - 2.77 uV
-     - 1.46 uV
-     - 9.21 uV
+     - 3.66 uV
+     - 2.55 uV
+     - 10.06 uV
      - as the offset sigma
    * - Gain error sigma (project)
      - gain 8, 0.15 V in, ratio of out to fb, 30 mismatch samples
      - at most 0.2%
-     - 0.102%
-     - 0.102%
-     - 0.102%
+     - 0.074%
+     - 0.074%
+     - 0.074%
      - as the offset sigma
    * - Supply current, enabled
      - vdda and iref pins, gain 4, 0.15 V in
      - at most 300 uA
-     - 207.3 uA
+     - 255.6 uA
      -
      -
      - ``signoff/kulamp.toml``, extracted blocks
@@ -360,63 +381,63 @@ Every figure below comes from a transistor simulation at the corner named, of th
      - at most 200 nA
      -
      -
-     - 6.9 nA
+     - 9.3 nA
      - ``signoff/kulamp.toml``, extracted blocks
    * - Output error when ready rises, gain 1
      - whole circuit with the sequencer, 0.6 V in, 5 pF
      - at most 0.1%
-     - 0.0005%
-     - 0.0004%
-     - 0.0012%
+     - 0.0017%
+     - 0.0011%
+     - 0.0016%
      - ``signoff/kulamp.toml``, extracted blocks
    * - Output error when ready rises, gain 2
      - as above, 0.3 V in
      - at most 0.1%
-     - 0.0010%
-     - 0.0008%
-     - 0.0027%
+     - 0.0033%
+     - 0.0021%
+     - 0.0029%
      - ``signoff/kulamp.toml``, extracted blocks
    * - Output error when ready rises, gain 4
      - as above, 0.15 V in
      - at most 0.1%
-     - 0.0020%
-     - 0.0016%
-     - 0.0055%
+     - 0.0065%
+     - 0.0042%
+     - 0.0056%
      - ``signoff/kulamp.toml``, extracted blocks
    * - Output error when ready rises, gain 8
      - as above, 0.15 V in
      - at most 0.1%
-     - 0.0043%
-     - 0.0022%
-     - 0.0028%
+     - 0.0098%
+     - 0.0051%
+     - 0.0165%
      - ``signoff/kulamp.toml``, extracted blocks
    * - Output error when ready rises at chop 1 (project)
      - gain 4 at 0.15 and 0.3 V in, gain 8 at 0.15 V in
      - at most 0.1%
-     - 0.0020, 0.0021, 0.0043%
-     - 0.0016, 0.0010, 0.0022%
-     - 0.0056, 0.0013, 0.0028%
+     - 0.0065, 0.0050, 0.0098%
+     - 0.0042, 0.0026, 0.0051%
+     - 0.0056, 0.0082, 0.0165%
      - ``signoff/kulamp.toml``, extracted blocks
    * - Output error when ready rises in the string's configuration
      - gains 1, 2, 4 and 8 as in the rows above, the bias block from its schematic netlist
      - at most 0.1%
-     - 0.0005, 0.0010, 0.0021, 0.0043%
-     - 0.0004, 0.0008, 0.0016, 0.0021%
-     - 0.0012, 0.0027, 0.0054, 0.0029%
+     - 0.0017, 0.0033, 0.0065, 0.0098%
+     - 0.0011, 0.0021, 0.0042, 0.0051%
+     - 0.0016, 0.0029, 0.0056, 0.0165%
      - ``signoff/kulamp_fbnet.toml``, extracted string and core
    * - Delay from en to ready (project)
      - en 3 ns before a clk edge, gains 1, 2, 4 and 8
      - 1500 to 1505 ns
-     - 1503.48 to 1503.77 ns
-     - 1503.45 to 1503.74 ns
-     - 1503.44 to 1503.69 ns
+     - 1503.55 to 1503.70 ns
+     - 1503.53 to 1503.89 ns
+     - 1503.49 to 1503.71 ns
      - ``signoff/kulamp.toml``, extracted blocks
    * - Output error after a supply ramp
      - vdda ramps in 10 us with en high, gain 4, 0.15 V in, 5 us after the ramp
      - at most 0.1%
-     - 0.0020%
-     - 0.0016%
-     - 0.0055%
+     - 0.0065%
+     - 0.0042%
+     - 0.0056%
      - ``signoff/kulamp.toml``, extracted blocks
 
 
@@ -437,7 +458,7 @@ The plots below are drawn from the waveforms of the ``signoff/kulamp.toml`` run 
 Offset and gain error under mismatch
 ------------------------------------
 
-The sign-off run of ``signoff/kulamp.toml`` draws 30 fixed-seed mismatch samples at typical for the offset bench (gain 1 at 0.45 V) and for the gain bench (gain 8, ratio of out to fb, so that the offset cancels), with all three blocks simulated from their extractions. The offset bench solves each sample at chop 0 and then at chop 1. At slow_cold and fast_hot, 30 samples of the same benches on the same extractions (``signoff sim signoff/kulamp.toml offset gain --corner slow_cold,fast_hot --samples 30``) give an offset sigma of 2.84 and 3.10 mV, a sigma of 1.46 and 9.21 uV for the average of the two phases, and a gain error sigma of 0.109 and 0.108%.
+The sign-off run of ``signoff/kulamp.toml`` draws 30 fixed-seed mismatch samples at typical for the offset bench (gain 1 at 0.45 V) and for the gain bench (gain 8, ratio of out to fb, so that the offset cancels), with all three blocks simulated from their extractions. The offset bench solves each sample at chop 0 and then at chop 1. At slow_cold and fast_hot, 30 samples of the same benches on the same extractions (``signoff sim signoff/kulamp.toml offset gain --corner slow_cold,fast_hot --samples 30``) give an offset sigma of 1.51 and 1.73 mV, a sigma of 2.55 and 10.06 uV for the average of the two phases, and a gain error sigma of 0.074% at both.
 
 .. list-table::
    :header-rows: 1
@@ -450,31 +471,31 @@ The sign-off run of ``signoff/kulamp.toml`` draws 30 fixed-seed mismatch samples
      - Greatest
      - Limit on sigma
    * - Input offset at chop 0
-     - 0.284 mV
-     - 3.000 mV
-     - -5.363 mV
-     - 5.690 mV
+     - 0.224 mV
+     - 1.636 mV
+     - -2.968 mV
+     - 3.327 mV
      - at most 4 mV
    * - Input offset at chop 1
-     - -0.288 mV
-     - 2.999 mV
-     - -5.689 mV
-     - 5.368 mV
+     - -0.241 mV
+     - 1.636 mV
+     - -3.332 mV
+     - 2.954 mV
      -
    * - Average of the two phases
-     - -2.27 uV
-     - 2.77 uV
-     - -8.44 uV
-     - 2.64 uV
+     - -8.74 uV
+     - 3.66 uV
+     - -15.20 uV
+     - -2.61 uV
      - at most 50 uV (project)
    * - Gain error at gain 8
-     - -0.021%
-     - 0.102%
-     - -0.226%
-     - 0.204%
+     - -0.007%
+     - 0.074%
+     - -0.169%
+     - 0.106%
      - at most 0.2% (project)
 
-Sigma is the sample standard deviation of the 30 values. The part has no trim. Allow for the whole spread of the offset at the output, which is the offset times the gain. The gain error's limit bounds its sigma rather than each part, and two of the 30 samples lie just outside 0.2%, at -0.226% and 0.204%.
+Sigma is the sample standard deviation of the 30 values. The part has no trim. Allow for the whole spread of the offset at the output, which is the offset times the gain. The gain error's limit bounds its sigma rather than each part, and every one of the 30 samples lies within 0.17%.
 
 .. figure:: kulamp_mismatch.png
 
@@ -483,18 +504,18 @@ Sigma is the sample standard deviation of the 30 values. The part has no trim. A
 Sensor channels
 ---------------
 
-A sensor channel (a bridge, a thermistor or a thermocouple) needs less offset than the untrimmed 3 mV sigma of the pair. Convert each of its samples twice, once with chop at 0 and once with chop at 1, and take the average of the two conversions. At chop 1 the core exchanges inp and fb at the pair's gates and exchanges its two cascoded NMOS stacks and its two cascoded PMOS stacks between the output and mirror branches. The loop keeps its sign, gain and dynamics, and every row holds in both phases. The first stage's offset changes sign, so the average holds only the residue of the devices outside the swaps (the floating class-AB devices, the level shift and the output stage): 2.8 uV sigma at typical and 9.2 uV at fast_hot, against 3 mV in either phase. Set chop like the gain pins, at least 100 ns before en rises.
+A sensor channel (a bridge, a thermistor or a thermocouple) needs less offset than the untrimmed 1.6 mV sigma of the pair. Convert each of its samples twice, once with chop at 0 and once with chop at 1, and take the average of the two conversions. At chop 1 the core exchanges inp and fb at the pair's gates and exchanges its two cascoded NMOS stacks and its two cascoded PMOS stacks between the output and mirror branches. The loop keeps its sign, gain and dynamics, and every row holds in both phases. The first stage's offset changes sign, so the average holds only the residue of the devices outside the swaps (the floating class-AB devices, the level shift and the output stage): 3.7 uV sigma at typical and 10.1 uV at fast_hot, against 1.6 mV in either phase. Set chop like the gain pins, at least 100 ns before en rises.
 
-Use gain 4 for a sensor channel. From 0.15 V in, gain 8 already puts the output at 1.2 V, the top of its range, so gain 8 has room for no span at all. Shift the sensor's signal into 0.15 to 0.3 V before inp, for example by returning the lower end of a bridge or a thermistor divider to a 0.15 V reference instead of vssa and choosing the divider so that the whole span lies in that range. The output then covers 0.6 to 1.2 V, and 0.1% of the 150 mV span is 150 uV at the input, more than 50 times the chopped offset sigma at typical. The ``function`` bench holds the output within 0.1% when ready rises at chop 1, at gain 4 with 0.15 and 0.3 V in and at gain 8 (row function_chopped).
+Use gain 4 for a sensor channel. From 0.15 V in, gain 8 already puts the output at 1.2 V, the top of its range, so gain 8 has room for no span at all. Shift the sensor's signal into 0.15 to 0.3 V before inp, for example by returning the lower end of a bridge or a thermistor divider to a 0.15 V reference instead of vssa and choosing the divider so that the whole span lies in that range. The output then covers 0.6 to 1.2 V, and 0.1% of the 150 mV span is 150 uV at the input, about 40 times the chopped offset sigma at typical. The ``function`` bench holds the output within 0.1% when ready rises at chop 1, at gain 4 with 0.15 and 0.3 V in and at gain 8 (row function_chopped).
 
 The average also removes the pair's flicker noise below about a quarter of the conversion rate. ngspice has no periodic noise analysis, so this is not simulated, and the noise figures below are those of one phase.
 
 Noise and rejection
 -------------------
 
-The figures below are estimates from ngspice's ``.noise``, AC and DC analyses of the whole macro with chop at 0, all three blocks simulated from their extractions (``make noise``, which runs ``signoff sim signoff/kulamp.toml noise psrr cmrr`` at the three corners). The input's 1 kOhm series resistor is made noiseless, so the figures hold the macro's own noise. Output noise is integrated from 10 Hz, and an LSB of a 12-bit ADC on 1.8 V is 440 uV.
+The first stage is sized for noise: its pair, tail and Miller capacitors are scaled up together, and its top sources and fold sinks are degenerated, so that the output carries well under one LSB of a 12-bit ADC on 1.8 V (440 uV) over the whole band that the sampling capacitor sees. The figures below are estimates from ngspice's ``.noise``, AC and DC analyses of the whole macro with chop at 0, all three blocks simulated from their extractions (``make noise``, which runs ``signoff sim signoff/kulamp.toml noise --at all_gains=1`` and ``psrr cmrr`` at the three corners). ngspice's devices make no noise in a transient, so no transient figure includes noise. The input's 1 kOhm series resistor is made noiseless, so the figures hold the macro's own noise. Output noise is integrated from 10 Hz. The rows output_noise_typical (at most 350 uV rms at typical), output_noise (at most 450 uV rms at every corner), input_noise_1k (at most 210 nV/rtHz) and input_noise_100k (at most 40 nV/rtHz) judge the gain-4 figures in ``signoff run signoff/kulamp.toml``.
 
-.. list-table:: Noise at 0.15 V in, 2 pF
+.. list-table:: Noise at 0.15 V in, 2 pF, chop 0
    :header-rows: 1
    :widths: 40 20 20 20
 
@@ -502,38 +523,59 @@ The figures below are estimates from ngspice's ``.noise``, AC and DC analyses of
      - typical
      - slow_cold
      - fast_hot
-   * - Input-referred density at 10 Hz, gain 4
-     - 2557 nV/rtHz
-     - 2116 nV/rtHz
-     - 2967 nV/rtHz
-   * - Input-referred density at 1 kHz, gain 4
-     - 359 nV/rtHz
-     - 296 nV/rtHz
-     - 418 nV/rtHz
-   * - Input-referred density at 100 kHz, gain 4
-     - 66.4 nV/rtHz
-     - 54.2 nV/rtHz
-     - 77.4 nV/rtHz
-   * - Output noise to 10 MHz, gain 4
-     - 451 uV rms
-     - 362 uV rms
-     - 539 uV rms
-   * - Output noise to 100 MHz, gain 4
-     - 545 uV rms
-     - 457 uV rms
-     - 623 uV rms
-   * - Input-referred density at 1 kHz and 100 kHz, gain 8
-     - 359, 65.2 nV/rtHz
-     - 296, 52.9 nV/rtHz
-     - 418, 76.4 nV/rtHz
-   * - Output noise to 10 MHz, gain 8
-     - 663 uV rms
-     - 537 uV rms
-     - 787 uV rms
-   * - Output noise to 100 MHz, gain 8
-     - 727 uV rms
-     - 602 uV rms
-     - 844 uV rms
+   * - Input-referred density at 10 Hz, 1 kHz and 100 kHz, gain 1
+     - 1290, 182, 34.5 nV/rtHz
+     - 972, 137, 25.9 nV/rtHz
+     - 1604, 227, 42.7 nV/rtHz
+   * - Output noise, 10 Hz to 10 MHz, gain 1
+     - 78 uV rms
+     - 62 uV rms
+     - 97 uV rms
+   * - Output noise, 10 Hz to 100 MHz, gain 1
+     - 197 uV rms, 0.45 LSB
+     - 175 uV rms, 0.40 LSB
+     - 196 uV rms, 0.45 LSB
+   * - Input-referred density at 10 Hz, 1 kHz and 100 kHz, gain 2
+     - 1290, 183, 37.7 nV/rtHz
+     - 972, 138, 29.4 nV/rtHz
+     - 1604, 227, 45.5 nV/rtHz
+   * - Output noise, 10 Hz to 10 MHz, gain 2
+     - 181 uV rms
+     - 153 uV rms
+     - 219 uV rms
+   * - Output noise, 10 Hz to 100 MHz, gain 2
+     - 274 uV rms, 0.62 LSB
+     - 234 uV rms, 0.53 LSB
+     - 305 uV rms, 0.69 LSB
+   * - Input-referred density at 10 Hz, 1 kHz and 100 kHz, gain 4
+     - 1290, 183, 36.9 nV/rtHz
+     - 972, 138, 28.6 nV/rtHz
+     - 1604, 227, 44.8 nV/rtHz
+   * - Output noise, 10 Hz to 10 MHz, gain 4
+     - 265 uV rms
+     - 224 uV rms
+     - 320 uV rms
+   * - Output noise, 10 Hz to 100 MHz, gain 4
+     - 333 uV rms, 0.76 LSB
+     - 283 uV rms, 0.64 LSB
+     - 382 uV rms, 0.87 LSB
+   * - Input-referred density at 10 Hz, 1 kHz and 100 kHz, gain 8
+     - 1290, 182, 36.0 nV/rtHz
+     - 972, 138, 27.6 nV/rtHz
+     - 1604, 227, 44.0 nV/rtHz
+   * - Output noise, 10 Hz to 10 MHz, gain 8
+     - 379 uV rms
+     - 312 uV rms
+     - 460 uV rms
+   * - Output noise, 10 Hz to 100 MHz, gain 8
+     - 428 uV rms, 0.97 LSB
+     - 355 uV rms, 0.81 LSB
+     - 503 uV rms, 1.15 LSB
+
+.. figure:: kulamp_noise.png
+   :width: 70%
+
+   Input-referred noise at gain 4 at the three corners, and at typical before the low-noise first stage (the extracted blocks of commit 909508e), ``.noise`` estimates (``make plots``).
 
 .. list-table:: Rejection at gain 1
    :header-rows: 1
@@ -544,24 +586,24 @@ The figures below are estimates from ngspice's ``.noise``, AC and DC analyses of
      - slow_cold
      - fast_hot
    * - Supply rejection of vdda, input-referred, 1 kHz
-     - 87.9 dB
-     - 86.9 dB
-     - 86.0 dB
+     - 87.5 dB
+     - 83.1 dB
+     - 85.2 dB
    * - Supply rejection of vdda, input-referred, 100 kHz
-     - 47.9 dB
-     - 47.2 dB
-     - 48.1 dB
+     - 47.6 dB
+     - 44.2 dB
+     - 47.6 dB
    * - Common-mode rejection, from the offset's change over 0.15 to 0.7 V in
-     - 102.4 dB
-     - 114.2 dB
-     - 90.7 dB
+     - 98.5 dB
+     - 109.5 dB
+     - 88.5 dB
 
-The common-mode figure is the buffer's whole change of offset over the input range, so it includes the finite loop gain as well as the pair's common-mode rejection. The fold sinks give most of the noise, about a third of the output noise power at gain 4 and typical, half of it flicker, and the top sources another quarter (``make noise-devices``, schematic). The design notes give the breakdown.
+The common-mode figure is the buffer's whole change of offset over the input range, so it includes the finite loop gain as well as the pair's common-mode rejection. No device dominates the noise now: at gain 4 and typical the fold sinks, their resistors, the top sources, their resistors, the pair and the string each give 11 to 16% of the output noise power (``make noise-devices``, schematic). The design notes give the breakdown before and after the change.
 
 Figures not met
 ---------------
 
-Every row of the specification and every row of the project is met at every corner where it is judged, in ``signoff/kulamp.toml`` and in the block configurations ``signoff/kulamp_core.toml``, ``signoff/kulamp_bias.toml``, ``signoff/kulamp_fbnet.toml`` and ``signoff/kulamp_macro.toml``, and every stretch row of that run is met too. The model's wake-up time and its HD3 are judged against the transistors at typical alone, and the section on the model gives how far they lie from them at the other two corners. The typical wake-up time of 664.3 ns sits close to a band crossing: a late undershoot reaches -0.57 mV against the 0.6 mV band, and a little more capacitance moves the last exit one swing later. At chop 1 the typical wake-up takes 740.1 ns, 746.7 ns with chop set 100 ns before en, and 769.1 ns on the drawn macro with its own wiring. Each still meets the 1500 ns limit. These three cases miss the 700 ns stretch figure, which is judged at chop 0 in ``signoff/kulamp.toml`` alone.
+Every row of the specification and every row of the project is met at every corner where it is judged, in ``signoff/kulamp.toml`` and in the block configurations ``signoff/kulamp_core.toml``, ``signoff/kulamp_bias.toml``, ``signoff/kulamp_fbnet.toml`` and ``signoff/kulamp_macro.toml``, and every stretch row of that run is met too. The model's wake-up time and its HD3 are judged against the transistors at typical alone, and the section on the model gives how far they lie from them at the other two corners. At the crossings of the ranges outside the sign-off corners (``make crossings``), the open-loop gain at ff, 85 C with 1.62 V is 88.9 dB at 0.6 V out and 87.9 dB at 1.2 V out, under the project's 90 dB budget, and 89.2 dB at 0.6 V out with 1.98 V and the passives high. The specification's dc_gain row asks for 70 dB, and the output error at gain 8 is at most 0.017% at the sign-off corners. The case stands in ``signoff/pending``.
 
 Area
 ----
@@ -576,22 +618,22 @@ Every analog block is drawn in Magic by its own script in ``layout/``, and ``lay
      - Area
      - Source
    * - kulamp_ota
-     - 19041 um²
-     - 112.4 by 169.4 um (``signoff run signoff/kulamp_core.toml``)
+     - 20581 um²
+     - 124.2 by 165.7 um (``signoff run signoff/kulamp_core.toml``)
    * - kulamp_bias
-     - 1780 um²
-     - 36.3 by 49.1 um (``signoff run signoff/kulamp_bias.toml``)
+     - 2157 um²
+     - 40.0 by 54.0 um (``signoff run signoff/kulamp_bias.toml``)
    * - kulamp_fbnet
      - 13700 um²
      - 79.2 by 173.0 um (``signoff run signoff/kulamp_fbnet.toml``)
    * - kulamp
-     - 39558 um²
-     - 223.9 by 176.7 um, the macro with its supply straps (``signoff run signoff/kulamp_macro.toml``)
+     - 39406 um²
+     - 223.0 by 176.7 um, the macro with its supply straps (``signoff run signoff/kulamp_macro.toml``)
    * - kulamp_seq
      - 2500 um²
      - routed, 50 by 50 um die with 31 cells in a 39.1 by 39.4 um core (the ``flow`` bench, OpenROAD on sky130hd), placed apart from the macro
 
-The string and the core stand side by side, as tall as the string's capacitor field, with a channel between them that carries two supply straps and one metal3 lane for each net that joins the blocks. The bias block is turned over and sits above the core's Miller capacitors, with its four gate lines facing the core, and they cross the core on metal4 to their lanes. About 2,900 um² between the bias block and the Miller capacitors is left empty.
+The string and the core stand side by side, as tall as the string's capacitor field, with a channel between them that carries two supply straps and one metal3 lane for each net that joins the blocks. The bias block is turned over and sits in the core's top-right corner, which the core leaves empty for it, with its four gate lines facing the core, and they cross the core on metal4 to their lanes. The Miller capacitors sit at the core's lower right, over its sink and cascode rows.
 
 .. figure:: kulamp_layout.png
    :width: 60%
@@ -632,13 +674,13 @@ You place kulamp as a hard macro from its abstract, ``build/layout/kulamp.lef``,
      - INOUT
      - POWER
      - met4
-     - three straps from y = 0.2 to the top edge, at x = 36.2, 83.4 and 221.3 (left edges)
+     - three straps from y = 0.2 to the top edge, at x = 36.2, 83.4 and 220.4 (left edges)
      -
    * - vssa
      - INOUT
      - GROUND
      - met4
-     - three straps from y = 1.2 to the top edge, at x = 1.35, 81.2 and 219.1 (left edges)
+     - three straps from y = 1.2 to the top edge, at x = 1.35, 81.2 and 218.2 (left edges)
      -
    * - inp
      - INPUT
@@ -651,19 +693,19 @@ You place kulamp as a hard macro from its abstract, ``build/layout/kulamp.lef``,
      - ANALOG
      - met3
      - top edge, x = 85.9
-     - diffusion 41.9 um²
+     - diffusion 45.4 um²
    * - iref
      - INPUT
      - ANALOG
      - met3
-     - right edge, y = 126.9
+     - right edge, y = 118.2
      - diffusion 5.8 um²
    * - en
      - INPUT
      - SIGNAL
      - met3
      - top edge, x = 89.1
-     - gate 2.58 um²
+     - gate 2.88 um²
    * - chop
      - INPUT
      - SIGNAL
@@ -683,7 +725,7 @@ You place kulamp as a hard macro from its abstract, ``build/layout/kulamp.lef``,
      - left edge, y = 164.8
      - gate 0.63 um²
 
-The signal pins are 0.4 um wide. Each top pin is given in the abstract as the whole of its metal3 lane in the channel, because Magic's abstract keeps the metal3 that joins a pin's label, but the lanes lie under the macro's metal4 obstruction up to y = 165.8 um, so your router reaches them at the top edge. The antenna areas are those that Magic writes into the abstract from the macro's extraction: the gate area on each input that drives gates alone, and the diffusion area on each pin that reaches a junction (the input swap, the output devices and the bias block's series switch). Magic's antenna check on the macro's own extraction finds no violation (bench ``antenna`` of ``signoff run signoff/kulamp.toml``).
+The signal pins are 0.4 um wide. Each top pin is given in the abstract as the whole of its metal3 lane in the channel, because Magic's abstract keeps the metal3 that joins a pin's label, but the lanes lie under the macro's metal4 obstruction up to y = 158.1 um, so your router reaches them at the top edge. The antenna areas are those that Magic writes into the abstract from the macro's extraction: the gate area on each input that drives gates alone, and the diffusion area on each pin that reaches a junction (the input swap, the output devices and the bias block's series switch). Magic's antenna check on the macro's own extraction finds no violation (bench ``antenna`` of ``signoff run signoff/kulamp.toml``).
 
 With the sky130hd platform's stock ``pdn.tcl``, connect the macro by global connections, vdda to VDD and vssa to VSS, as ``flow/integrate.tcl`` does for its instance amp:
 
@@ -718,64 +760,64 @@ The ``model`` bench fits the parameters at each corner from short runs of the sa
      - fast_hot
      - Transistor run
    * - GBW at gain 1
-     - 14.52 MHz
-     - 17.87 MHz
-     - 13.39 MHz
+     - 14.04 MHz
+     - 15.92 MHz
+     - 12.99 MHz
      - loop gain at gain 1, 5 pF
    * - Slew rate, rising
-     - 11.21 V/us
-     - 9.94 V/us
-     - 12.70 V/us
+     - 10.60 V/us
+     - 9.43 V/us
+     - 11.85 V/us
      - 0.2 to 0.7 V step at gain 1, 5 pF
    * - Slew rate, falling
-     - 13.21 V/us
-     - 11.79 V/us
-     - 14.60 V/us
+     - 12.38 V/us
+     - 11.80 V/us
+     - 13.50 V/us
      - as above
    * - Bias wake delay
-     - 303.1 ns
-     - 428.7 ns
-     - 234.4 ns
+     - 146.5 ns
+     - 195.5 ns
+     - 101.3 ns
      - en to the output's last rise through 2% of 0.6 V, in a wake-up run of its own
    * - Input offset, chopped part
      - 0.0 uV
      - 0.0 uV
-     - -0.06 uV
+     - -0.03 uV
      - half the difference of DC sweeps at gain 4 at chop 0 and chop 1
    * - Input offset, residue
-     - -3.6 uV
-     - -2.5 uV
-     - 6.1 uV
+     - -10.6 uV
+     - -6.6 uV
+     - -11.3 uV
      - half the sum of the same sweeps
    * - Pair's square term, per V
-     - -0.101
-     - -0.066
-     - -0.083
+     - -0.207
+     - -0.334
+     - -0.164
      - complex HD2 of the hd3 bench's records of 4 and 40 periods (98 and 977 kHz), gain 4, 1 Vpp about 0.7 V
    * - Pair's cubic term, per V²
-     - -13.20
-     - -28.49
-     - -6.99
+     - -14.98
+     - -23.78
+     - -10.05
      - complex HD3 of the same records
    * - Output stage's square term, per V
-     - -4.67e-3
-     - -15.30e-3
-     - 4.70e-3
+     - -6.91e-3
+     - -13.82e-3
+     - 1.73e-3
      - complex HD2 of the same records
    * - Output stage's cubic term, per V²
-     - -25.3e-3
-     - -18.5e-3
-     - -36.2e-3
+     - -17.8e-3
+     - -12.2e-3
+     - -27.2e-3
      - complex HD3 of the same records
    * - String time constant
-     - 33.8 ns
-     - 39.5 ns
-     - 27.9 ns
+     - 17.1 ns
+     - 18.5 ns
+     - 14.9 ns
      - 25 mV step at gain 4 with the amplifier on
    * - Load time constant at fb
-     - 11.20 ns
-     - 13.54 ns
-     - 8.96 ns
+     - 6.61 ns
+     - 8.17 ns
+     - 5.16 ns
      - as above
 
 The extracted netlists carry no mismatch, and the two phases of the core are then mirror images of each other, so the chopped part of the offset fits to zero. On a mismatch sample it carries the pair's offset.
@@ -791,43 +833,43 @@ The extracted netlists carry no mismatch, and the two phases of the core are the
      - fast_hot
    * - Wake-up time, model
      -
-     - 643.5 ns
-     - 831.8 ns
-     - 574.0 ns
+     - 425.4 ns
+     - 471.9 ns
+     - 339.1 ns
    * - Wake-up time, extracted transistors
      -
-     - 664.3 ns
-     - 908.8 ns
-     - 553.3 ns
+     - 425.8 ns
+     - 510.3 ns
+     - 366.1 ns
    * - Model's wake-up time against the transistors'
      - within 10% at typical
-     - -3.1%
-     - -8.5%
-     - +3.7%
+     - -0.09%
+     - -7.5%
+     - -7.4%
    * - HD3 at gain 4, 1 Vpp output about 0.7 V, 317 kHz, model (stretch)
      - below -60 dBc
-     - -68.0 dBc
-     - -72.9 dBc
-     - -63.8 dBc
+     - -71.6 dBc
+     - -76.9 dBc
+     - -66.7 dBc
    * - HD3 as above, extracted transistors (project, stretch)
      - below -60 dBc
-     - -68.2 dBc
-     - -73.0 dBc
-     - -63.8 dBc
+     - -71.8 dBc
+     - -77.0 dBc
+     - -66.8 dBc
    * - Model's HD3 against the transistors' (project)
      - within 3 dB at typical
-     - +0.15 dB
-     - +0.19 dB
-     - +0.01 dB
+     - +0.13 dB
+     - +0.14 dB
+     - +0.08 dB
    * - HD2 as above, model
      -
-     - -73.2 dBc
-     - -64.9 dBc
-     - -72.5 dBc
+     - -69.5 dBc
+     - -64.8 dBc
+     - -77.7 dBc
    * - HD2 as above, extracted transistors
      -
-     - -72.2 dBc
-     - -64.1 dBc
-     - -72.8 dBc
+     - -69.6 dBc
+     - -64.4 dBc
+     - -77.7 dBc
 
-Both agreements are judged at typical alone, and the other two corners are printed for you. Each harmonic comes from a coherent record of 4096 points of 10 ns after 3 us of settling, 1 Vpp at gain 4 about 0.7 V into 2 pF, taken by the hd3 bench on the transistors and by the model's own bench in Icarus. The fit compares the harmonics in size and in phase against the fundamental, and it sets the four distortion terms so that the model's HD2 and HD3 match the transistors' in the records of 4 and 40 periods (98 and 977 kHz). There the fitted model lies within 1.3 dB of the transistors' HD3 and within 1.4 dB of their HD2 at every corner. The 13-period record at 317 kHz, between the two, never enters the fit, and the model's HD3 there is compared with the transistors' (model_hd3_agreement, at most 3 dB at typical). The model slews at none of these frequencies, so its harmonics come from the four distortion terms divided by the loop.
+Both agreements are judged at typical alone, and the other two corners are printed for you. Each harmonic comes from a coherent record of 4096 points of 10 ns after 3 us of settling, 1 Vpp at gain 4 about 0.7 V into 2 pF, taken by the hd3 bench on the transistors and by the model's own bench in Icarus. The fit compares the harmonics in size and in phase against the fundamental, and it sets the four distortion terms so that the model's HD2 and HD3 match the transistors' in the records of 4 and 40 periods (98 and 977 kHz). There the fitted model lies within 0.5 dB of the transistors' HD3 and within 1.4 dB of their HD2 at every corner. The 13-period record at 317 kHz, between the two, never enters the fit, and the model's HD3 there is compared with the transistors' (model_hd3_agreement, at most 3 dB at typical). The model slews at none of these frequencies, so its harmonics come from the four distortion terms divided by the loop.

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work began, by reviewers who had only the requirements and the plan, and again after the first cut (DR8 to DR17), when the 5T first stage was replaced by a folded one. DR18 to DR22 come from the review of the drawn macro, the chopped input and the model's distortion, and DR23 to DR26 from the review of the integration plan and the low-noise first stage. DR27 was found while the chopped core was designed, and it changed the plan's swaps. DR28 to DR32 come from an independent review of that change, run by a separate agent that had the requirements, the plan and the change's netlists and no part in its design, and each was checked here with the project's own benches before the design was changed. Each finding below is a case that fails under the plan as first written, the change that was made, and the bench or run that shows the fix. Where that bench or run does not exist yet, the last column says so, and the item stands in ``signoff/pending``.
+The plan was reviewed before design work began, by reviewers who had only the requirements and the plan, and again after the first cut (DR8 to DR17), when the 5T first stage was replaced by a folded one. DR18 to DR22 come from the review of the drawn macro, the chopped input and the model's distortion, and DR23 to DR26 from the review of the integration plan and the low-noise first stage. DR27 was found while the chopped core was designed, and it changed the plan's swaps. DR28 to DR32 come from an independent review of that change, run by a separate agent that had the requirements, the plan and the change's netlists and no part in its design, and each was checked here with the project's own benches before the design was changed. Each finding below is a case that fails under the plan as first written, the change that was made, and the bench or run that shows the fix. Where a figure is still missed, the last column says so, and the item stands in ``signoff/pending``.
 
 The limits named here are the specification's. No limit was eased for any finding.
 
@@ -133,12 +133,12 @@ The limits named here are the specification's. No limit was eased for any findin
      - The first noise budgets could not be met without losing the phase margin, because every lever on the fold sinks' flicker moves the mirror pole at mg.
      - high
      - Budgets of 350 uV rms at typical and 450 uV at every corner, and the mirror pole printed and held at 3 times the crossover.
-     - Not built yet. It comes with the low-noise first stage, which stands in ``signoff/pending``. The ``noise`` bench of ``signoff/kulamp.toml`` (``make noise``) already prints the figures that those rows will judge.
+     - The rows output_noise_typical, output_noise, input_noise_100k and input_noise_1k and the row mirror_pole_ratio (at least 3 at every corner) in ``signoff/kulamp.toml``, with phase_margin and phase_margin_chopped at every corner. The loop bench prints the mirror pole, and the planted fault with the fold sinks' degeneration shorted fails output_noise_typical.
    * - DR24
      - Raising Cc and the tail moves the nulling zero and slows the bias wake, which is 428 ns at slow_cold against its 250 ns budget.
      - medium
-     - The nulling resistor scales with 1/k, and the pbias pull-down with the gates that it charges.
-     - Not built yet. It comes with the low-noise first stage, which stands in ``signoff/pending``.
+     - The nulling resistor scales with 1/k (0.35 by 4.6 um with 24.5 by 24.5 um capacitors, Rz Cc 2.9% above its value before). The pbias pull-down is not scaled, because the delay comes mostly from the iref pin's charge that overshoots nbias at wake. A self-ending kick pulls pbias down, a timed hold keeps the pbias units off while nbias settles, and no current flows through either afterwards.
+     - phase_margin at every corner, wake_time, wake_time_typical, bias_wake_time and the model's fitted bias wake delay (146 ns at typical and 195 ns at slow_cold in the sign-off run, extracted blocks, against 250 ns).
    * - DR25
      - The stock PDN cannot power the sequencer's abstract, whose supplies are on met5 under a full obstruction.
      - medium
@@ -147,8 +147,8 @@ The limits named here are the specification's. No limit was eased for any findin
    * - DR26
      - Lower-resistance string units at the present width break the gain-8 matching under the kit's own coefficient.
      - medium
-     - 6.5 kOhm units drawn in res_high_po_5p73.
-     - Not built yet. It comes with the low-noise first stage, which stands in ``signoff/pending``.
+     - 6.5 kOhm units drawn in res_high_po_5p73, 113.47 um long.
+     - gain_sigma (30 samples) in ``signoff/kulamp.toml``, and a scratch run of 300 strings with the kit's per-width models recorded in the design notes, which gives 0.143% sigma for the gain-8 ratio.
    * - DR27
      - The plan's four swaps left the two NMOS and the two PMOS cascodes outside the chopper. A cascode's threshold moves its own source, and the output conductance of the sink or top source below it turns that into current, so the average of the two phases kept 25.8 uV per mV of NMOS cascode shift and 21.9 uV per mV of PMOS cascode shift. Thirty samples gave 48.9 uV sigma for the average at typical on the schematic, against the 20 uV budget.
      - high
@@ -158,7 +158,7 @@ The limits named here are the specification's. No limit was eased for any findin
      - At ss, 1.62 V, -40 C with resistors and capacitors low, gain 1 at 0.7 V in, the string's gain-1 switch (an NMOS of 3 um, its PMOS off) is about 4.6 kOhm, and with the input switches' capacitance at fb the loop's phase margin is 48.9 deg (54.8 deg with the input switches replaced by wires). The loop bench had run only at 0.45 V.
      - medium
      - The string's gain-1 NMOS is 20 um wide, and the loop bench takes the row's input.
-     - ``phase_margin_top_input`` (gain 1, 0.7 V in, both chop phases) at every corner, and the crossings' loop runs at 0.45 and 0.7 V in, where the case gives 56.6 deg with every block extracted (47.4 deg before the change).
+     - ``phase_margin_top_input`` (gain 1, 0.7 V in, both chop phases) at every corner, and the crossings' loop runs at 0.45 and 0.7 V in, where the case gave 56.6 deg with every block extracted (47.4 deg before the change). The low-noise first stage's larger pair took it to 54.8 deg, and the gain-1 switch is now 30 um, which gives 55.4 deg.
    * - DR29
      - With chop moved from 0 to 1 10 ns before en rises, the PMOS stack swap's four switches conduct together for a few nanoseconds, gp shares its charge with fa, and the wake-up peaks at 1.07 V at fast_hot (0.85 V at 25 ns).
      - medium
@@ -173,7 +173,7 @@ The limits named here are the specification's. No limit was eased for any findin
      - The NMOS stack switches take 6 to 11 mV from the cascodes' drains, which costs 1 to 1.6 dB of open-loop gain at hot corners, to about 90.9 dB at 1.2 V out at ff, 1.62 V, 85 C against the 90 dB budget.
      - low
      - None. The figure is held by rows at the three corners.
-     - ``dc_gain_chopped`` and ``dc_gain_chopped_high`` at every corner, and the crossings' openloop runs in both phases, which give 91.1 dB at 1.2 V out at ff, 1.62 V, 85 C.
+     - ``dc_gain_chopped`` and ``dc_gain_chopped_high`` at every corner, and the crossings' openloop runs in both phases. They gave 91.1 dB at 1.2 V out at ff, 1.62 V, 85 C, and with the 6.5 kOhm string they give 87.9 dB there, under the budget, which stands in ``signoff/pending``.
    * - DR32
      - When en rises, pgate falls from 1.8 to 0.13 V in 40 ns and drags fa and mg to -0.73 and -0.65 V through MFP2's gate capacitance. fa is MFP2's own n-well, whose diode to the substrate is not in the transistor models.
      - medium

@@ -12,7 +12,7 @@ kulamp is a duty-cycled programmable-gain amplifier hard macro in SKY130. It dri
  clk (16 MHz), rst_n, en ──▶ kulamp_seq ──▶ ready
 ```
 
-The three analog blocks are drawn in Magic, and the macro that joins them has a LEF abstract. Every row of the specification and of the project is met at every corner, at chop 0 and at chop 1, with the three blocks simulated from their extracted layouts, the real-number model agrees with the transistors, and the sequencer passes its own bench, its reset test and the stock OpenROAD flow. The macro powers up from a chip's stock OpenROAD grid through six metal4 straps, and an integration bench places, powers and routes it beside the sequencer's cells. `signoff run` ends in SIGNOFF PASS on all five configurations in `signoff/`. `signoff/pending` holds the later work: the low-noise first stage and the review findings that wait on it (DR23, DR24 and DR26).
+The three analog blocks are drawn in Magic, and the macro that joins them has a LEF abstract. Every row of the specification and of the project is met at every corner, at chop 0 and at chop 1, with the three blocks simulated from their extracted layouts, the real-number model agrees with the transistors, and the sequencer passes its own bench, its reset test and the stock OpenROAD flow. The macro powers up from a chip's stock OpenROAD grid through six metal4 straps, and an integration bench places, powers and routes it beside the sequencer's cells. The first stage is sized for noise, so the output carries about 333 uV rms from 10 Hz to 100 MHz at gain 4 and typical, 0.76 LSB of a 12-bit ADC on 1.8 V (`.noise` estimate on the extracted blocks). `signoff run` ends in SIGNOFF PASS on all five configurations in `signoff/`. `signoff/pending` holds one figure of the project that is missed at a crossing of the ranges outside the sign-off corners: the open-loop gain at ff, 85 C and 1.62 V, under its 90 dB budget.
 
 ## Results
 
@@ -20,46 +20,49 @@ The figures below come from `signoff run` on this tree. In `signoff/kulamp.toml`
 
 | Row | Condition | Limit | typical | slow_cold | fast_hot |
 |---|---|---|---|---|---|
-| wake_time | gain 4, 0.15 V in, 2 pF, to 0.1% of 0.6 V | at most 1500 ns | 664.3 ns | 908.8 ns | 553.3 ns |
-| wake_time_typical (stretch) | as above, typical only | at most 700 ns | 664.3 ns | | |
-| slew_rise, slew_fall | gain 1, 5 pF, 0.2 to 0.7 V | at least 8 V/us | 11.2, 13.2 V/us | 9.9, 11.8 V/us | 12.7, 14.6 V/us |
-| phase_margin | gain 1, 5 pF | at least 55 deg | 65.9 deg | 68.0 deg | 57.9 deg |
-| dc_gain | output loaded by the string, 0.6 V out | at least 70 dB | 104.6 dB | 116.9 dB | 93.5 dB |
-| offset_sigma | 30 mismatch samples, chop 0 | at most 4 mV | 3.00 mV | 2.84 mV | 3.10 mV |
-| supply_enabled | vdda and iref pins, typical only | at most 300 uA | 207.3 uA | | |
-| supply_powerdown | vdda and iref pins, fast_hot only | at most 200 nA | | | 6.9 nA |
-| function_typical, function | whole circuit with the sequencer, error when ready rises, gains 1, 2, 4, 8 | at most 0.1% | 0.0005 to 0.0043% | 0.0004 to 0.0022% | 0.0012 to 0.0055% |
-| startup | supply ramp, gain 4, 5 us after the ramp | at most 0.1% | 0.0020% | 0.0016% | 0.0055% |
-| model_agreement | model's wake-up time against the extracted transistors, typical only | at most 10% | 3.1% (643.5 against 664.3 ns) | 8.5% (831.8 against 908.8 ns, not judged) | 3.7% (574.0 against 553.3 ns, not judged) |
-| model_hd3 (stretch) | gain 4, 1 Vpp output at 317 kHz, from the model | below -60 dBc | -68.0 dBc | -72.9 dBc | -63.8 dBc |
+| wake_time | gain 4, 0.15 V in, 2 pF, to 0.1% of 0.6 V | at most 1500 ns | 425.8 ns | 510.3 ns | 366.1 ns |
+| wake_time_typical (stretch) | as above, typical only | at most 700 ns | 425.8 ns | | |
+| slew_rise, slew_fall | gain 1, 5 pF, 0.2 to 0.7 V | at least 8 V/us | 10.6, 12.4 V/us | 9.4, 11.8 V/us | 11.8, 13.5 V/us |
+| phase_margin | gain 1, 5 pF | at least 55 deg | 71.2 deg | 67.0 deg | 63.8 deg |
+| dc_gain | output loaded by the string, 0.6 V out | at least 70 dB | 100.9 dB | 112.6 dB | 90.9 dB |
+| offset_sigma | 30 mismatch samples, chop 0 | at most 4 mV | 1.64 mV | 1.51 mV | 1.73 mV |
+| supply_enabled | vdda and iref pins, typical only | at most 300 uA | 255.6 uA | | |
+| supply_powerdown | vdda and iref pins, fast_hot only | at most 200 nA | | | 9.3 nA |
+| function_typical, function | whole circuit with the sequencer, error when ready rises, gains 1, 2, 4, 8 | at most 0.1% | 0.0017 to 0.0098% | 0.0011 to 0.0051% | 0.0016 to 0.0165% |
+| startup | supply ramp, gain 4, 5 us after the ramp | at most 0.1% | 0.0065% | 0.0042% | 0.0056% |
+| model_agreement | model's wake-up time against the extracted transistors, typical only | at most 10% | 0.09% (425.4 against 425.8 ns) | 7.5% (471.9 against 510.3 ns, not judged) | 7.4% (339.1 against 366.1 ns, not judged) |
+| model_hd3 (stretch) | gain 4, 1 Vpp output at 317 kHz, from the model | below -60 dBc | -71.6 dBc | -76.9 dBc | -66.7 dBc |
 | logic_bench, logic_reset | sequencer bench around the model at chop 0 and 1, and reset test, in Icarus | 0 failures, 0 unknown outputs | 0, 0 | | |
 | logic_setup_slack, logic_hold_slack | routed sequencer, worst of the slow and fast corners with a 5% derate | at least 0 ns | 4.217 ns, 0.209 ns | | |
 | logic_route | detailed routing of the sequencer | 0 violations | 0 | | |
-| core_phase_margin | core alone as a buffer into 5 pF (`signoff/kulamp_core.toml`) | at least 55 deg | 67.3 deg | 69.2 deg | 58.9 deg |
-| bias_wake_time | wake_time with the bias block and the core extracted (`signoff/kulamp_bias.toml`) | at most 1500 ns | 662.7 ns | 773.5 ns | 551.8 ns |
-| string_function | function with the string and the core extracted, gains 1, 2, 4, 8 (`signoff/kulamp_fbnet.toml`) | at most 0.1% | 0.0005 to 0.0043% | 0.0004 to 0.0021% | 0.0012 to 0.0054% |
-| macro_wake_time | wake_time on one extraction of the whole macro (`signoff/kulamp_macro.toml`) | at most 1500 ns | 769.1 ns | 923.8 ns | 550.4 ns |
-| wake_time_chopped (project) | wake_time, chop 1 | at most 1500 ns | 740.1 ns | 910.8 ns | 552.7 ns |
-| wake_peak_chop_setup, wake_time_chop_setup (project) | chop moved from 0 to 1 100 ns before en | at most 0.9 V, 1500 ns | 0.644 V, 746.7 ns | 0.663 V, 876.5 ns | 0.628 V, 559.2 ns |
-| phase_margin_chopped (project) | gains 1, 2, 4, 8, 5 pF, chop 1 | at least 55 deg | 65.8 deg or more | 67.8 deg or more | 57.8 deg or more |
-| phase_margin_top_input (project) | gain 1, 5 pF, 0.7 V in, chop 0 and 1 | at least 55 deg | 66.8 deg | 68.7 deg | 58.5 deg |
-| dc_gain_chopped, dc_gain_chopped_high (project) | chop 1, at 0.6 and 1.2 V out | at least 90 dB | 104.6, 105.1 dB | 116.9, 117.6 dB | 93.5, 93.9 dB |
-| function_chopped, function_chopped_gain8 (project) | chop 1, gain 4 at 0.15 and 0.3 V in, gain 8 | at most 0.1% | 0.0020 to 0.0043% | 0.0010 to 0.0022% | 0.0013 to 0.0056% |
-| chopped_offset_sigma (project) | average of chop 0 and chop 1 of each sample, 30 samples | at most 50 uV | 2.77 uV | 1.46 uV | 9.21 uV |
-| offset_systematic (project) | no mismatch, gain 1 at 0.45 V | at most 50 uV | 2.1 uV | 2.0 uV | 10.3 uV |
-| wake_peak (project) | highest output after en rises | at most 0.9 V | 0.639 V | 0.664 V | 0.626 V |
-| open_loop_gain_budget (project) | at 0.6 and 1.2 V out | at least 90 dB | 104.6, 105.1 dB | 116.9, 117.6 dB | 93.5, 93.9 dB |
-| phase_margin_every_gain (project) | gains 2, 4, 8, 5 pF | at least 55 deg | 68.8 deg or more | 74.4 deg or more | 63.0 deg or more |
-| gain_sigma (project) | gain 8, ratio of out to fb, 30 samples | at most 0.2% | 0.102% | 0.102% | 0.102% |
-| gbw_floor (project) | gain 1, 5 pF | at least 10 MHz | 14.5 MHz | 17.9 MHz | 13.4 MHz |
-| model_gbw (project) | the model's fitted GBW | at least 10 MHz | 14.5 MHz | 17.9 MHz | 13.4 MHz |
-| model_hd3_agreement (project) | model's HD3 of the 317 kHz record against the extracted transistors' (typical only) | at most 3 dB | 0.15 dB (-68.00 against -68.15 dBc) | 0.19 dB (-72.86 against -73.05 dBc, not judged) | 0.01 dB (-63.85 against -63.83 dBc, not judged) |
-| hd3_transistors (project, stretch) | the same record on the extracted transistors (`hd3` bench) | below -60 dBc | -68.2 dBc | -73.0 dBc | -63.8 dBc |
-| ready_at_earliest (project) | en 3 ns before a clock edge | 1500 to 1505 ns | 1503.5 to 1503.8 ns | 1503.5 to 1503.7 ns | 1503.4 to 1503.7 ns |
+| core_phase_margin | core alone as a buffer into 5 pF (`signoff/kulamp_core.toml`) | at least 55 deg | 72.2 deg | 68.2 deg | 64.5 deg |
+| bias_wake_time | wake_time with the bias block and the core extracted (`signoff/kulamp_bias.toml`) | at most 1500 ns | 361.3 ns | 490.4 ns | 343.1 ns |
+| string_function | function with the string and the core extracted, gains 1, 2, 4, 8 (`signoff/kulamp_fbnet.toml`) | at most 0.1% | 0.0017 to 0.0098% | 0.0011 to 0.0051% | 0.0016 to 0.0165% |
+| macro_wake_time | wake_time on one extraction of the whole macro (`signoff/kulamp_macro.toml`) | at most 1500 ns | 432.3 ns | 514.6 ns | 371.5 ns |
+| output_noise_typical, output_noise (project) | gain 4, 0.15 V in, 2 pF, chop 0, 10 Hz to 100 MHz, `.noise` | at most 350 uV (typical), 450 uV | 333.4 uV | 283.1 uV | 381.6 uV |
+| input_noise_1k, input_noise_100k (project) | input-referred density, gain 4, `.noise`, typical only | at most 210, 40 nV/rtHz | 182.6, 36.9 nV/rtHz | | |
+| mirror_pole_ratio (project) | mirror pole at mg over the loop's crossover, gain 1, 5 pF | at least 3 | 5.18 | 3.61 | 5.96 |
+| wake_time_chopped (project) | wake_time, chop 1 | at most 1500 ns | 429.5 ns | 512.6 ns | 367.9 ns |
+| wake_peak_chop_setup, wake_time_chop_setup (project) | chop moved from 0 to 1 100 ns before en | at most 0.9 V, 1500 ns | 0.601 V, 409.4 ns | 0.600 V, 438.5 ns | 0.601 V, 369.9 ns |
+| phase_margin_chopped (project) | gains 1, 2, 4, 8, 5 pF, chop 1 | at least 55 deg | 66.8 deg or more | 66.7 deg or more | 63.6 deg or more |
+| phase_margin_top_input (project) | gain 1, 5 pF, 0.7 V in, chop 0 and 1 | at least 55 deg | 72.1 deg | 65.7 deg | 64.5 deg |
+| dc_gain_chopped, dc_gain_chopped_high (project) | chop 1, at 0.6 and 1.2 V out | at least 90 dB | 100.9, 102.0 dB | 112.6, 113.9 dB | 90.9, 91.8 dB |
+| function_chopped, function_chopped_gain8 (project) | chop 1, gain 4 at 0.15 and 0.3 V in, gain 8 | at most 0.1% | 0.0050 to 0.0098% | 0.0026 to 0.0051% | 0.0056 to 0.0165% |
+| chopped_offset_sigma (project) | average of chop 0 and chop 1 of each sample, 30 samples | at most 50 uV | 3.66 uV | 2.55 uV | 10.06 uV |
+| offset_systematic (project) | no mismatch, gain 1 at 0.45 V | at most 50 uV | 8.5 uV | 6.1 uV | 5.0 uV |
+| wake_peak (project) | highest output after en rises | at most 0.9 V | 0.601 V | 0.602 V | 0.601 V |
+| open_loop_gain_budget (project) | at 0.6 and 1.2 V out | at least 90 dB | 100.9, 102.0 dB | 112.6, 113.9 dB | 90.9, 91.8 dB |
+| phase_margin_every_gain (project) | gains 2, 4, 8, 5 pF | at least 55 deg | 66.9 deg or more | 66.9 deg or more | 63.6 deg or more |
+| gain_sigma (project) | gain 8, ratio of out to fb, 30 samples | at most 0.2% | 0.074% | 0.074% | 0.074% |
+| gbw_floor (project) | gain 1, 5 pF | at least 10 MHz | 14.0 MHz | 15.9 MHz | 13.0 MHz |
+| model_gbw (project) | the model's fitted GBW | at least 10 MHz | 14.0 MHz | 15.9 MHz | 13.0 MHz |
+| model_hd3_agreement (project) | model's HD3 of the 317 kHz record against the extracted transistors' (typical only) | at most 3 dB | 0.13 dB (-71.65 against -71.77 dBc) | 0.14 dB (-76.90 against -77.04 dBc, not judged) | 0.08 dB (-66.73 against -66.81 dBc, not judged) |
+| hd3_transistors (project, stretch) | the same record on the extracted transistors (`hd3` bench) | below -60 dBc | -71.8 dBc | -77.0 dBc | -66.8 dBc |
+| ready_at_earliest (project) | en 3 ns before a clock edge | 1500 to 1505 ns | 1503.6 to 1503.7 ns | 1503.5 to 1503.9 ns | 1503.5 to 1503.7 ns |
 | antenna_violations (project) | Magic's antenna check on the drawn macro, no corner | 0 | 0 | | |
 | integration_unconnected_supplies, integration_route_violations (project) | macro and the sequencer's cells on one floorplan with the stock `pdn.tcl`, no corner | 0, 0 | 0, 0 | | |
 
-The typical wake-up sits close to a band crossing: a late undershoot reaches -0.57 mV against the 0.6 mV band, so a little more capacitance moves its last exit one swing later. At chop 1, with chop set 100 ns before en, and on the drawn macro with its own wiring it leaves at 740.1, 746.7 and 769.1 ns. The design notes hold the results at the crossings of the ranges (`make crossings`, both chop phases) and the core's operating points (`make opoints`). `make noise` prints the noise, supply-rejection and common-mode estimates of the datasheet at the three corners.
+The bias block's kick brings the first stage up in about 150 ns at typical (the model's fitted bias wake delay), and the output peaks within 2.3 mV of 0.6 V at every corner. The design notes hold the results at the crossings of the ranges (`make crossings`, both chop phases), where the open-loop gain at ff, 85 C and 1.62 V falls under its 90 dB budget, and the core's operating points (`make opoints`). `make noise` prints the noise, supply-rejection and common-mode estimates of the datasheet at the three corners.
 
 ## Layout and integration
 
@@ -74,14 +77,14 @@ Each analog block is drawn by one Magic script in `layout/`, and `layout/kulamp.
 
 | Block | Size | Area | Configuration |
 |---|---|---|---|
-| kulamp_ota | 112.4 by 169.4 um | 19041 um² | `signoff/kulamp_core.toml` |
-| kulamp_bias | 36.3 by 49.1 um | 1780 um² | `signoff/kulamp_bias.toml` |
+| kulamp_ota | 124.2 by 165.7 um | 20581 um² | `signoff/kulamp_core.toml` |
+| kulamp_bias | 40.0 by 54.0 um | 2157 um² | `signoff/kulamp_bias.toml` |
 | kulamp_fbnet | 79.2 by 173.0 um | 13700 um² | `signoff/kulamp_fbnet.toml` |
-| kulamp (the macro) | 223.9 by 176.7 um | 39558 um² | `signoff/kulamp_macro.toml` |
+| kulamp (the macro) | 223.0 by 176.7 um | 39406 um² | `signoff/kulamp_macro.toml` |
 
-The areas are the `area_um2` figures of `signoff run` on each configuration, which also judges the layout's DRC in KLayout and Magic, its LVS in netgen and, for the macro, its LEF. Each configuration ends in SIGNOFF PASS. The planted faults are caught: a missing ring via in the core and a gain-8 tap wired to the wrong unit of the string fail LVS, a shortened nulling resistor fails core_phase_margin, Miller capacitors drawn too large fail model_gbw, an NMOS stack swap driven by the wrong phase fails function_chopped, a sequencer count one short fails logic_bench, and a metal5 plate drawn over the macro keeps the stock grid off its straps and fails integration_unconnected_supplies.
+The areas are the `area_um2` figures of `signoff run` on each configuration, which also judges the layout's DRC in KLayout and Magic, its LVS in netgen and, for the macro, its LEF. Each configuration ends in SIGNOFF PASS. The planted faults are caught: a missing ring via in the core and a gain-8 tap wired to the wrong unit of the string fail LVS, a shortened nulling resistor fails core_phase_margin, Miller capacitors drawn too large fail model_gbw, an NMOS stack swap driven by the wrong phase fails function_chopped, fold sinks with their degeneration shorted fail output_noise_typical, a sequencer count one short fails logic_bench, and a metal5 plate drawn over the macro keeps the stock grid off its straps and fails integration_unconnected_supplies.
 
-To use kulamp on a chip, place `kulamp.gds` as a hard macro from its LEF. Its supplies are six metal4 straps, 1.6 um wide, that run the macro's whole height: vssa at x = 1.35, 81.2 and 219.1 um and vdda at x = 36.2, 83.4 and 221.3 um. Nothing of the macro is on metal5 and the LEF obstructs no metal5, so your grid's metal5 stripes cross the macro and drop a via4 onto each strap. With the sky130hd platform's stock `pdn.tcl`, join the macro's vdda to VDD and vssa to VSS with `add_global_connection`, as `flow/integrate.tcl` does. out, chop, inp and en are metal3 pins on the top edge, gain1 and gain0 on the west edge and iref on the east edge. The sequencer kulamp_seq is not part of the macro. It is a separate digital block that your own flow places as cells from `rtl/kulamp_seq.sv`, clocked at 16 MHz, and it meets the macro at en alone: drive the macro's en and the sequencer's en from the same net, and read ready from the sequencer. The datasheet's section on integration gives every pin's direction, use, position and antenna area.
+To use kulamp on a chip, place `kulamp.gds` as a hard macro from its LEF. Its supplies are six metal4 straps, 1.6 um wide, that run the macro's whole height: vssa at x = 1.35, 81.2 and 218.2 um and vdda at x = 36.2, 83.4 and 220.4 um. Nothing of the macro is on metal5 and the LEF obstructs no metal5, so your grid's metal5 stripes cross the macro and drop a via4 onto each strap. With the sky130hd platform's stock `pdn.tcl`, join the macro's vdda to VDD and vssa to VSS with `add_global_connection`, as `flow/integrate.tcl` does. out, chop, inp and en are metal3 pins on the top edge, gain1 and gain0 on the west edge and iref on the east edge. The sequencer kulamp_seq is not part of the macro. It is a separate digital block that your own flow places as cells from `rtl/kulamp_seq.sv`, clocked at 16 MHz, and it meets the macro at en alone: drive the macro's en and the sequencer's en from the same net, and read ready from the sequencer. The datasheet's section on integration gives every pin's direction, use, position and antenna area.
 
 `make integrate` runs the integration bench of `signoff/kulamp.toml`. It synthesises the sequencer with the stock flow, places the macro and the sequencer's cells on one small floorplan, runs the platform's `pdn.tcl` unchanged and routes every signal net, in `build/integrate/`. It finds no PDN error, no supply pin left unconnected and no routing violation. `make integration-png` draws the committed `doc/kulamp_integration.png` from that run. Magic's antenna check on the macro (the `antenna` bench, `benches/antenna.sh`) finds no violation.
 
@@ -131,9 +134,9 @@ The flow works in `build/flow/` and takes about a minute.
 
 | Block | Source | Contents |
 |---|---|---|
-| `kulamp_bias` | `xschem/kulamp_bias.sch`, `layout/kulamp_bias.tcl` | iref series switch, cascoded NMOS and PMOS mirrors, the four gate lines (pbias, pcasc, nbias, ncasc), power-down clamps |
-| `kulamp_ota` | `xschem/kulamp_ota.sch`, `layout/kulamp_ota.tcl` | lvt PMOS pair folded into a cascoded NMOS mirror with degenerated sinks and a level shift that holds both cascodes' drains equal, cascoded PMOS top sources, the floating class-AB pair in the output branch and a floating current source in the other, two translinear stacks, header and series switch, Miller capacitors with nulling resistors, power-down clamps, and the chopper: an input swap at the pair's gates, NMOS and PMOS stack swaps at the cascodes' drains, and their drivers |
-| `kulamp_fbnet` | `xschem/kulamp_fbnet.sch`, `layout/kulamp_fbnet.tcl` | eight 14.9 kOhm res_high_po units, each with two 30 by 16.56 um MIM capacitors in parallel across it (2.02 pF), four transmission gates onto fb, a 2-to-4 decoder of gain1 and gain0 |
+| `kulamp_bias` | `xschem/kulamp_bias.sch`, `layout/kulamp_bias.tcl` | iref series switch, cascoded NMOS and PMOS mirrors, the four gate lines (pbias, pcasc, nbias, ncasc), the wake-up kick and hold of pbias, power-down clamps |
+| `kulamp_ota` | `xschem/kulamp_ota.sch`, `layout/kulamp_ota.tcl` | lvt PMOS pair with a degenerated tail, folded into a cascoded NMOS mirror with degenerated sinks and a level shift that holds both cascodes' drains equal, cascoded and degenerated PMOS top sources, the floating class-AB pair in the output branch and a floating current source in the other, two translinear stacks, header and series switch, Miller capacitors with nulling resistors, power-down clamps, and the chopper: an input swap at the pair's gates, NMOS and PMOS stack swaps at the cascodes' drains, and their drivers |
+| `kulamp_fbnet` | `xschem/kulamp_fbnet.sch`, `layout/kulamp_fbnet.tcl` | eight 6.5 kOhm res_high_po_5p73 units, each with two 30 by 16.56 um MIM capacitors in parallel across it (2.02 pF), four transmission gates onto fb, a 2-to-4 decoder of gain1 and gain0 |
 | `kulamp` | `spice/kulamp.spice`, `layout/kulamp.tcl` | top level, and the macro's layout with its supply straps and LEF |
 | `kulamp_seq` | `rtl/kulamp_seq.sv` | wake-up sequencer |
 | `kulamp_model` | `model/kulamp_model.sv`, `model/fit_model.py` | real-number model of the macro, and the command bench that fits it at each corner and compares its wake-up with the transistors' |
