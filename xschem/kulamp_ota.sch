@@ -436,7 +436,7 @@ C {sky130_fd_pr/nfet3_01v8.sym} 780 2020 0 0 {name=MPSK W=1.94 L=1 body=vssa nf=
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-T {bare nbias unit} 811 2046 0 0 0.2 0.2 {}
+T {0.97 of a bare nbias unit, trims the output current} 811 2046 0 0 0.2 0.2 {}
 N 800 2050 800 2160 {lab=vssa}
 C {lab_pin.sym} 1000 1500 0 0 {name=l40 sig_type=std_logic lab=en}
 N 1000 1500 1060 1500 {lab=en}
@@ -454,7 +454,7 @@ C {sky130_fd_pr/pfet3_01v8.sym} 1480 1500 0 0 {name=MNSS W=3.88 L=1 body=vdda nf
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-T {pbias unit, degenerated as the tops} 1511 1526 0 0 0.2 0.2 {}
+T {0.97 of a pbias unit, degenerated as the tops} 1511 1526 0 0 0.2 0.2 {}
 N 1500 1400 1500 1405 {lab=vdda}
 C {sky130_fd_pr/res_high_po_0p35.sym} 1500 1435 0 0 {name=RNS L=17 model=res_high_po_0p35 spiceprefix=X mult=1}
 T {0.35 x 17, the same 42 mV at 2.5 uA} 1511 1421 0 0 0.2 0.2 {}
