@@ -127,7 +127,7 @@ Operating conditions
      -
      - MHz
 
-The reference must be a current source that can rest at its compliance limit, because the macro opens the iref branch in power-down and takes no current from it. Choose the gain so that gain times inp stays at or below 1.2 V (at gain 8, inp up to 0.15 V).
+The reference must be a current source that can rest at its compliance limit, because the macro opens the iref branch in power-down and takes no current from it. Every figure of the amplifier in this datasheet is measured with the bench reference, a PMOS mirror with 1 pF on the iref net. Keep the capacitance of that net near this value, because a reference with much more capacitance there, such as an off-chip source through a pad, makes the wake-up at slow_cold fail its 1.5 us row. Choose the gain so that gain times inp stays at or below 1.2 V (at gain 8, inp up to 0.15 V).
 
 Enable and ready timing
 -----------------------
@@ -237,14 +237,14 @@ Every figure below comes from a transistor simulation at the corner named, of th
      - 343.1 ns
      - ``signoff/kulamp_bias.toml``, extracted bias block and core
    * - Output peak after en rises (project)
-     - gain 4, 0.15 V in, 2 pF
+     - gain 4, 0.15 V in, 2 pF, from the settled power-down state; fails after a power-down of 1 to 100 us
      - at most 0.9 V
      - 0.601 V
      - 0.602 V
      - 0.601 V
      - ``signoff/kulamp.toml``, extracted blocks
    * - Output peak after a late chop change (project)
-     - as above, chop moved from 0 to 1 100 ns before en
+     - gain 4, 0.15 V in, 2 pF, chop moved from 0 to 1 100 ns before en, from the settled power-down state; fails after a power-down of 1 to 100 us
      - at most 0.9 V
      - 0.601 V
      - 0.600 V
@@ -504,7 +504,7 @@ Sigma is the sample standard deviation of the 30 values. The part has no trim. A
 Sensor channels
 ---------------
 
-A sensor channel (a bridge, a thermistor or a thermocouple) needs less offset than the untrimmed 1.6 mV sigma of the pair. Convert each of its samples twice, once with chop at 0 and once with chop at 1, and take the average of the two conversions. At chop 1 the core exchanges inp and fb at the pair's gates and exchanges its two cascoded NMOS stacks and its two cascoded PMOS stacks between the output and mirror branches. The loop keeps its sign, gain and dynamics, and every row holds in both phases. The first stage's offset changes sign, so the average holds only the residue of the devices outside the swaps (the floating class-AB devices, the level shift and the output stage): 3.7 uV sigma at typical and 10.1 uV at fast_hot, against 1.6 mV in either phase. Set chop like the gain pins, at least 100 ns before en rises.
+A sensor channel (a bridge, a thermistor or a thermocouple) needs less offset than the untrimmed 1.6 mV sigma of the pair. Convert each of its samples twice, once with chop at 0 and once with chop at 1, and take the average of the two conversions. At chop 1 the core exchanges inp and fb at the pair's gates and exchanges its two cascoded NMOS stacks and its two cascoded PMOS stacks between the output and mirror branches. The loop keeps its sign, gain and dynamics, and every row holds in both phases. The first stage's offset changes sign, so the average holds only the residue of the devices outside the swaps (the floating class-AB devices, the level shift and the output stage): 3.7 uV sigma at typical and 10.1 uV at fast_hot, against 1.6 mV in either phase. Set chop like the gain pins, at least 100 ns before en rises. After a power-down of 1 to 100 us the output can still overshoot far above 0.9 V at wake, whatever the chop setup, before it settles.
 
 Use gain 4 for a sensor channel. From 0.15 V in, gain 8 already puts the output at 1.2 V, the top of its range, so gain 8 has room for no span at all. Shift the sensor's signal into 0.15 to 0.3 V before inp, for example by returning the lower end of a bridge or a thermistor divider to a 0.15 V reference instead of vssa and choosing the divider so that the whole span lies in that range. The output then covers 0.6 to 1.2 V, and 0.1% of the 150 mV span is 150 uV at the input, about 40 times the chopped offset sigma at typical. The ``function`` bench holds the output within 0.1% when ready rises at chop 1, at gain 4 with 0.15 and 0.3 V in and at gain 8 (row function_chopped).
 
@@ -603,7 +603,7 @@ The common-mode figure is the buffer's whole change of offset over the input ran
 Figures not met
 ---------------
 
-Every row of the specification and every row of the project is met at every corner where it is judged, in ``signoff/kulamp.toml`` and in the block configurations ``signoff/kulamp_core.toml``, ``signoff/kulamp_bias.toml``, ``signoff/kulamp_fbnet.toml`` and ``signoff/kulamp_macro.toml``, and every stretch row of that run is met too. The model's wake-up time and its HD3 are judged against the transistors at typical alone, and the section on the model gives how far they lie from them at the other two corners. At the crossings of the ranges outside the sign-off corners (``make crossings``), the open-loop gain at ff, 85 C with 1.62 V is 88.9 dB at 0.6 V out and 87.9 dB at 1.2 V out, under the project's 90 dB budget, and 89.2 dB at 0.6 V out with 1.98 V and the passives high. The specification's dc_gain row asks for 70 dB, and the output error at gain 8 is at most 0.017% at the sign-off corners. The case stands in ``signoff/pending``.
+Every row of the specification and every row of the project is met at every corner where it is judged, in the cases that its bench runs, in ``signoff/kulamp.toml`` and in the block configurations ``signoff/kulamp_core.toml``, ``signoff/kulamp_bias.toml``, ``signoff/kulamp_fbnet.toml`` and ``signoff/kulamp_macro.toml``, and every stretch row of that run is met too. The model's wake-up time and its HD3 are judged against the transistors at typical alone, and the section on the model gives how far they lie from them at the other two corners. At the crossings of the ranges outside the sign-off corners (``make crossings``), the open-loop gain at ff, 85 C with 1.62 V is 88.9 dB at 0.6 V out and 87.9 dB at 1.2 V out, under the project's 90 dB budget, and 89.2 dB at 0.6 V out with 1.98 V and the passives high. The specification's dc_gain row asks for 70 dB, and the output error at gain 8 is at most 0.017% at the sign-off corners. The output peak after en rises (project row wake_peak) is met only in a wake from the settled power-down state, where its bench starts. After a power-down of 1 to 100 us, charge left on unclamped nodes of the core makes the output overshoot far above 0.9 V at wake before it settles, so wake_peak fails there. Both cases stand in ``signoff/pending``.
 
 Area
 ----

@@ -179,3 +179,8 @@ The limits named here are the specification's. No limit was eased for any findin
      - medium
      - None. The excursion was there before the chopper, in both phases, and lasts a few nanoseconds.
      - A scratch run of the wake bench with the kit's deep n-well diode model on fa (500 um²) and on gp (250 um²) gave the same wake-up time and peak at typical and fast_hot as without them.
+   * - DR33
+     - After a power-down of 1 to 100 us, charge on unclamped core nodes makes the wake-up overshoot far above 0.9 V. The wake bench starts settled.
+     - medium
+     - None yet.
+     - No bench runs it. The case stands in ``signoff/pending``.

@@ -12,7 +12,7 @@ kulamp is a duty-cycled programmable-gain amplifier hard macro in SKY130. It dri
  clk (16 MHz), rst_n, en ──▶ kulamp_seq ──▶ ready
 ```
 
-The three analog blocks are drawn in Magic, and the macro that joins them has a LEF abstract. Every row of the specification and of the project is met at every corner, at chop 0 and at chop 1, with the three blocks simulated from their extracted layouts, the real-number model agrees with the transistors, and the sequencer passes its own bench, its reset test and the stock OpenROAD flow. The macro powers up from a chip's stock OpenROAD grid through six metal4 straps, and an integration bench places, powers and routes it beside the sequencer's cells. The first stage is sized for noise, so the output carries about 333 uV rms from 10 Hz to 100 MHz at gain 4 and typical, 0.76 LSB of a 12-bit ADC on 1.8 V (`.noise` estimate on the extracted blocks). `signoff run` ends in SIGNOFF PASS on all five configurations in `signoff/`. `signoff/pending` holds one figure of the project that is missed at a crossing of the ranges outside the sign-off corners: the open-loop gain at ff, 85 C and 1.62 V, under its 90 dB budget.
+The three analog blocks are drawn in Magic, and the macro that joins them has a LEF abstract. Every row of the specification and of the project is met at every corner, at chop 0 and at chop 1, with the three blocks simulated from their extracted layouts, in the runs of `signoff run`. Two cases outside those runs fail: the project's wake_peak in a wake after a power-down of 1 to 100 us, and the open-loop gain at a crossing of the ranges outside the sign-off corners. The real-number model agrees with the transistors, and the sequencer passes its own bench, its reset test and the stock OpenROAD flow. The macro powers up from a chip's stock OpenROAD grid through six metal4 straps, and an integration bench places, powers and routes it beside the sequencer's cells. The first stage is sized for noise, so the output carries about 333 uV rms from 10 Hz to 100 MHz at gain 4 and typical, 0.76 LSB of a 12-bit ADC on 1.8 V (`.noise` estimate on the extracted blocks). `signoff run` ends in SIGNOFF PASS on all five configurations in `signoff/`. `signoff/pending` holds both cases: wake_peak after a power-down of finite length, and the open-loop gain at ff, 85 C and 1.62 V, under its 90 dB budget.
 
 ## Results
 
@@ -43,14 +43,14 @@ The figures below come from `signoff run` on this tree. In `signoff/kulamp.toml`
 | input_noise_1k, input_noise_100k (project) | input-referred density, gain 4, `.noise`, typical only | at most 210, 40 nV/rtHz | 182.6, 36.9 nV/rtHz | | |
 | mirror_pole_ratio (project) | mirror pole at mg over the loop's crossover, gain 1, 5 pF | at least 3 | 5.18 | 3.61 | 5.96 |
 | wake_time_chopped (project) | wake_time, chop 1 | at most 1500 ns | 429.5 ns | 512.6 ns | 367.9 ns |
-| wake_peak_chop_setup, wake_time_chop_setup (project) | chop moved from 0 to 1 100 ns before en | at most 0.9 V, 1500 ns | 0.601 V, 409.4 ns | 0.600 V, 438.5 ns | 0.601 V, 369.9 ns |
+| wake_peak_chop_setup, wake_time_chop_setup (project) | chop moved from 0 to 1 100 ns before en, from the settled power-down state; the peak fails after a power-down of 1 to 100 us | at most 0.9 V, 1500 ns | 0.601 V, 409.4 ns | 0.600 V, 438.5 ns | 0.601 V, 369.9 ns |
 | phase_margin_chopped (project) | gains 1, 2, 4, 8, 5 pF, chop 1 | at least 55 deg | 66.8 deg or more | 66.7 deg or more | 63.6 deg or more |
 | phase_margin_top_input (project) | gain 1, 5 pF, 0.7 V in, chop 0 and 1 | at least 55 deg | 72.1 deg | 65.7 deg | 64.5 deg |
 | dc_gain_chopped, dc_gain_chopped_high (project) | chop 1, at 0.6 and 1.2 V out | at least 90 dB | 100.9, 102.0 dB | 112.6, 113.9 dB | 90.9, 91.8 dB |
 | function_chopped, function_chopped_gain8 (project) | chop 1, gain 4 at 0.15 and 0.3 V in, gain 8 | at most 0.1% | 0.0050 to 0.0098% | 0.0026 to 0.0051% | 0.0056 to 0.0165% |
 | chopped_offset_sigma (project) | average of chop 0 and chop 1 of each sample, 30 samples | at most 50 uV | 3.66 uV | 2.55 uV | 10.06 uV |
 | offset_systematic (project) | no mismatch, gain 1 at 0.45 V | at most 50 uV | 8.5 uV | 6.1 uV | 5.0 uV |
-| wake_peak (project) | highest output after en rises | at most 0.9 V | 0.601 V | 0.602 V | 0.601 V |
+| wake_peak (project) | highest output after en rises, from the settled power-down state; fails after a power-down of 1 to 100 us | at most 0.9 V | 0.601 V | 0.602 V | 0.601 V |
 | open_loop_gain_budget (project) | at 0.6 and 1.2 V out | at least 90 dB | 100.9, 102.0 dB | 112.6, 113.9 dB | 90.9, 91.8 dB |
 | phase_margin_every_gain (project) | gains 2, 4, 8, 5 pF | at least 55 deg | 66.9 deg or more | 66.9 deg or more | 63.6 deg or more |
 | gain_sigma (project) | gain 8, ratio of out to fb, 30 samples | at most 0.2% | 0.074% | 0.074% | 0.074% |
@@ -62,7 +62,7 @@ The figures below come from `signoff run` on this tree. In `signoff/kulamp.toml`
 | antenna_violations (project) | Magic's antenna check on the drawn macro, no corner | 0 | 0 | | |
 | integration_unconnected_supplies, integration_route_violations (project) | macro and the sequencer's cells on one floorplan with the stock `pdn.tcl`, no corner | 0, 0 | 0, 0 | | |
 
-The bias block's kick brings the first stage up in about 150 ns at typical (the model's fitted bias wake delay), and the output peaks within 2.3 mV of 0.6 V at every corner. The design notes hold the results at the crossings of the ranges (`make crossings`, both chop phases), where the open-loop gain at ff, 85 C and 1.62 V falls under its 90 dB budget, and the core's operating points (`make opoints`). `make noise` prints the noise, supply-rejection and common-mode estimates of the datasheet at the three corners.
+The bias block's kick brings the first stage up in about 150 ns at typical (the model's fitted bias wake delay). In a wake from the settled power-down state of the wake bench, the output peaks within 2.3 mV of 0.6 V at every corner. After a power-down of 1 to 100 us, charge left on unclamped nodes of the core makes the output overshoot far above 0.9 V before it settles, so wake_peak fails there. The design notes hold the results at the crossings of the ranges (`make crossings`, both chop phases), where the open-loop gain at ff, 85 C and 1.62 V falls under its 90 dB budget, and the core's operating points (`make opoints`). `make noise` prints the noise, supply-rejection and common-mode estimates of the datasheet at the three corners.
 
 ## Layout and integration
 
