@@ -603,7 +603,7 @@ The common-mode figure is the buffer's whole change of offset over the input ran
 Figures not met
 ---------------
 
-Every row of the specification and every row of the project is met at every corner where it is judged, in the cases that its bench runs, in ``signoff/kulamp.toml`` and in the block configurations ``signoff/kulamp_core.toml``, ``signoff/kulamp_bias.toml``, ``signoff/kulamp_fbnet.toml`` and ``signoff/kulamp_macro.toml``, and every stretch row of that run is met too. The model's wake-up time and its HD3 are judged against the transistors at typical alone, and the section on the model gives how far they lie from them at the other two corners. At the crossings of the ranges outside the sign-off corners (``make crossings``), the open-loop gain at ff, 85 C with 1.62 V is 88.9 dB at 0.6 V out and 87.9 dB at 1.2 V out, under the project's 90 dB budget, and 89.2 dB at 0.6 V out with 1.98 V and the passives high. The specification's dc_gain row asks for 70 dB, and the output error at gain 8 is at most 0.017% at the sign-off corners. The output peak after en rises (project row wake_peak) is met only in a wake from the settled power-down state, where its bench starts. After a power-down of 1 to 100 us, charge left on unclamped nodes of the core makes the output overshoot far above 0.9 V at wake before it settles, so wake_peak fails there. Both cases stand in ``signoff/pending``.
+Every row of the specification and every row of the project is met at every corner where it is judged in ``signoff/kulamp.toml`` and in the block configurations ``signoff/kulamp_core.toml``, ``signoff/kulamp_bias.toml``, ``signoff/kulamp_fbnet.toml`` and ``signoff/kulamp_macro.toml``, in the cases that their benches run, and every stretch row of that run is met too. The model's wake-up time and its HD3 are judged against the transistors at typical alone, and the section on the model gives how far they lie from them at the other two corners. At the crossings of the ranges outside the sign-off corners (``make crossings``), the open-loop gain at ff, 85 C with 1.62 V is 88.9 dB at 0.6 V out and 87.9 dB at 1.2 V out, under the project's 90 dB budget, and 89.2 dB at 0.6 V out with 1.98 V and the passives high. The specification's dc_gain row asks for 70 dB, and the output error at gain 8 is at most 0.017% at the sign-off corners. The project row wake_peak is met only from the settled power-down state where its bench starts: after a power-down of 1 to 100 us, charge left on unclamped nodes of the core makes the output overshoot far above 0.9 V at wake before it settles. Both cases stand in ``signoff/pending``.
 
 Area
 ----

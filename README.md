@@ -12,7 +12,7 @@ kulamp is a duty-cycled programmable-gain amplifier hard macro in SKY130. It dri
  clk (16 MHz), rst_n, en ──▶ kulamp_seq ──▶ ready
 ```
 
-The three analog blocks are drawn in Magic, and the macro that joins them has a LEF abstract. Every row of the specification and of the project is met at every corner, at chop 0 and at chop 1, with the three blocks simulated from their extracted layouts, in the runs of `signoff run`. Two cases outside those runs fail: the project's wake_peak in a wake after a power-down of 1 to 100 us, and the open-loop gain at a crossing of the ranges outside the sign-off corners. The real-number model agrees with the transistors, and the sequencer passes its own bench, its reset test and the stock OpenROAD flow. The macro powers up from a chip's stock OpenROAD grid through six metal4 straps, and an integration bench places, powers and routes it beside the sequencer's cells. The first stage is sized for noise, so the output carries about 333 uV rms from 10 Hz to 100 MHz at gain 4 and typical, 0.76 LSB of a 12-bit ADC on 1.8 V (`.noise` estimate on the extracted blocks). `signoff run` ends in SIGNOFF PASS on all five configurations in `signoff/`. `signoff/pending` holds both cases: wake_peak after a power-down of finite length, and the open-loop gain at ff, 85 C and 1.62 V, under its 90 dB budget.
+The three analog blocks are drawn in Magic, and the macro that joins them has a LEF abstract. Every row of the specification and of the project is met at every corner, at chop 0 and at chop 1, with the three blocks simulated from their extracted layouts, in the runs of `signoff run`. The real-number model agrees with the transistors, and the sequencer passes its own bench, its reset test and the stock OpenROAD flow. The macro powers up from a chip's stock OpenROAD grid through six metal4 straps, and an integration bench places, powers and routes it beside the sequencer's cells. The first stage is sized for noise, so the output carries about 333 uV rms from 10 Hz to 100 MHz at gain 4 and typical, 0.76 LSB of a 12-bit ADC on 1.8 V (`.noise` estimate on the extracted blocks). `signoff run` ends in SIGNOFF PASS on all five configurations in `signoff/`. `signoff/pending` holds the two cases outside those runs that fail: wake_peak after a power-down of 1 to 100 us, and the open-loop gain at ff, 85 C and 1.62 V, under its 90 dB budget.
 
 ## Results
 
